@@ -1,0 +1,187 @@
+Design review
+=============
+
+This table holds the failing cases found by reading the library plan and by
+small ngspice runs of schematics sized by its rules, followed by the cases
+filed against the plan later. Each row gives the severity, the fix or the
+reason there is none, and the test or run that covers the case. Where that
+test does not exist yet, the row names the cell or block whose work will add
+it, and the case stands in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - With its keeper removed, dp_msnor4f_1 still passed the keeper row.
+       A quarter-VDD pulse leaves the nMOS sub-threshold, so Y lost under 2 %
+       in 1 us, and a two-sided limit would have failed on clock feedthrough
+       above VDD instead.
+     - serious
+     - Every data input moves 25 % of VDD towards evaluation 10 ns after the
+       evaluate edge and stays there 500 ns, and the held node is read
+       one-sided towards its evaluating rail. In schematic runs Y dipped about
+       5 % with the keeper and fell about 80 % without it.
+     - signoff spec rows keeper_min_* and keeper_end_* of every clocked gate
+       (pending until each cell's keeper bench exists). Fault
+       keeper_removed_dp_msnor4f_1, added by the characteriser work with the
+       first keeper bench.
+   * - CI ran past 60 minutes. The budget lines already added up to 60, and
+       one ngspice process per table spent 23 to 35 core-minutes loading the
+       combined models before any transient.
+     - serious
+     - One ngspice process per cell and corner loads the models once and
+       sweeps every table with ``alterparam`` and ``reset``. Each transient
+       measures every output it moves, bisection stops after a fixed count,
+       the step is at most 25 ps, and the plan aims at 50 minutes.
+     - The CI timing table in the README. The first cell's work times
+       ``signoff run``, the characteriser work times dp_pe4di_1 at both
+       corners, and every later cell's work redoes the table.
+   * - signoff's ``routed`` check takes one block and wants every row cell in
+       it, and neither encoder variant alone holds all the cells.
+     - serious
+     - One block, pe16_pair, holds both encoders side by side on one CLK. It
+       holds the TSPC variant alone until the pulsed-latch cells exist.
+     - signoff ``routed`` on pe16_pair, added by the encoder block work (the
+       TSPC variant first, the pulsed variant once dp_m2nor4_1 and dp_sdl_1
+       exist).
+   * - Driven alone by signoff, an unfooted high-skew cell with one input low
+       during precharge leaves Y at 0.23 V (tt) or 0.26 V (ss), outside the
+       10 % band. The encoder never drives it that way.
+     - serious
+     - A ``legal`` expression on dp_msnand4_1, dp_m2nand4_1 and dp_m2nor4_1
+       keeps their data inputs at the precharge level while CLK = 0, and
+       every precharge arc carries a ``when`` with that level. Each line is
+       tried with ``signoff validate`` first.
+     - signoff ``logic`` and ``arcs`` on those three cells, added by each
+       cell's own work.
+   * - A set-dominant latch on an EP output keeps the false 1. With
+       D0 = D15 = 1, EP15 reaches the rail at 232 ps (tt) before it is pulled
+       down, and 96 of the 120 two-hot vectors do the same.
+     - serious
+     - dp_sdl_1 is used only on a monotonic domino node (Y3 of dp_m2nor4_1,
+       as the valid flag), as in *High-Performance Priority Encoder for
+       Content Addressable Memories*, section 3. The EP outputs of the pulsed
+       variant go to pulsed latches.
+     - Block function test on the pulsed variant (spec rows
+       block_function_mismatches and block_function_vectors), added by the
+       pulsed-variant block work.
+   * - A 1.0 ns period fails at tt. The critical path from the PHI inverter
+       through dp_msnor4f_2, Y2 of dp_m2nand4_1 and two inversions to the EP
+       gate settled 395 to 577 ps after CLK fell, against a 500 ps window.
+     - moderate
+     - N is now an active-high kill driven straight from Y(j-1) of
+       dp_m2nand4_1, which removes two inversions, and PHI comes from
+       sky130_fd_sc_hd__clkinv_16. The period is 1.3 ns at tt and 2.0 ns at
+       ss, with the capture edge less dp_tspcdff_1's Liberty setup as the
+       deadline.
+     - spec rows block_period_tt, block_period_ss and block_margin, from the
+       worst-case bench on the extracted routed block, added by the block's
+       worst-case work.
+   * - On-grid pin access per cell pin was not defined. The vertical met1
+       tracks meet a cell at 17 offsets, so a 0.33 um pin has no on-grid
+       column at 9 of them, and the A pin of hd's own nor4_1 has fewer than
+       2 points at 12.
+     - moderate
+     - The cell count is the least over the 17 offsets, signal pins are at
+       least 0.51 um wide, and the block count is taken per placed instance
+       pin beside OpenROAD's access points.
+     - spec rows pin_access_cell, pin_access_cell_two (stretch) and
+       pin_access_block, from our pin-access count, added by the pin-access
+       work.
+   * - The priority race of dp_pe4di_1 is never exercised, because the keeper
+       row holds every D at 0. With D0 = D1 = 1, X1 dipped 17 to 23 % of VDD
+       in schematic runs before it recovered, deepest at ff 100 C.
+     - moderate
+     - A race case applies D0 to D3 = 1 at their Liberty non_seq setup, with
+       limits on the X nodes and on EP1 to EP3. Note that the 23 % dip at ff
+       is already past the 20 % allowed, so this row is expected to bind
+       once the ff corner is added.
+     - spec rows race_x_dp_pe4di_1 and race_ep_dp_pe4di_1, added by
+       dp_pe4di_1's work.
+   * - ss 100 C is not the leakiest corner. Off-current is 453 pA at ff
+       (1.95 V, 100 C) against 40 pA at ss.
+     - moderate
+     - The ff corner is added with its own Liberty as the library grows, and
+       the keeper and race rows then hold there too.
+     - Pending row dense_pulse:plan:corner:ff until the ff Liberty exists.
+   * - Sizing by the paper's rules costs area. With a unit pMOS of 1.37 to
+       1.49 um, dp_msnor4f_1 needs about 12 sites against 5 for nor4_1, and
+       dp_m2nand4_1 about 22.
+     - moderate
+     - None to the rules, which are kept. The critical-path rule uses the
+       series-equivalent width, the sizing script prints each cell's width
+       beside its kit counterpart, and the denser layout is taken wherever
+       the rules leave a choice.
+     - The sizing report of every cell and the comparison with the kit, added
+       by the comparison work. No spec row.
+   * - The valid flag of the pulsed variant runs a vector ahead of its EP
+       outputs, because dp_sdl_1 is followed by no latch. With a vector
+       D5 = 1 at edge 0 and zero at T, a register at 2T samples EP5 = 1 with
+       valid = 0, and a function test that samples while CLK = 1 misses it.
+     - serious
+     - We adopt a 17th dp_plat_2 that captures the dp_sdl_1 output on the same
+       output pulse, and a function test that samples all 17 outputs just
+       before the next CLK rising edge. The TSPC variant already registers
+       all 17 bits. The part is not built yet and the case is not simulated
+       yet.
+     - Block function test on the pulsed variant with that sampling point
+       (spec rows block_function_mismatches and block_function_vectors),
+       added by the pulsed-variant block work. Pending row
+       dense_pulse:plan:case:valid_flag_alignment.
+   * - Nothing in the Liberty of dp_pe4di_1 asks D to stay stable during
+       evaluation. A dp_tspcdff_1 on the same CLK changes D (old D3 = 1, new
+       D0 = 1) a clock-to-Q after CLK rises, X3 has already fallen and cannot
+       recover, so EP0 = EP3 = 1. A correctly timed non_seq setup check
+       passes, because the change counts as data for the next edge.
+     - serious
+     - We adopt a no-change constraint on each D of dp_pe4di_1 over CLK = 1
+       (setup to the rising edge, hold to the falling edge), with a test
+       that STA flags this same-edge connection. The part is not built yet,
+       and the Liberty form of the check depends on what the flow's OpenSTA
+       times (see the page on parts not built yet).
+     - The STA test of dp_pe4di_1, added by dp_pe4di_1's work on the
+       characteriser. Pending row dense_pulse:plan:case:pe4di_d_nochange.
+   * - The race row only races against X0 (D0 to D3 = 1), so X1 and X2 never
+       fall and their Z devices never block. With D0 = D1 = 0 and
+       D2 = D3 = 1, X2 falls through a longer stack while X3 discharges, a
+       timing that no row limits.
+     - moderate
+     - We adopt a race bench over every D pattern with two or more ones,
+       with the winning D (the lowest index set) at its setup and the others
+       both early and at setup. The bench reports the worst held node and the
+       worst EP against the race limits. The part is not built yet and the
+       case is not simulated yet.
+     - The race bench of dp_pe4di_1 behind spec rows race_x_dp_pe4di_1 and
+       race_ep_dp_pe4di_1, added by dp_pe4di_1's work. Pending row
+       dense_pulse:plan:case:race_all_patterns.
+   * - No figure checks that the output pulse of the pulsed variant ends
+       before EP precharges. The output latches open after CLK rises while
+       PHI falls, so if EP0 falls 300 ps after the edge and the pulse ends at
+       350 ps, the latches store 0. The worst-case bench judges EP only up to
+       the capture edge less setup.
+     - serious
+     - We adopt a figure on the extracted block at tt and ss. The first EP
+       change after the capture edge, less the end of the output pulse and
+       less the latch hold, must be at least 0 ps, and the latched outputs
+       must hold the right values. The part is not built yet and the case is
+       not simulated yet.
+     - The output-pulse-end figure of the worst-case bench, added by the
+       pulsed-variant block work. Pending row
+       dense_pulse:plan:case:output_pulse_end.
+   * - The pulse generator is signed off driving 8 dp_plat_1 and 20 fF, but
+       in the block it drives 16 latches and the wire across 16 cells. The
+       slower edges eat the 1.3 margin, first at ss, and the worst-case bench
+       reads EP before the output latches, so nothing sees it.
+     - moderate
+     - We adopt one dp_pulsegen_1 for every 8 latches in the block, and the
+       capture row is run with 8 dp_plat_2 as well as 8 dp_plat_1, with the
+       extracted wire load wherever it exceeds 20 fF. The part is not built
+       yet and the case is not simulated yet.
+     - spec row capture_ratio and its dp_plat_2 run, added by the
+       pulsed-latch cells' work, and the latch count per generator in the
+       block generator, added by the pulsed-variant block work. Pending row
+       dense_pulse:plan:case:pulsegen_load.

@@ -1,0 +1,124 @@
+Parts not built yet
+===================
+
+Only dp_msnor4f_1 is being built now. The cells below, the encoder block and
+the fast hot corner follow the library plan, and each carries rules that the
+locked specification rows do not state. A rule binds from the day its part is
+started, and until then the part stands in ``signoff/pending``. None of the
+added rules below has been simulated yet.
+
+Lookahead and decision gates
+----------------------------
+
+dp_msnor4f_2
+   The drive-2 footed NOR4 that gives L0 of group 0, which carries the
+   largest load. Its critical network and footer are twice those of
+   dp_msnor4f_1, and it is drawn by the same generator in the same family
+   folder.
+
+dp_msnand4_1
+   The unfooted high-skew NAND4 on L0 to L3 that gives COUT in the TSPC
+   variant. Its Liberty states ``legal = "CLK | (A & B & C & D)"``, and its
+   precharge arcs carry a ``when`` with every input high. Both lines are
+   tried with ``signoff validate`` before the cell is characterised.
+
+dp_m2nand4_1
+   The M2CMOS NAND block of *High Speed Performance and Energy Efficient
+   256-bit CMOS Priority Encoder*, section 3B. Four separate pMOS networks of
+   1 to 4 devices evaluate, and one nMOS chain (Y3 to Y2 through L3, on to
+   Y0 and VGND through L0) is the shared keeper, so each output has exactly
+   its NAND pull-down. Each output has its own clocked precharge, and
+   ``legal`` holds L0 to L3 at their precharge level while CLK = 0. Two
+   faults swap L0 and L3, one in the layout labels alone (LVS must fail) and
+   one in schematic and layout alike (logic must fail).
+
+dp_m2nor4_1
+   The dual block with a shared pMOS chain and parallel nMOS evaluation,
+   precharged high. It is the decision stage of the pulsed variant, and its
+   ``legal`` holds G0 to G3 at their precharge level while CLK = 0.
+
+Priority cell
+-------------
+
+dp_pe4di_1
+   The footed multiple-output domino cell with dynamic inversion (the paper
+   above, section 3C). Xk falls only if Dk = 1 and no lower D is 1, and the
+   second condition comes from the lower X nodes through the Z devices. EPk is
+   a static NOR of Xk and N. Beside its non_seq setup, each D carries a
+   no-change constraint over CLK = 1 (setup to the rising edge, hold to the
+   falling edge), and an STA test shows that a dp_tspcdff_1 on the same CLK
+   driving D is flagged.
+
+   The race bench runs every D pattern with two or more ones (11 patterns),
+   with the winning D (the lowest index set) at its setup and the others
+   both early and at setup. It reports the worst held X node and the worst
+   EP over all of them against the limits of the race rows. Two faults swap
+   D0 and N, one in the layout labels alone (LVS must fail) and one in
+   schematic and layout alike (logic must fail).
+
+   Note that the standalone OpenSTA 3.1.0 reads Liberty ``nochange_*`` arcs
+   but builds no check from them. On a small hand-written library it also
+   timed a ``non_seq_setup_rising`` arc against the launching edge itself, so
+   it flagged the PHI connection as well. The STA test therefore has to flag
+   the same-edge connection and pass the PHI connection of pe16_pair, in the
+   STA that the flow uses, before the rule counts as met. In pe16_pair D
+   changes a register clock-to-Q after CLK rises, and PHI falls a clkinv_16
+   delay after it, so the hold side of the constraint has only the difference
+   as slack.
+
+Registers and latches
+---------------------
+
+dp_tspcdff_1
+   The positive-edge TSPC register with a static output inverter. Feedback
+   is added only if a corner fails the retention rows. Its Liberty setup
+   sets the deadline of the block's worst case.
+
+dp_pulsegen_1
+   Makes the pulse P after CLK rises, characterised as a stated bench of CLK
+   to P delay and P width under load. It drives at most 8 latches in any
+   block. The capture row is run with 8 dp_plat_2 as well as 8 dp_plat_1,
+   and with the extracted wire load wherever that exceeds 20 fF. The
+   chain-shortened fault must fail the capture row at ss.
+
+dp_plat_1
+   The pulsed latch of the input register of the pulsed variant. Q follows D
+   while P = 1, and setup and hold are written against P.
+
+dp_plat_2
+   The drive-2 pulsed latch of the output register of the pulsed variant.
+   There are 17 of them, 16 for the EP outputs and one that captures the
+   dp_sdl_1 valid flag on the same pulse.
+
+dp_sdl_1
+   The set-dominant latch of *High-Performance Priority Encoder for Content
+   Addressable Memories*, section 3. It catches a monotonic falling edge and
+   holds it through precharge, so it sits only on a monotonic domino node,
+   which in pe16_pair is Y3 of dp_m2nor4_1. Its output goes to a dp_plat_2,
+   never straight to the block's output.
+
+Encoder block
+-------------
+
+pe16_pair
+   Two 16-bit priority encoders side by side on one CLK, the TSPC variant
+   and the pulsed-latch variant, with a deliberate floorplan for 60 % core
+   utilisation. It holds the TSPC variant alone until the pulsed-latch cells
+   exist. The pulsed variant registers all 17 outputs like the TSPC
+   variant, and with one dp_pulsegen_1 for every 8 latches it needs 2
+   generators for the 16 input latches and 3 for the 17 output latches.
+
+   The function test samples all 17 outputs of both variants just before
+   the next CLK rising edge. On the extracted block at tt and ss, the first
+   EP change after the capture edge, less the end of the output pulse and
+   less the latch hold, must be at least 0 ps, and the latched outputs must
+   hold the right values.
+
+Fast hot corner
+---------------
+
+The ff corner (1.95 V, 100 C) leaks about ten times more than ss (453 pA of
+off-current against 40 pA) and is the worst corner for keepers and the race.
+It is added with its own Liberty as the library grows, and the keeper and
+race rows hold there as well. Schematic runs put the race dip of X1 at up to
+23 % of VDD at ff, which is already past the 20 % the race row allows.
