@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from dense_pulse import lef
+from dense_pulse import cellinfo, lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -141,3 +141,19 @@ def test_region_rects_of_an_l():
     assert region.rects() == [(0, 0, 300, 200), (100, 200, 300, 500)]
     assert region.covers(100, 0, 300, 500)
     assert not region.covers(0, 0, 300, 201)
+
+
+@pytest.mark.parametrize("name, direction", [
+    ("Y", ("OUTPUT", "SIGNAL")), ("Y1", ("OUTPUT", "SIGNAL")), ("Q", ("OUTPUT", "SIGNAL")),
+    ("EP3", ("OUTPUT", "SIGNAL")), ("P", ("OUTPUT", "SIGNAL")), ("A", ("INPUT", "SIGNAL")),
+    ("CLK", ("INPUT", "SIGNAL")), ("E", ("INPUT", "SIGNAL")), ("VGND", ("INOUT", "GROUND")),
+    ("VNB", ("INOUT", "GROUND")), ("VPB", ("INOUT", "POWER")), ("VPWR", ("INOUT", "POWER")),
+])
+def test_pin_direction(name, direction):
+    assert cellinfo.pin_direction(name) == direction
+
+
+def test_sizes_path_from_cell_name():
+    assert cellinfo.sizes_path("dp_msnor4f_1", "ROOT") == Path("ROOT/cells/msnor4f/dp_msnor4f_1.sizes.toml")
+    with pytest.raises(cellinfo.CellInfoError, match="does not follow"):
+        cellinfo.sizes_path("nor4_1")
