@@ -276,10 +276,10 @@ def rect_lines(rects, indent="        "):
     return [f"{indent}RECT {' '.join(fmt_um(v) for v in rect)} ;" for rect in rects]
 
 
-def pin_block(name, layer, rects, info, shape_abutment=False):
+def pin_block(name, layer, rects, info):
     direction, use = cellinfo.pin_direction(name)
     lines = [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-    if shape_abutment:
+    if name in cellinfo.ABUTMENT_PINS:
         lines.append("    SHAPE ABUTMENT ;")
     if direction == "INPUT":
         area = info.gate_area_nm2(name)
@@ -318,7 +318,7 @@ def macro_text(gds_path, sizes=None):
     if nwell.is_empty():
         raise LefError(f"{source}: no nwell (64/20) drawing for VPB")
 
-    # rails are the full-width met1 bands; their pin shapes must sit on them
+    # rails are the full-width met1 bands, and their pin shapes must sit on them
     rails = {
         "VGND": Region.from_rects([(0, -RAIL_HALF_WIDTH, width, RAIL_HALF_WIDTH)]),
         "VPWR": Region.from_rects([(0, CELL_HEIGHT - RAIL_HALF_WIDTH, width, CELL_HEIGHT + RAIL_HALF_WIDTH)]),
@@ -334,16 +334,16 @@ def macro_text(gds_path, sizes=None):
         if not pins[name].subtract(li1).is_empty():
             raise LefError(f"{source}: pin shape of {name} is not covered by li1 (67/20) drawing")
 
-    # hd draws no pwell either, yet its LEF gives VNB a pwell rectangle; we take the cell below the nwell
+    # hd draws no pwell either, yet its LEF gives VNB a pwell rectangle. We give the cell area below the nwell.
     nwell_y_low = nwell.bbox()[1]
     ports = {
-        "VGND": ("met1", rails["VGND"].rects(), True),
-        "VPWR": ("met1", rails["VPWR"].rects(), True),
-        "VPB": ("nwell", nwell.rects(), False),
-        "VNB": ("pwell", [(0, 0, width, nwell_y_low)], False),
+        "VGND": ("met1", rails["VGND"].rects()),
+        "VPWR": ("met1", rails["VPWR"].rects()),
+        "VPB": ("nwell", nwell.rects()),
+        "VNB": ("pwell", [(0, 0, width, nwell_y_low)]),
     }
     for name in signals:
-        ports[name] = ("li1", pins[name].rects(), False)
+        ports[name] = ("li1", pins[name].rects())
 
     pin_regions = Region()
     for name in signals:
@@ -354,8 +354,8 @@ def macro_text(gds_path, sizes=None):
     lines = [f"MACRO {cell}", "  CLASS CORE ;", f"  FOREIGN {cell} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {fmt_um(width)} BY {fmt_um(CELL_HEIGHT)} ;", "  SYMMETRY X Y R90 ;", "  SITE unithd ;"]
     for name in sorted(ports):
-        layer, rects, abutment = ports[name]
-        lines += pin_block(name, layer, rects, info, abutment)
+        layer, rects = ports[name]
+        lines += pin_block(name, layer, rects, info)
 
     lines.append("  OBS")
     for layer, region in obstructions:
