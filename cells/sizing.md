@@ -1,0 +1,31 @@
+<!-- Written by `python -m dense_pulse.sizing` from the sizing rules; do not edit. -->
+# Sizing report
+
+Widths are in um. The unit nMOS is 0.42 um and the unit pMOS is 1.38 um, from tech/unit_pmos.toml. Every minimum device and every open choice is listed in cells/sizing.log.
+
+Each row is folded into diffusion strips with every source and drain contacted. A strip of g gates is 2 x 0.27 + 0.15 + (g - 1) x 0.43 um long (strip ends, gate length, contacted poly pitch), strips stand 0.27 um apart and the outer strips 0.135 um from each cell edge. The busier row sets the width, rounded up to whole 0.46 um sites.
+
+## dp_msnor4f_1
+
+Footed low-skew MS-CMOS NOR4. Y is the NOR of A to D while CLK is high and is precharged high while CLK is low.
+
+| device | type | drain | gate | source | width | fingers | rule |
+|---|---|---|---|---|---|---|---|
+| MNA | nfet_01v8 | Y | A | foot | 0.63 | 1 x 0.63 | critical path: series with MNF, equivalent width 0.42 |
+| MNB | nfet_01v8 | Y | B | foot | 0.63 | 1 x 0.63 | critical path: series with MNF, equivalent width 0.42 |
+| MNC | nfet_01v8 | Y | C | foot | 0.63 | 1 x 0.63 | critical path: series with MNF, equivalent width 0.42 |
+| MND | nfet_01v8 | Y | D | foot | 0.63 | 1 x 0.63 | critical path: series with MNF, equivalent width 0.42 |
+| MNF | nfet_01v8 | foot | CLK | VGND | 1.26 | 2 x 0.63 | footer: at least half of MNA to MND (2.52); critical path with each input, equivalent width 0.42 |
+| MPP | pfet_01v8_hvt | Y | CLK | VPWR | 0.42 | 1 x 0.42 | precharge as one non-critical device: unit pMOS 1.38 over skew ratio 4, at least 0.42 |
+| MPA | pfet_01v8_hvt | k1 | A | VPWR | 1.38 | 2 x 0.69 | non-critical stack of 4: balanced 5.52 over skew ratio 4, at least 0.42 |
+| MPB | pfet_01v8_hvt | k2 | B | k1 | 1.38 | 2 x 0.69 | non-critical stack of 4: balanced 5.52 over skew ratio 4, at least 0.42 |
+| MPC | pfet_01v8_hvt | k3 | C | k2 | 1.38 | 2 x 0.69 | non-critical stack of 4: balanced 5.52 over skew ratio 4, at least 0.42 |
+| MPD | pfet_01v8_hvt | Y | D | k3 | 1.38 | 2 x 0.69 | non-critical stack of 4: balanced 5.52 over skew ratio 4, at least 0.42 |
+
+The p row is folded as [Y] MPP [VPWR] | [k1] MPA [VPWR] MPA [k1] MPB [k2] MPB [k1] | [k3] MPC [k2] MPC [k3] MPD [Y] MPD [k3], the n row as [foot] MNA [Y] MNB [foot] MNC [Y] MND [foot] MNF [VGND] MNF [foot]. The p row is the busier one.
+
+| width | sites | um |
+|---|---|---|
+| estimated from the p row | 12 | 5.46 |
+| sky130_fd_sc_hd__nor4_1 | 5 | 2.30 |
+| drawn layout | not drawn yet | |
