@@ -171,17 +171,19 @@ def size_msnor4f(cell, unit_pmos, drive, log):
     else:
         raise SizingError(f"{cell}: footer and data devices did not settle in {SETTLE_PASSES} passes")
     equivalent = series_width([data, footer])
+    log.append(f"{cell} MNA to MND, MNF: choice, each input-footer path is widened by one common "
+               f"factor, so the footer stays at half of the inputs it serves")
 
     devices = [Device(f"MN{name}", "nfet_01v8", "Y", name, "foot", "VNB", data,
                       f"critical path: series with MNF, equivalent width {um(equivalent)}")
                for name in inputs]
     devices.append(Device("MNF", "nfet_01v8", "foot", "CLK", "VGND", "VNB", footer,
-                          f"footer: at least half of MNA to MND ({um(data * len(inputs))}); "
-                          f"critical path with each input, equivalent width {um(equivalent)}"))
+                          f"footer: at least half of MNA to MND ({um(data * len(inputs))}), "
+                          f"critical path with each input at equivalent width {um(equivalent)}"))
 
     # precharge, left open by the rules
-    log.append(f"{cell} MPP: choice, the rules leave the precharge device open; taken as one "
-               f"non-critical device at the unit pMOS over the skew ratio, the denser choice")
+    log.append(f"{cell} MPP: choice, the precharge device is open in the rules and is taken as one "
+               f"non-critical device at the unit pMOS over the skew ratio (the denser choice)")
     precharge = skew_width(unit_pmos, ratio, f"{cell} MPP", log)
     devices.append(Device("MPP", "pfet_01v8_hvt", "Y", "CLK", "VPWR", "VPB", precharge,
                           f"precharge as one non-critical device: unit pMOS {um(unit_pmos)} "

@@ -15,7 +15,7 @@ Footed low-skew MS-CMOS NOR4. Y is the NOR of A to D while CLK is high and is pr
 | MNB | nfet_01v8 | Y | B | foot | 0.63 | 1 x 0.63 | critical path: series with MNF, equivalent width 0.42 |
 | MNC | nfet_01v8 | Y | C | foot | 0.63 | 1 x 0.63 | critical path: series with MNF, equivalent width 0.42 |
 | MND | nfet_01v8 | Y | D | foot | 0.63 | 1 x 0.63 | critical path: series with MNF, equivalent width 0.42 |
-| MNF | nfet_01v8 | foot | CLK | VGND | 1.26 | 2 x 0.63 | footer: at least half of MNA to MND (2.52); critical path with each input, equivalent width 0.42 |
+| MNF | nfet_01v8 | foot | CLK | VGND | 1.26 | 2 x 0.63 | footer: at least half of MNA to MND (2.52), critical path with each input at equivalent width 0.42 |
 | MPP | pfet_01v8_hvt | Y | CLK | VPWR | 0.42 | 1 x 0.42 | precharge as one non-critical device: unit pMOS 1.38 over skew ratio 4, at least 0.42 |
 | MPA | pfet_01v8_hvt | k1 | A | VPWR | 1.38 | 2 x 0.69 | non-critical stack of 4: balanced 5.52 over skew ratio 4, at least 0.42 |
 | MPB | pfet_01v8_hvt | k2 | B | k1 | 1.38 | 2 x 0.69 | non-critical stack of 4: balanced 5.52 over skew ratio 4, at least 0.42 |
