@@ -227,6 +227,8 @@ def edited_record(tmp_path, change):
     (lambda r: r["hand_estimate"].update(pmos_current_ua=120.89, width=1.533), "differ by more than 10 %"),
     (lambda r: r["hand_estimate"].update(width=1.5), "does not follow from its currents"),
     (lambda r: r.update(nmos_current_ua=0.185374), "check the width units"),
+    (lambda r: r.update(nmos_current_ua=99.999), "check the width units"),
+    (lambda r: r.update(nmos_current_ua=400.001), "check the width units"),
     (lambda r: r.update(width=1.385), "not a whole 0.01 um step"),
     (lambda r: r.update(below_current_ua=190.0), "do not bracket"),
 ])
@@ -254,6 +256,16 @@ def test_garbled_unit_pmos_record_is_refused(tmp_path):
         sizing.load_unit_pmos(path)
     with pytest.raises(sizing.SizingError, match="cannot read"):
         sizing.load_unit_pmos(tmp_path / "missing.toml")
+
+
+def test_search_that_did_not_close_is_refused(monkeypatch, tmp_path):
+    printed = {"in_n": 185.374e-6, "ip_w0": 133.735e-6, "lo": 136.0, "ip_lo": 184.3e-6,
+               "hi": 138.0, "ip_hi": 186.42e-6, "steps": 12.0}
+    monkeypatch.setattr(spice, "run", lambda deck, names, run_dir: printed)
+    with pytest.raises(sizing.SizingError, match="did not close to one 0.01 um step in 12 steps"):
+        sizing.search_unit_pmos(tmp_path)
+    printed["lo"] = 137.0
+    assert sizing.search_unit_pmos(tmp_path)["width"] == 1.38
 
 
 @pytest.fixture(scope="session")
