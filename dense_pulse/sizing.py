@@ -36,7 +36,7 @@ STRIP_END = 270
 STRIP_SPACE = 270
 EDGE = 135
 
-# unit pMOS search
+# unit pMOS search, bounds in 0.01 um steps
 SEARCH_LOW = 42
 SEARCH_HIGH = 400
 SEARCH_STEPS = 12
