@@ -27,9 +27,11 @@ KIT_TECHLEF = KIT_HD + "/techlef/sky130_fd_sc_hd__nom.tlef"
 KIT_LAYERS = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 KIT_MR_DECK = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
 KIT_FULL_DECK = "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
+KIT_MAGIC_TECH = "sky130A/libs.tech/magic/sky130A.tech"
 PLATFORM_TRACKS = "platforms/sky130hd/make_tracks.tcl"
 
-DECK_NAMES = {"mr": "KLayout manufacturing deck", "full": "KLayout full deck"}
+DECK_NAMES = {"mr": "KLayout manufacturing deck", "full": "KLayout full deck",
+              "magic": "Magic rules of sky130A"}
 
 # [layer] items: c4m-pdk-sky130 gds_layers key (None when c4m has none) and kit layer name
 LAYERS = (
@@ -121,8 +123,11 @@ RULES = (
     ("diff_enc_licon", ("licon.min_bottom_enclosure[difftap].first",
                         lambda p: _via_enclosure(p, "licon", "difftap", "first")),
      "licon.5", "full", None, "min"),
-    ("diff_enc_licon_end", ("licon.min_bottom_enclosure[difftap].second",
-                            lambda p: _via_enclosure(p, "licon", "difftap", "second")),
+    # c4m-pdk-sky130 gives difftap one end enclosure, which is the tap rule licon.7;
+    # diffusion alone needs licon.5c, which only Magic's rules state
+    ("diff_enc_licon_end", None, "licon.5c", "magic", "N-diffusion", "min"),
+    ("tap_enc_licon_end", ("licon.min_bottom_enclosure[difftap].second",
+                           lambda p: _via_enclosure(p, "licon", "difftap", "second")),
      "licon.7", "full", None, "min"),
     ("poly_enc_licon", ("licon.min_bottom_enclosure[poly].first",
                         lambda p: _via_enclosure(p, "licon", "poly", "first")),
@@ -337,6 +342,25 @@ def read_deck(path):
     return outputs
 
 
+MAGIC_RULE = re.compile(r'^\s*(surround|spacing|width)\s+(\S+)\s+(\S+)\s+(\d+)\b(.*?)"(.*)\((\S+)\)"\s*$',
+                        re.S)
+
+
+def read_magic_rules(path):
+    """Messages of Magic's DRC statements, each ending in its value in um like the decks'."""
+    outputs = {}
+    text = read_text(path).replace("\\\n", " ")
+    for line in text.splitlines():
+        match = MAGIC_RULE.match(line)
+        if match:
+            value = int(match.group(4)) / 1000
+            message = f"{match.group(6).strip()} : {value}um"
+            outputs.setdefault(match.group(7), []).append(message)
+    if not outputs:
+        raise SourceError(path, "no DRC rules found")
+    return outputs
+
+
 def deck_value(decks, deck, output, only):
     path, outputs = decks[deck]
     messages = [m for m in outputs.get(output, ()) if only is None or only in m]
@@ -518,6 +542,26 @@ class Measure:
         return (label.layer, label.texttype), same[0]
 
 
+def diffusion_envelope(diffusions):
+    """Extremes of the n and p diffusions over the cells, in nm, with their sources."""
+    picks = (
+        ("ndiff_max_height", "n", "tallest n diffusion", max, lambda y0, y1: y1 - y0),
+        ("pdiff_max_height", "p", "tallest p diffusion", max, lambda y0, y1: y1 - y0),
+        ("ndiff_y_low", "n", "lowest n diffusion edge", min, lambda y0, y1: y0),
+        ("pdiff_y_high", "p", "highest p diffusion edge", max, lambda y0, y1: y1),
+    )
+    items = {}
+    for key, kind, what, pick, measure in picks:
+        values = {cell: [measure(y0, y1) for k, y0, y1 in found if k == kind]
+                  for cell, found in diffusions.items()}
+        used = [cell for cell, found in values.items() if found]
+        if not used:
+            raise SourceError("hd GDS", f"no {kind} diffusion in {cell_list(diffusions)}")
+        items[key] = (pick(v for cell in used for v in values[cell]),
+                      f"hd GDS: {what} over {cell_list(used)}")
+    return items
+
+
 def measure_template(gds_path, cells, macros, site, tracks, layers):
     m = Measure(gds_path, cells, macros, layers)
     items = {}
@@ -566,20 +610,8 @@ def measure_template(gds_path, cells, macros, site, tracks, layers):
     items["areaid_sc_layer"] = (list(layers["areaid_sc"]),
                                 f"hd GDS: areaid_sc equals the LEF SIZE box in {lef_cells}")
 
-    # diffusion envelope of the reference cells
-    for key, kind, what, pick in (
-        ("ndiff_max_height", "n", "tallest n diffusion", lambda found: max(y1 - y0 for _, y0, y1 in found)),
-        ("pdiff_max_height", "p", "tallest p diffusion", lambda found: max(y1 - y0 for _, y0, y1 in found)),
-        ("ndiff_y_low", "n", "lowest n diffusion edge", lambda found: min(y0 for _, y0, _ in found)),
-        ("pdiff_y_high", "p", "highest p diffusion edge", lambda found: max(y1 for _, _, y1 in found)),
-    ):
-        per_cell = {c: [d for d in found if d[0] == kind] for c, found in diffusions.items()}
-        used = [c for c in CELLS if per_cell[c]]
-        if not used:
-            raise SourceError(gds_path, f"no {kind} diffusion in {lef_cells}")
-        values = [pick(per_cell[c]) for c in used]
-        extreme = min(values) if key.endswith("_low") else max(values)
-        items[key] = (um(extreme), f"hd GDS: {what} over {cell_list(used)}")
+    for key, item in diffusion_envelope(diffusions).items():
+        items[key] = (um(item[0]), item[1])
 
     # tracks
     for layer, prefix in (("met1", "met1"), ("li1", "li1")):
@@ -714,6 +746,8 @@ def build(args):
     macros = read_macros(lef_path, site)
     kit_layers = read_layer_names(layers_path)
     decks = {deck: (path, read_deck(path)) for deck, path in decks_paths.items()}
+    magic_path = kit_path(KIT_MAGIC_TECH)
+    decks["magic"] = (magic_path, read_magic_rules(magic_path))
     measure_layers = {key: kit_layers[kit_name] for key, _, kit_name in LAYERS}
     cells = read_gds(gds_path)
     template = measure_template(gds_path, cells, macros, site, tracks, measure_layers)
