@@ -3,12 +3,12 @@ SHELL := /bin/bash
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 CELLS := dp_msnor4f_1
-FAMILY_dp_msnor4f_1 := msnor4f
+family = $(word 2,$(subst _, ,$(1)))
 
 GDS := $(foreach c,$(CELLS),build/gds/$(c).gds)
 LEF := $(foreach c,$(CELLS),build/lef/$(c).lef)
 
-.PHONY: all setup test pytest signoff template sizing layout lef lef-commit clean
+.PHONY: all setup test check pytest signoff template sizing layout lef lef-commit clean FORCE
 
 all: layout lef
 
@@ -19,15 +19,16 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# committed tables must equal what their generators write now
 template: setup
 	$(PYTHON) tech/make_template.py --check
 
 sizing: setup
 	$(PYTHON) -m dense_pulse.sizing --check
 
-build/gds/%.gds: setup FORCE
+build/gds/%.gds: FORCE | setup
 	@mkdir -p build/gds
-	$(PYTHON) cells/$(FAMILY_$*)/layout.py $* $@
+	$(PYTHON) cells/$(call family,$*)/layout.py $* $@
 
 layout: $(GDS)
 
@@ -35,11 +36,17 @@ build/lef/%.lef: build/gds/%.gds
 	@mkdir -p build/lef
 	$(PYTHON) -m dense_pulse.lef $< $@
 
-lef: $(LEF)
+build/lef/dense_pulse.lef: $(LEF)
+	$(PYTHON) -m dense_pulse.lef --merge $@ $(LEF)
 
-# copies the rebuilt LEF over the committed views after a layout change
+lef: $(LEF) build/lef/dense_pulse.lef
+
+# copies rebuilt LEF views over the committed ones after a layout change
 lef-commit: lef
-	$(foreach c,$(CELLS),cp build/lef/$(c).lef cells/$(FAMILY_$(c))/$(c).lef;)
+	$(foreach c,$(CELLS),cp build/lef/$(c).lef cells/$(call family,$(c))/$(c).lef;)
+	cp build/lef/dense_pulse.lef lib/dense_pulse.lef
+
+check: template sizing
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -47,11 +54,9 @@ pytest: setup
 signoff: all
 	signoff run signoff/dense_pulse.toml
 
-test: all pytest signoff
-	@echo "pending rows (signoff/pending):"
+test: check all pytest signoff
+	@echo "signoff/pending, the rows not met yet:"
 	@cat signoff/pending
 
 clean:
 	rm -rf build
-
-FORCE:

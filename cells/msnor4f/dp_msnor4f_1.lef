@@ -1,0 +1,134 @@
+# Written by `python -m dense_pulse.lef` from the layout of dp_msnor4f_1; do not edit.
+VERSION 5.7 ;
+  BUSBITCHARS "[]" ;
+  DIVIDERCHAR "/" ;
+MACRO dp_msnor4f_1
+  CLASS CORE ;
+  FOREIGN dp_msnor4f_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.980 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.301500 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.290 1.095 4.800 1.285 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.301500 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.600 1.095 4.110 1.285 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.301500 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.415 1.095 2.925 1.285 ;
+    END
+  END C
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.085 1.095 0.595 1.285 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.301500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.735 1.095 2.245 1.285 ;
+    END
+  END D
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.980 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.980 1.305 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 6.170 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 5.980 2.960 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.765 1.095 1.565 1.285 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 5.980 0.085 ;
+        RECT 0.625 0.085 0.795 0.545 ;
+        RECT 0.975 0.255 4.365 0.425 ;
+        RECT 1.055 0.425 1.225 0.755 ;
+        RECT 2.055 0.425 2.225 0.545 ;
+        RECT 4.115 0.425 4.285 0.545 ;
+        RECT 0.195 0.595 0.365 0.755 ;
+        RECT 1.615 0.595 1.785 0.755 ;
+        RECT 2.485 0.595 2.655 0.755 ;
+        RECT 3.685 0.595 3.855 0.755 ;
+        RECT 4.545 0.595 4.715 0.755 ;
+        RECT 0.195 0.755 1.225 0.925 ;
+        RECT 1.395 0.755 4.715 0.925 ;
+        RECT 1.395 0.925 1.565 1.095 ;
+        RECT 0.845 1.285 1.015 2.295 ;
+        RECT 1.275 1.455 2.865 1.625 ;
+        RECT 3.685 1.455 5.575 1.625 ;
+        RECT 1.275 1.625 1.445 2.125 ;
+        RECT 2.695 1.625 2.865 2.125 ;
+        RECT 3.685 1.625 3.855 2.125 ;
+        RECT 4.545 1.625 4.715 2.125 ;
+        RECT 5.405 1.625 5.575 2.125 ;
+        RECT 0.195 1.795 0.365 2.635 ;
+        RECT 1.705 1.795 1.875 2.295 ;
+        RECT 2.265 1.795 2.435 2.295 ;
+        RECT 3.125 1.795 3.295 2.295 ;
+        RECT 4.115 1.795 4.285 2.295 ;
+        RECT 4.975 1.795 5.145 2.635 ;
+        RECT 0.845 2.295 1.875 2.465 ;
+        RECT 2.265 2.295 4.285 2.465 ;
+        RECT 0.000 2.635 5.980 2.805 ;
+  END
+END dp_msnor4f_1
+END LIBRARY
