@@ -21,6 +21,42 @@ The project needs the machine's `signoff` command, which is the library's sign-o
 
 <!-- template -->
 
+## Template
+
+Every number the layout code needs about the sky130_fd_sc_hd template is in `tech/template.toml`. The `[template]` table holds the row geometry (height, site, rails, well and implant edges, routing tracks, and the VPB and VNB label and pin layers). The `[layer]` table holds GDS layer and datatype pairs, and `[rule]` holds the design rules we draw to. Each item is a value with a `source` string that says where it came from. Layout code reads the table with `dense_pulse.template.load()`.
+
+`tech/make_template.py` writes the table. It measures the template in the kit's hd GDS and LEF on nor4_1, nand4_1, inv_1, dfxtp_1 and conb_1 and stops if the cells disagree by even 1 nm. The tracks come from the sky130hd platform's track file. Layers and rules come from c4m-pdk-sky130 and are checked against the kit's KLayout layer properties and DRC decks. Where the two differ on a rule we keep the stricter value, which today only happens for the hvtp enclosure of the pfet gate (0.18 um in the kit deck, 0.07 um in c4m-pdk-sky130). The only value typed by hand is `pin_min_width`, a design choice. After a kit or package update we regenerate it with
+
+```
+.venv/bin/python tech/make_template.py
+```
+
+and `make template` runs the same script with `--check`, which prints a diff and fails when the committed table no longer matches the kit.
+
+Note that conb_1 has no diffusion, so it is left out of the psdm edges and of the diffusion envelope (`ndiff_y_low`, `pdiff_y_high` and the two maximum heights). That envelope describes the four reference cells and not the whole library. Some hd cells go further, for example a41oi_1 starts its n diffusion at 0.195 um.
+
+### Why we draw with gdstk
+
+We first tried c4m-flexcell 0.4.7 with c4m-pdk-sky130 0.2.7. `tests/cases/flexcell_hd_canvas.py` builds a canvas the way c4m-pdk-sky130 builds its own 5.60 um one, but with the hd numbers (2.72 um height, 0.46 um grid, 0.48 um rails, nwell edge at 1.305 um), and asks it for an inverter and a flip-flop. The output below is trimmed to the boundary, pin, nwell and met1 lines.
+
+```
+$ .venv/bin/python tests/cases/flexcell_hd_canvas.py
+c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7
+inv_x1 boundary 0.000 0.000 1.380 2.720
+inv_x1 li.pin 0.000 0.000 1.380 0.480
+inv_x1 nwm -0.180 1.305 1.560 2.900
+inv_x1 li.pin 0.000 2.240 1.380 2.720
+inv_x1 li.pin 0.605 0.650 0.775 2.070
+inv_x1 li.pin 0.175 0.650 0.345 2.070
+inv_x1 m1 none
+inv_x1 m1.pin none
+dff_x1 raises AssertionError in geometry.py from_size: no message
+```
+
+The inverter is built, but not on the hd template. Its supply rails are li pins drawn inside the cell (0 to 0.48 um and 2.24 to 2.72 um), and the cell has no met1 at all. An hd cell has 0.48 um met1 rails centred on its top and bottom edges over a 0.17 um li rail, so the two cannot share a row. The nwell overhang is 0.18 um where hd uses 0.19 um. The flip-flop is not built at all, because pdkmaster is asked for a transistor rectangle without height and stops on a bare AssertionError.
+
+So we draw our cells with gdstk straight from the template table. `tests/test_flexcell.py` runs the script and fails when its output changes, so a c4m update that starts to fit the hd template shows up.
+
 <!-- sizing -->
 
 ## Sizing
