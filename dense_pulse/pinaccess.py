@@ -237,13 +237,54 @@ def evaluate(paths):
     return rows
 
 
+SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
+
+
+def netlist_ports(path):
+    """Port lists of the subcircuits in a SPICE netlist, continuation lines joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PinAccessError(f"{path}: {error.strerror}") from None
+    ports = {}
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports[words[1]] = [w for w in words[2:] if "=" not in w]
+    if not ports:
+        raise PinAccessError(f"{path}: no .subckt line")
+    return ports
+
+
+def check_ports(rows, netlist):
+    """Every signal port of each netlist subcircuit is a counted pin of that cell."""
+    counted = {}
+    for cell, pin, *_ in rows:
+        counted.setdefault(cell, set()).add(pin)
+    for cell, ports in netlist_ports(netlist).items():
+        if cell not in counted:
+            continue
+        missing = sorted(set(ports) - SUPPLIES - counted[cell])
+        extra = sorted(counted[cell] - set(ports))
+        if missing or extra:
+            raise PinAccessError(f"{cell}: netlist ports and LEF pins differ "
+                                 f"(not in the LEF: {missing or 'none'}, not in the netlist: {extra or 'none'})")
+        return cell
+    raise PinAccessError(f"{netlist}: no subcircuit of the LEF's cells")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    netlist = None
+    if len(argv) >= 2 and argv[0] == "--netlist":
+        netlist, argv = argv[1], argv[2:]
     if not argv:
-        print("usage: python -m dense_pulse.pinaccess LEF...", file=sys.stderr)
+        print("usage: python -m dense_pulse.pinaccess [--netlist SPICE] LEF...", file=sys.stderr)
         return 2
     try:
         rows = evaluate(argv)
+        if netlist:
+            check_ports(rows, netlist)
     except PinAccessError as error:
         print(f"pinaccess: {error}", file=sys.stderr)
         return 1

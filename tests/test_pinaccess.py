@@ -88,3 +88,38 @@ def test_missing_file_fails(tmp_path):
 
 def test_no_arguments_fails():
     assert run().returncode != 0
+
+
+# the netlist binds the count to the circuit that signoff simulates
+
+def write_netlist(tmp_path, ports):
+    path = tmp_path / "cell.spice"
+    path.write_text(f"* test\n.subckt dp_patwoab_1 {ports}\n+ VPWR\n.ends\n")
+    return path
+
+
+def test_netlist_ports_match(tmp_path):
+    netlist = write_netlist(tmp_path, "A B VGND VNB VPB")
+    result = run("--netlist", netlist, CASES / "lef_two_pins_ab.lef")
+    assert last_figure(result) >= 0
+
+
+@pytest.mark.parametrize("ports", ["A VGND VPB VNB", "A B C VGND VNB VPB"])
+def test_netlist_ports_differ_fails(tmp_path, ports):
+    netlist = write_netlist(tmp_path, ports)
+    result = run("--netlist", netlist, CASES / "lef_two_pins_ab.lef")
+    assert result.returncode == 1
+    assert "netlist ports and LEF pins differ" in result.stderr
+
+
+def test_netlist_of_another_cell_fails(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt dp_other_1 A VGND VPWR\n.ends\n")
+    result = run("--netlist", netlist, CASES / "lef_two_pins_ab.lef")
+    assert result.returncode == 1
+    assert "no subcircuit of the LEF's cells" in result.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = run("--netlist", tmp_path / "absent.spice", CASES / "lef_two_pins_ab.lef")
+    assert result.returncode == 1
