@@ -25,7 +25,7 @@ The project needs the machine's `signoff` command, which is the library's sign-o
 
 Every number the layout code needs about the sky130_fd_sc_hd template is in `tech/template.toml`. The `[template]` table holds the row geometry (height, site, rails, well and implant edges, routing tracks, and the VPB and VNB label and pin layers). The `[layer]` table holds GDS layer and datatype pairs, and `[rule]` holds the design rules we draw to. Each item is a value with a `source` string that says where it came from. Layout code reads the table with `dense_pulse.template.load()`.
 
-`tech/make_template.py` writes the table. It measures the template in the kit's hd GDS and LEF on nor4_1, nand4_1, inv_1, dfxtp_1 and conb_1 and stops if the cells disagree by even 1 nm. The tracks come from the sky130hd platform's track file. Layers and rules come from c4m-pdk-sky130 and are checked against the kit's KLayout layer properties and DRC decks. Where the two differ on a rule we keep the stricter value, which today only happens for the hvtp enclosure of the pfet gate (0.18 um in the kit deck, 0.07 um in c4m-pdk-sky130). The only value typed by hand is `pin_min_width`, a design choice. After a kit or package update we regenerate it with
+`tech/make_template.py` writes the table. It measures the template in the kit's hd GDS and LEF on nor4_1, nand4_1, inv_1, dfxtp_1 and conb_1 and stops if the cells disagree by even 1 nm. The tracks come from the sky130hd platform's track file. Layers and rules come from c4m-pdk-sky130 and are checked against the kit's KLayout layer properties and DRC decks. Where the two differ on a rule we keep the stricter value, which today only happens for the hvtp enclosure of the pfet gate (0.18 um in the kit deck, 0.07 um in c4m-pdk-sky130). c4m-pdk-sky130 gives diffusion and tap a single end enclosure of licon, the 0.12 um tap rule licon.7, so `tap_enc_licon_end` keeps that value and `diff_enc_licon_end` takes licon.5c (0.06 um) from the kit's Magic rules, the only kit deck that states it. The only value typed by hand is `pin_min_width`, a design choice. After a kit or package update we regenerate it with
 
 ```
 .venv/bin/python tech/make_template.py
