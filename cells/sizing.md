@@ -28,4 +28,4 @@ The p row is folded as [Y] MPP [VPWR] | [k1] MPA [VPWR] MPA [k1] MPB [k2] MPB [k
 |---|---|---|
 | estimated from the p row | 12 | 5.46 |
 | sky130_fd_sc_hd__nor4_1 | 5 | 2.30 |
-| drawn layout | not drawn yet | |
+| drawn layout (LEF) | 13 | 5.98 |
