@@ -107,7 +107,7 @@ it, and the case stands in ``signoff/pending`` until then.
      - moderate
      - The ff corner is added with its own Liberty as the library grows, and
        the keeper and race rows then hold there too.
-     - Pending row dense_pulse:plan:corner:ff until the ff Liberty exists.
+     - Pending row plan:corner:ff until the ff Liberty exists.
    * - Sizing by the paper's rules costs area. With a unit pMOS of 1.37 to
        1.49 um, dp_msnor4f_1 needs about 12 sites against 5 for nor4_1, and
        dp_m2nand4_1 about 22.
@@ -116,8 +116,20 @@ it, and the case stands in ``signoff/pending`` until then.
        series-equivalent width, the sizing script prints each cell's width
        beside its kit counterpart, and the denser layout is taken wherever
        the rules leave a choice.
-     - The sizing report of every cell and the comparison with the kit, added
-       by the comparison work. No spec row.
+     - The sizing report ``cells/sizing.md``, which sets each cell's drawn
+       width beside its kit counterpart (dp_msnor4f_1 is drawn in 13 sites
+       against 5 for nor4_1, with the 1.38 um unit pMOS of the sizing run),
+       and the comparison with the kit, added by the comparison work. No spec
+       row.
+   * - c4m-pdk-sky130 gives diffusion and tap one end enclosure of licon,
+       0.12 um, which is the tap rule licon.7. Drawn to it, the p row of
+       dp_msnor4f_1 no longer fits 13 sites.
+     - minor
+     - The template generator takes the diffusion end enclosure from licon.5c
+       (0.06 um) in the kit's Magic rules and keeps the tap value under its
+       own name.
+     - ``tests/test_template.py`` (generator output equals the committed
+       table) and signoff ``drc`` on every cell.
    * - The valid flag of the pulsed variant runs a vector ahead of its EP
        outputs, because dp_sdl_1 is followed by no latch. With a vector
        D5 = 1 at edge 0 and zero at T, a register at 2T samples EP5 = 1 with
@@ -131,7 +143,7 @@ it, and the case stands in ``signoff/pending`` until then.
      - Block function test on the pulsed variant with that sampling point
        (spec rows block_function_mismatches and block_function_vectors),
        added by the pulsed-variant block work. Pending row
-       dense_pulse:plan:case:valid_flag_alignment.
+       plan:case:valid_flag_alignment.
    * - Nothing in the Liberty of dp_pe4di_1 asks D to stay stable during
        evaluation. A dp_tspcdff_1 on the same CLK changes D (old D3 = 1, new
        D0 = 1) a clock-to-Q after CLK rises, X3 has already fallen and cannot
@@ -144,7 +156,7 @@ it, and the case stands in ``signoff/pending`` until then.
        and the Liberty form of the check depends on what the flow's OpenSTA
        times (see the page on parts not built yet).
      - The STA test of dp_pe4di_1, added by dp_pe4di_1's work on the
-       characteriser. Pending row dense_pulse:plan:case:pe4di_d_nochange.
+       characteriser. Pending row plan:case:pe4di_d_nochange.
    * - The race row only races against X0 (D0 to D3 = 1), so X1 and X2 never
        fall and their Z devices never block. With D0 = D1 = 0 and
        D2 = D3 = 1, X2 falls through a longer stack while X3 discharges, a
@@ -157,7 +169,7 @@ it, and the case stands in ``signoff/pending`` until then.
        case is not simulated yet.
      - The race bench of dp_pe4di_1 behind spec rows race_x_dp_pe4di_1 and
        race_ep_dp_pe4di_1, added by dp_pe4di_1's work. Pending row
-       dense_pulse:plan:case:race_all_patterns.
+       plan:case:race_all_patterns.
    * - No figure checks that the output pulse of the pulsed variant ends
        before EP precharges. The output latches open after CLK rises while
        PHI falls, so if EP0 falls 300 ps after the edge and the pulse ends at
@@ -171,7 +183,7 @@ it, and the case stands in ``signoff/pending`` until then.
        not simulated yet.
      - The output-pulse-end figure of the worst-case bench, added by the
        pulsed-variant block work. Pending row
-       dense_pulse:plan:case:output_pulse_end.
+       plan:case:output_pulse_end.
    * - The pulse generator is signed off driving 8 dp_plat_1 and 20 fF, but
        in the block it drives 16 latches and the wire across 16 cells. The
        slower edges eat the 1.3 margin, first at ss, and the worst-case bench
@@ -184,4 +196,4 @@ it, and the case stands in ``signoff/pending`` until then.
      - spec row capture_ratio and its dp_plat_2 run, added by the
        pulsed-latch cells' work, and the latch count per generator in the
        block generator, added by the pulsed-variant block work. Pending row
-       dense_pulse:plan:case:pulsegen_load.
+       plan:case:pulsegen_load.
