@@ -123,3 +123,13 @@ def test_netlist_of_another_cell_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     result = run("--netlist", tmp_path / "absent.spice", CASES / "lef_two_pins_ab.lef")
     assert result.returncode == 1
+
+
+def test_committed_cell_against_hand_count():
+    # By hand: each pin of dp_msnor4f_1 is 0.51 um wide and 0.19 um tall on the
+    # track y = 1.19. A 0.17 um mcon fits on one horizontal track, and on one or
+    # two vertical tracks (0.51 - 0.17 = 0.34, one pitch), so the least is 1.
+    result = run(ROOT / "cells/msnor4f/dp_msnor4f_1.lef")
+    assert last_figure(result) == 1
+    counts = [int(line.split()[2]) for line in result.stdout.splitlines()[1:-1]]
+    assert len(counts) == 6 and set(counts) == {1}

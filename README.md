@@ -4,6 +4,34 @@ dense-pulse is a small add-on library for sky130_fd_sc_hd. It gives designers of
 
 <!-- design -->
 
+## Design
+
+The library's first cell is dp_msnor4f_1, the footed low-skew MS-CMOS NOR4 of section 3A of the paper, which the encoder uses as its lookahead stage. While CLK is 0 the gate precharges Y to 1 through a clocked pMOS, and the footer keeps the pull-down off whatever the inputs do. While CLK is 1 the inputs may only rise, and any input at 1 pulls Y down through its nMOS and the footer. The pull-up of a static NOR4 is still there, scaled down by the skew ratio, and serves as the keeper that holds Y high against leakage and noise.
+
+| port | direction | function |
+|---|---|---|
+| A, B, C, D | input | data, monotonic (rising only) while CLK = 1 |
+| CLK | input | evaluate while 1, precharge while 0 |
+| Y | output | !(A \| B \| C \| D) while CLK = 1, 1 while CLK = 0 |
+| VPWR, VGND | supply | met1 rails shared with the row |
+| VPB, VNB | body | nwell and substrate, tied by the row's hd tap cells |
+
+The devices come from the size table `cells/msnor4f/dp_msnor4f_1.sizes.toml` (see Sizing below). The inputs are 0.63 um nfet_01v8 over a 1.26 um footer, so every critical path drives like the 0.42 um unit nMOS. The keeper stack is four 1.38 um pfet_01v8_hvt in series, each folded into two 0.69 um fingers. The precharge device is 0.42 um.
+
+The layout is drawn by `cells/msnor4f/layout.py` with the gdstk routines of `dense_pulse/draw.py`, on the hd template of `tech/template.toml`. It is 13 sites (5.98 um) wide, against 5 sites for sky130_fd_sc_hd__nor4_1. In the p row each keeper device has its two fingers side by side, so each input's poly is one U over a single n gate, and three diffusion strips hold the precharge device with D, then C, then B and A. The stack's inner nodes are strapped in li1 below and above the p contacts. In the n row the footer pair sits under the precharge gate, so one poly column carries CLK to both. The inputs sit in two strips whose Y contacts share one li1 strap and whose footer contacts share another. Every signal pin is an li1 bar 0.51 um wide on the horizontal met1 track at y = 1.19 um, so each pin holds a whole mcon on a vertical track at all 17 placement offsets. The cell has no taps, like the hd cells, and its rails, wells and implants follow hd's, so it abuts hd cells in both flips.
+
+| view | file | written by |
+|---|---|---|
+| schematic | `cells/msnor4f/dp_msnor4f_1.spice` | `python -m dense_pulse.sizing`, from the size table |
+| layout | `build/gds/dp_msnor4f_1.gds` (not committed) | `cells/msnor4f/layout.py` |
+| LEF | `cells/msnor4f/dp_msnor4f_1.lef`, merged in `lib/dense_pulse.lef` | `python -m dense_pulse.lef`, from the built GDS (`make lef-commit` copies them) |
+| Verilog | `cells/msnor4f/dp_msnor4f_1.v` | written by hand, functional only |
+
+### Sign-off status
+
+`make test` ends in `SIGNOFF OPEN`. On the run named in the CI timing table below, drc (KLayout and Magic), abutment, lvs, pex, lef, original, lock and rebuilt passed for dp_msnor4f_1, and so did the spec row pin_access_cell (1 on-grid access point on every pin, at least 1 required). The checks that need Liberty (logic, liberty and arcs), the routed block and every other spec row stand in `signoff/pending` with their reasons, together with the cells, faults and block of the plan that are not built yet. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track.
+
+
 ## Setting up and testing
 
 Two commands set up a fresh machine and test it:
@@ -18,6 +46,21 @@ make test       # rebuilds every cell and view, runs our tests, then `signoff ru
 The project needs the machine's `signoff` command, which is the library's sign-off. Only its last line, `SIGNOFF PASS`, means the library is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
 <!-- tools -->
+
+## Tools
+
+The project needs these tools of the machine, and `.ci/run` installs the Debian packages that the build itself calls (make, patch, rsync):
+
+| tool | used for |
+|---|---|
+| `signoff` | the library's sign-off (`signoff run signoff/dense_pulse.toml`); only its last line `SIGNOFF PASS` is signed off |
+| ngspice | the unit pMOS run and the schematic load test |
+| Icarus Verilog (`iverilog`, `vvp`) | the Verilog model's test |
+| the sky130A kit under `$PDK_ROOT` | hd GDS, LEF and the kit's DRC rules for the template, device models |
+| the sky130hd platform under `$FLOW_HOME` | the routing track file for the template |
+
+Python packages are pinned in `requirements.txt`: gdstk draws, c4m-pdk-sky130 supplies design-rule values, c4m-flexcell is kept for the test that records why we do not draw with it, and pytest runs the tests.
+
 
 <!-- template -->
 
