@@ -129,3 +129,43 @@ The unit pMOS comes from one ngspice process (`python -m dense_pulse.sizing --un
 The report estimates each cell's width from a fold of its busier row into diffusion strips and sets it beside the kit counterpart's width from the kit LEF. Once a drawn layout's LEF is committed as `cells/<family>/<cell>.lef`, the report also gives the drawn width, so the generator must be rerun after that commit.
 
 <!-- budget -->
+
+## CI budget
+
+CI must end within 60 minutes on a 2-core machine, and we plan for 50. The table gives each step of `make test` as timed on 2026-12-20 in a fresh clone of main at commit d7afd03, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME. `signoff run` runs its checks in parallel, so its per-check times (from its `report.json`) add up to more than its wall time.
+
+| step | command | 2 cores |
+|---|---|---|
+| apt lists and packages | `apt-get update`, `apt-get install make patch rsync python3-venv` (already installed) | 4 s |
+| Python set-up | `make setup` (pip from an empty cache) | 42 s |
+| template check | `make template` | 6 s |
+| sizing check | `make sizing` | 0.2 s |
+| layout | `make layout` | 0.3 s |
+| LEF | `make lef` | 0.8 s |
+| extraction | `signoff extract signoff/dense_pulse.toml dp_msnor4f_1` | 2 s |
+| our tests | `make pytest` (147 tests) | 39 s |
+| `signoff run`, wall | | 13 s |
+| of which drc (KLayout and Magic) | | 8.1 s |
+| abutment (15 junctions in 7 rows) | | 11.5 s |
+| lvs, pex, lef, original | | 1.4, 1.5, 2.1, 1.3 s |
+| spec (pin-access bench at two corners) | | 8.3 s |
+| logic, liberty, arcs, rebuilt | open or trivial without Liberty | under 1 s |
+| total | | about 1.8 minutes |
+
+The whole of `.ci/run` on all 8 cores of the same machine took 86 s after its apt step.
+
+### Estimate for the whole library
+
+The plan has 11 cells and one routed block. From the run above and the plan's own figures, on 2 cores:
+
+| step | estimate | basis |
+|---|---|---|
+| set-up | 2 min | measured 46 s, plus margin for a cold apt |
+| layouts, LEF, extraction | 1 min | 3 s per cell measured |
+| characterisation, 11 cells at 2 corners | 20 to 25 min | not measured yet; 22 ngspice processes of 8 to 10 s model load, about 400 transients of 0.1 to 0.5 s per cell and corner, and capped bisections, on 2 workers |
+| block place and route | 6 min | the plan's budget, not measured yet |
+| our tests and block benches | 4 min | 39 s measured, plus Icarus on 2,137 vectors and the extracted worst case at 2 corners |
+| `signoff run` | 8 to 10 min | drc about 8 s per cell, abutment growing with about 400 junctions, logic, liberty and arcs at both corners, the routed block's DRC and LVS, and 6 planted faults |
+| total | 41 to 48 min | against 60 |
+
+Characterisation dominates, then `signoff run`, whose cost grows with the abutment array and the faults, each of which rebuilds and checks a copy. Sign-off of the drawn views is cheap: one cell's drc, lvs, pex, lef and original took under 10 s of wall time. The characterisation work times dp_pe4di_1 at both corners and sets this estimate again from that run.
