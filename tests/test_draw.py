@@ -1,0 +1,38 @@
+import pytest
+
+from dense_pulse.draw import Cell, nm
+
+
+def test_grid():
+    assert nm(0.005) == 5
+    assert nm(1.305) == 1305
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        nm(0.1234)
+
+
+def test_pin_width_limit():
+    cell = Cell("dp_test_1", 3)
+    cell.pin("A", 0.085, 1.095, 0.595, 1.285)
+    with pytest.raises(ValueError, match="less than 0.51"):
+        cell.pin("B", 0.765, 1.095, 1.27, 1.285)
+
+
+def test_empty_rectangle_fails():
+    cell = Cell("dp_test_1", 3)
+    with pytest.raises(ValueError, match="empty li1 rectangle"):
+        cell.rect("li1", 0.5, 0.2, 0.5, 0.4)
+
+
+def test_frame_rails_span_the_cell(tmp_path):
+    import gdstk
+
+    cell = Cell("dp_test_1", 3)
+    cell.frame()
+    path = tmp_path / "frame.gds"
+    cell.write(str(path))
+    top = gdstk.read_gds(str(path)).top_level()[0]
+    rails = [[round(v, 3) for corner in p.bounding_box() for v in corner]
+             for p in top.polygons if (p.layer, p.datatype) == (68, 20)]
+    assert sorted(rails) == [[0.0, -0.24, 1.38, 0.24], [0.0, 2.48, 1.38, 2.96]]
+    mcons = [p for p in top.polygons if (p.layer, p.datatype) == (67, 44)]
+    assert len(mcons) == 6
