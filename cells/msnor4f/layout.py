@@ -70,30 +70,37 @@ def draw(cell_name, out_path):
 
     lay.frame()
 
-    # vertical plan: li1 levels and contact rows
+    # vertical plan: two li1 strap levels in each row, pins between the rows
+    enc = v("li_enc_licon_end")
     rail_li_top = v("rail_li1_width") / 2
+    rail_li_low = lay.height - rail_li_top
     n_strap_low = (rail_li_top + li_space, rail_li_top + li_space + lc)
     n_diff = (n_strap_low[0], n_strap_low[0] + wn)
     n_licon_low = n_diff[0] + v("diff_enc_licon")
-    n_licon_high = n_licon_low + 0.38
-    n_strap_high = (n_licon_high + lc + 0.08 - lc, n_licon_high + lc + 0.08)
+    n_licon_high = n_strap_low[1] + li_space + enc
+    n_strap_high = (n_licon_high + enc, n_licon_high + lc + enc)
     assert n_diff[1] >= n_licon_high + lc + v("diff_enc_licon") - 1e-9, "n fingers too narrow"
 
-    pin_row = (n_strap_high[1] + li_space, n_strap_high[1] + li_space + 0.19)
+    p_strap_high = (rail_li_low - li_space - lc, rail_li_low - li_space)
+    p_licon = p_strap_high[0] - li_space - enc - lc
+    p_strap_low = (p_licon - enc - li_space - lc, p_licon - enc - li_space)
+    pin_row = (n_strap_high[1] + li_space, p_strap_low[0] - li_space)
+
+    # the pins must hold a whole mcon on the horizontal track that crosses them
+    track = v("met1_y_offset") + v("met1_y_pitch") * 3
+    half = v("mcon_size") / 2
+    assert pin_row[0] <= track - half + 1e-9 and track + half <= pin_row[1] + 1e-9
     poly_licon_y = pin_row[0]
     pad = (poly_licon_y - v("poly_enc_licon"), poly_licon_y + lc + v("poly_enc_licon"))
 
-    p_strap_low = (pin_row[1] + li_space, pin_row[1] + li_space + lc)
-    p_licon = p_strap_low[1] + li_space + 0.08
-    p_diff_low = 1.77
-    p_strap_high = (p_licon + lc + 0.08 + li_space, p_licon + lc + 0.08 + li_space + lc)
-    rail_li_low = lay.height - rail_li_top
-    assert p_strap_high[1] + li_space <= rail_li_low + 1e-9
+    # p diffusion hangs from hd's highest p edge
+    p_diff_low = v("pdiff_y_high") - wk
     assert p_diff_low <= p_licon - v("diff_enc_licon") + 1e-9
     u_bar = (p_diff_low - v("poly_diff_space") - gl, p_diff_low - v("poly_diff_space"))
+    assert u_bar[0] - pad[1] >= v("poly_space") - 1e-9
 
     # strips: p row
-    s3 = Strip(lay, edge, [("c", "t0"), ("g", "PRE"), ("c", "t1", 0.5), ("g", "D1"),
+    s3 = Strip(lay, edge, [("c", "t0"), ("g", "PRE"), ("c", "t1", 2 * v("diff_past_poly")), ("g", "D1"),
                            ("c", "t2"), ("g", "D2"), ("c", "t3")])
     s2 = Strip(lay, s3.x1 + v("diff_space"), [("c", "s0"), ("g", "C1"), ("c", "s1"),
                                                ("g", "C2"), ("c", "s2")])
@@ -127,15 +134,15 @@ def draw(cell_name, out_path):
             lay.licon(x, n_licon_low)
         if kind in ("high", "both"):
             lay.licon(x, n_licon_high)
-        bottom = n_strap_low[0] if kind != "high" else n_licon_high - 0.08
-        top = n_strap_high[1] if kind != "low" else n_licon_low + lc + 0.08
+        bottom = n_strap_low[0] if kind != "high" else n_licon_high - enc
+        top = n_strap_high[1] if kind != "low" else n_licon_low + lc + enc
         lay.rect("li1", x, bottom, x + lc, top)
 
     n_contact(n2.contact["u0"], "high")
     n_contact(n2.contact["u2"], "both")
     x = n2.contact["u1"]
     lay.licon(x, n_licon_low)
-    lay.rect("li1", x, 0, x + lc, n_licon_low + lc + 0.08)
+    lay.rect("li1", x, 0, x + lc, n_licon_low + lc + enc)
     for strip in (n1b, n1a):
         for name, x in strip.contact.items():
             n_contact(x, "high" if name.startswith("y") else "low")
@@ -143,9 +150,9 @@ def draw(cell_name, out_path):
     def p_contact(x, down, top=None):
         lay.licon(x, p_licon)
         if down:
-            lay.rect("li1", x, p_strap_low[0], x + lc, p_licon + lc + 0.08)
+            lay.rect("li1", x, p_strap_low[0], x + lc, p_licon + lc + enc)
         else:
-            lay.rect("li1", x, p_licon - 0.08, x + lc, top or p_strap_high[1])
+            lay.rect("li1", x, p_licon - enc, x + lc, top or p_strap_high[1])
 
     p_contact(s3.contact["t0"], False, rail_li_low + 0.01)
     p_contact(s1.contact["q3"], False, rail_li_low + 0.01)
@@ -163,7 +170,7 @@ def draw(cell_name, out_path):
     lay.rect("li1", s2.contact["s0"], p_strap_high[0], s1.contact["q1"] + lc, p_strap_high[1])
     lay.rect("li1", n2.contact["u0"], n_strap_high[0], n2.contact["u2"] + lc, n_strap_high[1])
     # the ends reach past their licons, which the strap covers by only 0.04 below
-    lay.rect("li1", n2.contact["u2"] - 0.08, n_strap_low[0], n1a.contact["f1"] + lc + 0.08,
+    lay.rect("li1", n2.contact["u2"] - enc, n_strap_low[0], n1a.contact["f1"] + lc + enc,
              n_strap_low[1])
     y_left = n2.contact["u2"] + lc + li_space
     lay.rect("li1", y_left, n_strap_high[0], n1a.contact["y3"] + lc, n_strap_high[1])
@@ -190,12 +197,13 @@ def draw(cell_name, out_path):
         lay.rect("poly", strip.gate[g], n_poly[0], strip.gate[g] + gl, pad[0] + 0.01)
 
     # pads, poly contacts and pins on the pin row
-    enc = v("poly_enc_licon_end")
+    poly_enc = v("poly_enc_licon_end")
     npc_enc = v("npc_enc_licon")
     lay.rect("npc", 0, poly_licon_y - npc_enc, lay.width, poly_licon_y + lc + npc_enc)
 
     def pin_at(net, licon_x, pad_x0, pad_x1, pin_x0, leg_x=None):
-        lay.rect("poly", min(pad_x0, licon_x - enc), pad[0], max(pad_x1, licon_x + lc + enc), pad[1])
+        lay.rect("poly", min(pad_x0, licon_x - poly_enc), pad[0], max(pad_x1, licon_x + lc + poly_enc),
+                 pad[1])
         if leg_x is not None:
             lay.rect("poly", leg_x, pad[1] - 0.01, leg_x + gl, u_bar[1])
         lay.licon(licon_x, poly_licon_y)
