@@ -11,18 +11,19 @@ strap above and whose foot contacts share one below.
 
 import pathlib
 import sys
-import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from dense_pulse.draw import Cell  # noqa: E402
+from dense_pulse.schematic import parse_table  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 SITES = {"dp_msnor4f_1": 13}
 
 
 def devices(cell):
-    table = tomllib.loads((HERE / f"{cell}.sizes.toml").read_text())
+    path = HERE / f"{cell}.sizes.toml"
+    table = parse_table(path.read_text(), str(path))
     return {d["name"]: d for d in table["device"]}
 
 
