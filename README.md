@@ -2,8 +2,6 @@
 
 dense-pulse is a small add-on library for sky130_fd_sc_hd. It gives designers of CAM match resolution and arbiters the clocked priority-encode gates of *High Speed Performance and Energy Efficient 256-bit CMOS Priority Encoder* (MS-CMOS lookahead gates, M2CMOS decision blocks and the dynamic-inversion priority cell), and later the single-phase registers and pulsed latches that feed them. Every cell is drawn on the hd template, so it sits in hd rows, abuts hd cells on both sides and shares their taps.
 
-<!-- design -->
-
 ## Design
 
 The library's first cell is dp_msnor4f_1, the footed low-skew MS-CMOS NOR4 of section 3A of the paper, which the encoder uses as its lookahead stage. While CLK is 0 the gate precharges Y to 1 through a clocked pMOS, and the footer keeps the pull-down off whatever the inputs do. While CLK is 1 the inputs may only rise, and any input at 1 pulls Y down through its nMOS and the footer. The pull-up of a static NOR4 is still there, scaled down by the skew ratio, and serves as the keeper that holds Y high against leakage and noise.
@@ -29,8 +27,7 @@ The layout is drawn by `cells/msnor4f/layout.py` with the gdstk routines of `den
 
 ### Sign-off status
 
-`make test` ends in `SIGNOFF OPEN`. On the run named in the CI timing table below, drc (KLayout and Magic), abutment, lvs, pex, lef, original, lock and rebuilt passed for dp_msnor4f_1, and so did the spec row pin_access_cell (1 on-grid access point on every pin, at least 1 required). The checks that need Liberty (logic, liberty and arcs), the routed block and every other spec row stand in `signoff/pending` with their reasons, together with the cells, faults and block of the plan that are not built yet. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track.
-
+`make test` ends in `SIGNOFF OPEN`. On the run named in the CI timing table below, drc (KLayout and Magic), abutment, lvs, pex, lef, original and rebuilt passed for dp_msnor4f_1, and so did the spec row pin_access_cell (1 on-grid access point on every pin, at least 1 required). The checks that need Liberty (logic, liberty and arcs), the routed block and every other spec row stand in `signoff/pending` with their reasons, together with the cells, faults and block of the plan that are not built yet. The lock check passed in the work tree, where the locked files lie beside the project. The timed clone lay in a scratch folder without them, so lock was not applicable there. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track.
 
 ## Setting up and testing
 
@@ -45,8 +42,6 @@ make test       # rebuilds every cell and view, runs our tests, then `signoff ru
 
 The project needs the machine's `signoff` command, which is the library's sign-off. Only its last line, `SIGNOFF PASS`, means the library is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
-<!-- tools -->
-
 ## Tools
 
 The project needs these tools of the machine, and `.ci/run` installs the Debian packages that the build itself calls (make, patch, rsync):
@@ -60,9 +55,6 @@ The project needs these tools of the machine, and `.ci/run` installs the Debian 
 | the sky130hd platform under `$FLOW_HOME` | the routing track file for the template |
 
 Python packages are pinned in `requirements.txt`: gdstk draws, c4m-pdk-sky130 supplies design-rule values, c4m-flexcell is kept for the test that records why we do not draw with it, and pytest runs the tests.
-
-
-<!-- template -->
 
 ## Template
 
@@ -100,8 +92,6 @@ The inverter is built, but not on the hd template. Its supply rails are li pins 
 
 So we draw our cells with gdstk straight from the template table. `tests/test_flexcell.py` runs the script and fails when its output changes, so a c4m update that starts to fit the hd template shows up.
 
-<!-- sizing -->
-
 ## Sizing
 
 Each cell has one size table, `cells/<family>/<cell>.sizes.toml`, which lists every device with its nets, total width, finger count and the rule that set it. The schematic writer and the layout generator both read this table by device name, so the schematic is never derived from the layout. `python -m dense_pulse.sizing` writes the tables, the schematics `cells/<family>/<cell>.spice`, the log `cells/sizing.log` and the report `cells/sizing.md`. With `--check` it rebuilds them in memory and prints a diff if a committed file differs (`make sizing` runs this, and so do the tests).
@@ -127,8 +117,6 @@ The unit pMOS comes from one ngspice process (`python -m dense_pulse.sizing --un
 `dense_pulse/spice.py` runs each deck with `ngspice -b` in its own folder under `build/`, next to a `.spiceinit` with the kit's settings and one thread. It raises on a non-zero exit, on any error line, and on a wanted value that is missing, printed twice or unreadable.
 
 The report estimates each cell's width from a fold of its busier row into diffusion strips and sets it beside the kit counterpart's width from the kit LEF. Once a drawn layout's LEF is committed as `cells/<family>/<cell>.lef`, the report also gives the drawn width, so the generator must be rerun after that commit.
-
-<!-- budget -->
 
 ## CI budget
 
