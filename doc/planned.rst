@@ -1,7 +1,7 @@
 Parts not built yet
 ===================
 
-Only dp_msnor4f_1 is being built now. The cells below, the encoder block and
+Only dp_msnor4f_1 is built so far. The cells below, the encoder block and
 the fast hot corner follow the library plan, and each carries rules that the
 locked specification rows do not state. A rule binds from the day its part is
 started, and until then the part stands in ``signoff/pending``. None of the
