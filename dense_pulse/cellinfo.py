@@ -17,9 +17,6 @@ POWER_PINS = {
 # only the rails abut; the body pins do not
 ABUTMENT_PINS = {"VGND", "VPWR"}
 
-OUTPUT_PREFIXES = ("Y", "Q", "EP", "P")
-
-
 class CellInfoError(Exception):
     pass
 
@@ -39,18 +36,20 @@ class CellInfo:
     ports: tuple
     devices: tuple
     path: Path
+    outputs: tuple = ()
 
     def gate_area_nm2(self, port):
         return sum(d.w_nm * d.l_nm for d in self.devices if d.gate == port)
 
+    def pin_direction(self, name):
+        """(DIRECTION, USE) of a port as the LEF writes them, outputs as the size table lists them.
 
-def pin_direction(name):
-    """Return (DIRECTION, USE) of a port as the LEF writes them."""
-    if name in POWER_PINS:
-        return POWER_PINS[name]
-    if name.startswith(OUTPUT_PREFIXES):
-        return ("OUTPUT", "SIGNAL")
-    return ("INPUT", "SIGNAL")
+        Names alone cannot tell, because P is the output of the pulse generator and an
+        input of the pulsed latches.
+        """
+        if name in POWER_PINS:
+            return POWER_PINS[name]
+        return ("OUTPUT", "SIGNAL") if name in self.outputs else ("INPUT", "SIGNAL")
 
 
 def is_signal(name):
@@ -90,4 +89,5 @@ def read_sizes(path):
         devices.append(Device(entry["name"], entry["gate"], schematic.to_nm(entry["w"], f"{what} w"),
                               schematic.to_nm(entry["l"], f"{what} l")))
 
-    return CellInfo(table["cell"], table["family"], tuple(ports), tuple(devices), path)
+    return CellInfo(table["cell"], table["family"], tuple(ports), tuple(devices), path,
+                    tuple(table["outputs"]))

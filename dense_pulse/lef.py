@@ -277,7 +277,7 @@ def rect_lines(rects, indent="        "):
 
 
 def pin_block(name, layer, rects, info):
-    direction, use = cellinfo.pin_direction(name)
+    direction, use = info.pin_direction(name)
     lines = [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
     if name in cellinfo.ABUTMENT_PINS:
         lines.append("    SHAPE ABUTMENT ;")

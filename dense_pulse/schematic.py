@@ -37,6 +37,9 @@ def parse_table(text, source="size table"):
     ports = table["ports"]
     if not isinstance(ports, list) or not ports or not all(isinstance(p, str) for p in ports):
         raise SchematicError(f"{source}: ports must be a non-empty list of names")
+    outputs = table.get("outputs")
+    if not isinstance(outputs, list) or not outputs or not set(outputs) <= set(ports):
+        raise SchematicError(f"{source}: outputs must be a non-empty list of the cell's ports")
     if not isinstance(table["device"], list) or not table["device"]:
         raise SchematicError(f"{source}: device must be a non-empty array of tables")
 

@@ -146,6 +146,7 @@ class CellSpec:
     family: str
     description: str
     ports: tuple
+    outputs: tuple
     counterpart: str
     drive: int
     sizer: object
@@ -209,7 +210,7 @@ CELLS = (
              description="Footed low-skew MS-CMOS NOR4. Y is the NOR of A to D while CLK is high "
                          "and is precharged high while CLK is low.",
              ports=("A", "B", "C", "D", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"),
-             counterpart="sky130_fd_sc_hd__nor4_1", drive=1, sizer=size_msnor4f,
+             outputs=("Y",), counterpart="sky130_fd_sc_hd__nor4_1", drive=1, sizer=size_msnor4f,
              p_strips=(("MPP",), ("MPA", "MPA", "MPB", "MPB"), ("MPC", "MPC", "MPD", "MPD")),
              n_strips=(("MNA", "MNB", "MNC", "MND", "MNF", "MNF"),)),
 )
@@ -527,6 +528,7 @@ def size_table_text(spec, unit_pmos, devices):
         f'cell = "{spec.name}"',
         f'family = "{spec.family}"',
         "ports = [" + ", ".join(f'"{port}"' for port in spec.ports) + "]",
+        "outputs = [" + ", ".join(f'"{port}"' for port in spec.outputs) + "]",
         f"unit_nmos = {um(UNIT_NMOS)}",
         f"unit_pmos = {um(unit_pmos)}",
         f'kit_counterpart = "{spec.counterpart}"',

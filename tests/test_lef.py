@@ -143,14 +143,23 @@ def test_region_rects_of_an_l():
     assert not region.covers(0, 0, 300, 201)
 
 
+def small_cell(outputs):
+    return cellinfo.CellInfo("dp_test_1", "test", (), (), Path("test"), outputs)
+
+
 @pytest.mark.parametrize("name, direction", [
-    ("Y", ("OUTPUT", "SIGNAL")), ("Y1", ("OUTPUT", "SIGNAL")), ("Q", ("OUTPUT", "SIGNAL")),
-    ("EP3", ("OUTPUT", "SIGNAL")), ("P", ("OUTPUT", "SIGNAL")), ("A", ("INPUT", "SIGNAL")),
-    ("CLK", ("INPUT", "SIGNAL")), ("E", ("INPUT", "SIGNAL")), ("VGND", ("INOUT", "GROUND")),
-    ("VNB", ("INOUT", "GROUND")), ("VPB", ("INOUT", "POWER")), ("VPWR", ("INOUT", "POWER")),
+    ("Y", ("OUTPUT", "SIGNAL")), ("A", ("INPUT", "SIGNAL")), ("CLK", ("INPUT", "SIGNAL")),
+    ("VGND", ("INOUT", "GROUND")), ("VNB", ("INOUT", "GROUND")), ("VPB", ("INOUT", "POWER")),
+    ("VPWR", ("INOUT", "POWER")),
 ])
 def test_pin_direction(name, direction):
-    assert cellinfo.pin_direction(name) == direction
+    assert small_cell(("Y",)).pin_direction(name) == direction
+
+
+def test_direction_follows_the_size_table_not_the_name():
+    # P is an input of a pulsed latch and the output of the pulse generator
+    assert small_cell(("Q",)).pin_direction("P") == ("INPUT", "SIGNAL")
+    assert small_cell(("P",)).pin_direction("P") == ("OUTPUT", "SIGNAL")
 
 
 def test_sizes_path_from_cell_name():

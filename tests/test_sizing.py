@@ -301,6 +301,8 @@ def test_schematic_lines_follow_table():
     ('type = "nfet_01v8"', 'type = "nfet_nokit"', "unknown type"),
     ('bulk = "VNB"', "", "key 'bulk' missing"),
     ("w = 0.63 ", "w = 0.6325 ", "not a positive whole number of nm"),
+    ('outputs = ["Y"]\n', "", "outputs must be"),
+    ('outputs = ["Y"]', 'outputs = ["Z"]', "outputs must be"),
 ])
 def test_bad_size_table_is_refused(old, new, message):
     text = TABLE.read_text()

@@ -2,6 +2,7 @@
 cell = "dp_testinv_1"
 family = "testinv"
 ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+outputs = ["Y"]
 unit_nmos = 0.42
 unit_pmos = 1.0
 
