@@ -197,3 +197,12 @@ it, and the case stands in ``signoff/pending`` until then.
        pulsed-latch cells' work, and the latch count per generator in the
        block generator, added by the pulsed-variant block work. Pending row
        plan:case:pulsegen_load.
+   * - In the TSPC variant the unfooted dp_msnand4_1 that gives COUT
+       precharges one stage after PHI falls, sooner than the EP outputs, so
+       the hold margin at the 17th output register may be below the 277 ps
+       quoted for EP. Found by reading the plan, not simulated yet.
+     - moderate
+     - None yet. The worst-case bench on the extracted block measures the
+       capture hold margin of every output register, COUT included.
+     - The worst-case bench of pe16_pair, added by the block's worst-case
+       work. Pending row plan:case:cout_hold_tspc.

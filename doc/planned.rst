@@ -112,7 +112,10 @@ pe16_pair
    the next CLK rising edge. On the extracted block at tt and ss, the first
    EP change after the capture edge, less the end of the output pulse and
    less the latch hold, must be at least 0 ps, and the latched outputs must
-   hold the right values.
+   hold the right values. The same bench measures the capture hold margin
+   of every output register of the TSPC variant, COUT included. The
+   unfooted dp_msnand4_1 precharges one stage after PHI falls, sooner than
+   the EP outputs, so its margin may be smaller than the 277 ps of EP.
 
 Fast hot corner
 ---------------
