@@ -5,18 +5,24 @@ from pathlib import Path
 
 import gdstk
 
-from dense_pulse import cellinfo
+from dense_pulse import cellinfo, template
 
-CELL_HEIGHT = 2720
-SITE_WIDTH = 460
-RAIL_HALF_WIDTH = 240
+TEMPLATE = template.load()
 
-# sky130 gds layers
-AREAID_SC = (81, 4)
-LI1, LI1_PIN, LI1_LABEL = (67, 20), (67, 16), (67, 5)
-MET1, MET1_PIN, MET1_LABEL = (68, 20), (68, 16), (68, 5)
-NWELL, NWELL_PIN, NWELL_LABEL = (64, 20), (64, 16), (64, 5)
-PWELL_PIN, PWELL_LABEL = (122, 16), (64, 59)
+
+def template_nm(key):
+    return round(TEMPLATE.value(key) * 1000)
+
+
+CELL_HEIGHT = template_nm("cell_height")
+SITE_WIDTH = template_nm("site_width")
+RAIL_HALF_WIDTH = template_nm("rail_met1_width") // 2
+
+AREAID_SC = TEMPLATE.layer("areaid_sc")
+LI1, LI1_PIN, LI1_LABEL = (TEMPLATE.layer(n) for n in ("li1", "li1_pin", "li1_label"))
+MET1, MET1_PIN, MET1_LABEL = (TEMPLATE.layer(n) for n in ("met1", "met1_pin", "met1_label"))
+NWELL, NWELL_PIN, NWELL_LABEL = (TEMPLATE.layer(n) for n in ("nwell", "nwell_pin", "nwell_label"))
+PWELL_PIN, PWELL_LABEL = TEMPLATE.layer("pwell_pin"), TEMPLATE.layer("pwell_label")
 
 HEADER = 'VERSION 5.7 ;\n  BUSBITCHARS "[]" ;\n  DIVIDERCHAR "/" ;\n'
 

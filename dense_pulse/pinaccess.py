@@ -4,16 +4,19 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dense_pulse.cellinfo import is_signal
-from dense_pulse.lef import Region, SITE_WIDTH
+import math
 
-# sky130hd met1 tracks, both directions
-TRACK_PITCH = 340
-TRACK_OFFSET = 170
-MCON_HALF = 85
+from dense_pulse.cellinfo import POWER_PINS, is_signal
+from dense_pulse.lef import Region, SITE_WIDTH, template_nm
+
+# sky130hd met1 tracks, the same pitch and offset in both directions
+TRACK_PITCH = template_nm("met1_x_pitch")
+TRACK_OFFSET = template_nm("met1_x_offset")
+assert (TRACK_PITCH, TRACK_OFFSET) == (template_nm("met1_y_pitch"), template_nm("met1_y_offset"))
+MCON_HALF = template_nm("mcon_size") // 2
 
 # site positions x0 = 460 k repeat their track offsets after 17 sites
-PLACEMENTS = 17
+PLACEMENTS = math.lcm(SITE_WIDTH, TRACK_PITCH) // SITE_WIDTH
 
 
 class PinAccessError(Exception):
@@ -237,9 +240,6 @@ def evaluate(paths):
     return rows
 
 
-SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
-
-
 def netlist_ports(path):
     """Port lists of the subcircuits in a SPICE netlist, continuation lines joined."""
     try:
@@ -264,7 +264,7 @@ def check_ports(rows, netlist):
     for cell, ports in netlist_ports(netlist).items():
         if cell not in counted:
             continue
-        missing = sorted(set(ports) - SUPPLIES - counted[cell])
+        missing = sorted(set(ports) - set(POWER_PINS) - counted[cell])
         extra = sorted(counted[cell] - set(ports))
         if missing or extra:
             raise PinAccessError(f"{cell}: netlist ports and LEF pins differ "
