@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from dense_pulse import schematic, spice
+from dense_pulse import schematic, spice, template
 
 PROJECT_ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "python -m dense_pulse.sizing"
@@ -19,22 +19,31 @@ GENERATOR = f"`{COMMAND}`"
 UNIT_PMOS_FILE = Path("tech") / "unit_pmos.toml"
 KIT_LEF = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
 
+TEMPLATE = template.load()
+
+
+def template_nm(key):
+    return round(TEMPLATE.value(key) * 1000)
+
+
 # widths and lengths in nm
 GRID = 5
 UNIT_NMOS = 420
 MINIMUM = 420
-LENGTH = 150
-MAX_FINGER = {"nfet_01v8": 650, "pfet_01v8_hvt": 1000}
+LENGTH = template_nm("gate_min_l")
+MAX_FINGER = {"nfet_01v8": template_nm("ndiff_max_height"),
+              "pfet_01v8_hvt": template_nm("pdiff_max_height")}
 SKEW_RATIO = {"ms": 4, "m2": 2}
 KEEPER_PERCENT = 10
 SETTLE_PASSES = 4
 
-# fold estimate of a row
-SITE = 460
-POLY_PITCH = 430
-STRIP_END = 270
-STRIP_SPACE = 270
-EDGE = 135
+# fold estimate of a row: contacted poly pitch, diffusion from its end to the first gate
+SITE = template_nm("site_width")
+POLY_PITCH = LENGTH + 2 * template_nm("licon_gate_space") + template_nm("licon_size")
+STRIP_END = (template_nm("diff_enc_licon_end") + template_nm("licon_size")
+             + template_nm("licon_gate_space"))
+STRIP_SPACE = template_nm("diff_space")
+EDGE = STRIP_SPACE // 2
 
 # unit pMOS search, bounds in 0.01 um steps
 SEARCH_LOW = 42
@@ -554,9 +563,10 @@ def size_table_text(spec, unit_pmos, devices):
 
 FORMULA = (
     "Each row is folded into diffusion strips with every source and drain contacted. "
-    "A strip of g gates is 2 x 0.27 + 0.15 + (g - 1) x 0.43 um long (strip ends, gate length, "
-    "contacted poly pitch), strips stand 0.27 um apart and the outer strips 0.135 um from "
-    "each cell edge. The busier row sets the width, rounded up to whole 0.46 um sites."
+    f"A strip of g gates is 2 x {um(STRIP_END)} + {um(LENGTH)} + (g - 1) x {um(POLY_PITCH)} um "
+    "long (strip ends, gate length, contacted poly pitch), strips stand "
+    f"{um(STRIP_SPACE)} um apart and the outer strips {um(EDGE)} um from each cell edge. "
+    f"The busier row sets the width, rounded up to whole {um(SITE)} um sites."
 )
 
 

@@ -158,8 +158,10 @@ def test_estimate_picks_busier_row_in_both_orders():
 
 
 def test_estimate_of_msnor4f():
-    assert sizing.row_width([1, 4, 4]) == 5460
-    assert sizing.estimate_width({"p": [1, 4, 4], "n": [6]}) == ("p", 5460, 12)
+    # by hand: strips of 1, 4 and 4 gates are 0.72, 2.01 and 2.01 um (ends of
+    # 0.06 + 0.17 + 0.055), with two gaps of 0.27 and two edges of 0.135: 5.55 um
+    assert sizing.row_width([1, 4, 4]) == 5550
+    assert sizing.estimate_width({"p": [1, 4, 4], "n": [6]}) == ("p", 5550, 13)
 
 
 def test_fold_that_cannot_abut_is_refused():
@@ -384,7 +386,7 @@ def test_report_names_drawn_width_once_a_lef_exists(tmp_path):
         "MACRO dp_msnor4f_1\n  CLASS CORE ;\n  SIZE 5.060 BY 2.720 ;\nEND dp_msnor4f_1\n")
     report = sizing.generate(tmp_path)[Path("cells") / "sizing.md"]
     assert "| drawn layout (LEF) | 11 | 5.06 |" in report
-    assert "| estimated from the p row | 12 | 5.46 |" in report
+    assert "| estimated from the p row | 13 | 5.55 |" in report
     assert "| sky130_fd_sc_hd__nor4_1 | 5 | 2.30 |" in report
 
 

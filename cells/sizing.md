@@ -3,7 +3,7 @@
 
 Widths are in um. The unit nMOS is 0.42 um and the unit pMOS is 1.38 um, from tech/unit_pmos.toml. Every minimum device and every open choice is listed in cells/sizing.log.
 
-Each row is folded into diffusion strips with every source and drain contacted. A strip of g gates is 2 x 0.27 + 0.15 + (g - 1) x 0.43 um long (strip ends, gate length, contacted poly pitch), strips stand 0.27 um apart and the outer strips 0.135 um from each cell edge. The busier row sets the width, rounded up to whole 0.46 um sites.
+Each row is folded into diffusion strips with every source and drain contacted. A strip of g gates is 2 x 0.285 + 0.15 + (g - 1) x 0.43 um long (strip ends, gate length, contacted poly pitch), strips stand 0.27 um apart and the outer strips 0.135 um from each cell edge. The busier row sets the width, rounded up to whole 0.46 um sites.
 
 ## dp_msnor4f_1
 
@@ -26,6 +26,6 @@ The p row is folded as [Y] MPP [VPWR] | [k1] MPA [VPWR] MPA [k1] MPB [k2] MPB [k
 
 | width | sites | um |
 |---|---|---|
-| estimated from the p row | 12 | 5.46 |
+| estimated from the p row | 13 | 5.55 |
 | sky130_fd_sc_hd__nor4_1 | 5 | 2.30 |
 | drawn layout (LEF) | 13 | 5.98 |
