@@ -1,6 +1,7 @@
 # Sizing rules of the dense-pulse cells, and the writer of their size tables, schematics and report
 import argparse
 import difflib
+import importlib.util
 import math
 import os
 import re
@@ -163,66 +164,27 @@ class CellSpec:
     n_strips: tuple
 
 
-def size_msnor4f(cell, unit_pmos, drive, log):
-    """Footed low-skew MS-CMOS NOR4: data nMOS over a clocked footer, precharge pMOS, pull-up stack."""
-    target = UNIT_NMOS * drive
-    inputs = "ABCD"
-    ratio = SKEW_RATIO["ms"]
-
-    # critical network, each input in series with the footer
-    data = target
-    footer = footer_width(0, [data] * len(inputs))
-    for _ in range(SETTLE_PASSES):
-        data, footer = widen_path([data, footer], target)
-        raised = footer_width(footer, [data] * len(inputs))
-        if raised == footer:
-            break
-        footer = raised
-    else:
-        raise SizingError(f"{cell}: footer and data devices did not settle in {SETTLE_PASSES} passes")
-    equivalent = series_width([data, footer])
-    log.append(f"{cell} MNA to MND, MNF: choice, each input-footer path is widened by one common "
-               f"factor, so the footer stays at half of the inputs it serves")
-
-    devices = [Device(f"MN{name}", "nfet_01v8", "Y", name, "foot", "VNB", data,
-                      f"critical path: series with MNF, equivalent width {um(equivalent)}")
-               for name in inputs]
-    devices.append(Device("MNF", "nfet_01v8", "foot", "CLK", "VGND", "VNB", footer,
-                          f"footer: at least half of MNA to MND ({um(data * len(inputs))}), "
-                          f"critical path with each input at equivalent width {um(equivalent)}"))
-
-    # precharge, left open by the rules
-    log.append(f"{cell} MPP: choice, the precharge device is open in the rules and is taken as one "
-               f"non-critical device at the unit pMOS over the skew ratio (the denser choice)")
-    precharge = skew_width(unit_pmos, ratio, f"{cell} MPP", log)
-    devices.append(Device("MPP", "pfet_01v8_hvt", "Y", "CLK", "VPWR", "VPB", precharge,
-                          f"precharge as one non-critical device: unit pMOS {um(unit_pmos)} "
-                          f"over skew ratio {ratio}, at least {um(MINIMUM)}"))
-
-    # non-critical pull-up stack
-    balanced = unit_pmos * len(inputs)
-    stack = [("MPA", "k1", "A", "VPWR"), ("MPB", "k2", "B", "k1"),
-             ("MPC", "k3", "C", "k2"), ("MPD", "Y", "D", "k3")]
-    for name, drain, gate, source in stack:
-        width = skew_width(balanced, ratio, f"{cell} {name}", log)
-        devices.append(Device(name, "pfet_01v8_hvt", drain, gate, source, "VPB", width,
-                              f"non-critical stack of {len(inputs)}: balanced {um(balanced)} "
-                              f"over skew ratio {ratio}, at least {um(MINIMUM)}"))
-
-    for device in devices:
-        device.split()
-    return devices
+def family_modules(root=PROJECT_ROOT):
+    """The sizer module of every family folder, in name order."""
+    modules = []
+    for path in sorted(Path(root, "cells").glob("*/sizer.py")):
+        name = f"cells.{path.parent.name}.sizer"
+        module = sys.modules.get(name)
+        if module is None:
+            loader = importlib.util.spec_from_file_location(name, path)
+            module = importlib.util.module_from_spec(loader)
+            sys.modules[name] = module
+            loader.loader.exec_module(module)
+        modules.append(module)
+    return modules
 
 
-CELLS = (
-    CellSpec(name="dp_msnor4f_1", family="msnor4f",
-             description="Footed low-skew MS-CMOS NOR4. Y is the NOR of A to D while CLK is high "
-                         "and is precharged high while CLK is low.",
-             ports=("A", "B", "C", "D", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"),
-             outputs=("Y",), counterpart="sky130_fd_sc_hd__nor4_1", drive=1, sizer=size_msnor4f,
-             p_strips=(("MPP",), ("MPA", "MPA", "MPB", "MPB"), ("MPC", "MPC", "MPD", "MPD")),
-             n_strips=(("MNA", "MNB", "MNC", "MND", "MNF", "MNF"),)),
-)
+def cell_specs(root=PROJECT_ROOT):
+    specs = [spec for module in family_modules(root) for spec in module.CELLS]
+    names = [spec.name for spec in specs]
+    if len(set(names)) != len(names):
+        raise SizingError(f"a cell is listed by two family sizers: {sorted(names)}")
+    return specs
 
 
 # fold estimate
@@ -607,7 +569,7 @@ def generate(root=PROJECT_ROOT):
     log = [f"# Written by {GENERATOR} from the sizing rules; do not edit."]
     outputs = {}
     sections = []
-    for spec in CELLS:
+    for spec in cell_specs(root):
         devices = spec.sizer(spec.name, unit_pmos, spec.drive, log)
         folds = check_fold(spec, devices)
         table_text = size_table_text(spec, unit_pmos, devices)

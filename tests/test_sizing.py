@@ -15,6 +15,10 @@ SCHEMATIC = ROOT / "cells" / "msnor4f" / "dp_msnor4f_1.spice"
 UNIT_PMOS = ROOT / "tech" / "unit_pmos.toml"
 
 
+def family(name):
+    return {module.__name__: module for module in sizing.family_modules()}[f"cells.{name}.sizer"]
+
+
 def unit_record():
     return tomllib.loads(UNIT_PMOS.read_text())
 
@@ -118,7 +122,7 @@ def test_off_grid_device_is_refused():
 
 def test_msnor4f_drive_1():
     log = []
-    devices = {d.name: d for d in sizing.size_msnor4f("dp_msnor4f_1", 1380, 1, log)}
+    devices = {d.name: d for d in family("msnor4f").size_msnor4f("dp_msnor4f_1", 1380, 1, log)}
     for name in ("MNA", "MNB", "MNC", "MND"):
         assert (devices[name].width, devices[name].fingers) == (630, 1)
     assert (devices["MNF"].fingers, devices["MNF"].finger_width) == (2, 630)
@@ -130,11 +134,36 @@ def test_msnor4f_drive_1():
 
 
 def test_msnor4f_drive_2_doubles_critical_network_only():
-    devices = {d.name: d for d in sizing.size_msnor4f("dp_msnor4f_2", 1380, 2, [])}
+    devices = {d.name: d for d in family("msnor4f").size_msnor4f("dp_msnor4f_2", 1380, 2, [])}
     assert devices["MNA"].width == 1260
     assert devices["MNF"].width == 2520
     assert devices["MPP"].width == 420
     assert devices["MPA"].width == 1380
+
+
+def test_msnand4_drive_1():
+    log = []
+    devices = {d.name: d for d in family("msnand4").size_msnand4("dp_msnand4_1", 1380, 1, log)}
+    for name in ("MPA", "MPB", "MPC", "MPD"):
+        assert (devices[name].width, devices[name].fingers, devices[name].finger_width) == (1380, 2, 690)
+        assert (devices[name].drain, devices[name].source) == ("Y", "VPWR")
+    chain = [(devices[n].drain, devices[n].source) for n in ("MNA", "MNB", "MNC", "MND")]
+    assert chain == [("Y", "s1"), ("s1", "s2"), ("s2", "s3"), ("s3", "VGND")]
+    assert all(devices[n].width == 420 for n in ("MNA", "MNB", "MNC", "MND", "MNP", "MNI", "MPI"))
+    assert (devices["MNP"].gate, devices["MNI"].drain, devices["MPI"].drain) == ("CLKB", "CLKB", "CLKB")
+    assert sum("minimum by a tie" in line for line in log) == 4
+    assert any("MNP: minimum wins" in line for line in log)
+
+
+def test_msnand4_critical_pmos_follows_unit_pmos():
+    devices = {d.name: d for d in family("msnand4").size_msnand4("dp_msnand4_1", 1490, 1, [])}
+    assert devices["MPA"].width == 1490
+    assert devices["MNA"].width == 420
+
+
+def test_every_cell_is_listed_once():
+    names = [spec.name for spec in sizing.cell_specs()]
+    assert sorted(names) == ["dp_msnand4_1", "dp_msnor4f_1", "dp_msnor4f_2"]
 
 
 def test_committed_table_matches_brief_nets():
@@ -165,8 +194,8 @@ def test_estimate_of_msnor4f():
 
 
 def test_fold_that_cannot_abut_is_refused():
-    devices = sizing.size_msnor4f("dp_msnor4f_1", 1380, 1, [])
-    spec = sizing.CELLS[0]
+    devices = family("msnor4f").size_msnor4f("dp_msnor4f_1", 1380, 1, [])
+    spec = family("msnor4f").CELLS[0]
     broken = sizing.CellSpec(**{**spec.__dict__,
                                 "p_strips": (("MPP",), ("MPA", "MPB", "MPA", "MPB"),
                                              ("MPC", "MPC", "MPD", "MPD"))})
@@ -175,8 +204,8 @@ def test_fold_that_cannot_abut_is_refused():
 
 
 def test_fold_missing_a_finger_is_refused():
-    devices = sizing.size_msnor4f("dp_msnor4f_1", 1380, 1, [])
-    spec = sizing.CELLS[0]
+    devices = family("msnor4f").size_msnor4f("dp_msnor4f_1", 1380, 1, [])
+    spec = family("msnor4f").CELLS[0]
     broken = sizing.CellSpec(**{**spec.__dict__, "n_strips": (("MNA", "MNB", "MNC", "MND", "MNF"),)})
     with pytest.raises(sizing.SizingError, match="n row fold places fingers"):
         sizing.check_fold(broken, devices)
@@ -345,14 +374,10 @@ def run_sizing(*arguments):
 
 
 def copy_outputs(tmp_path):
-    for relative in ("tech/unit_pmos.toml", "cells/sizing.log", "cells/sizing.md",
-                     "cells/msnor4f/dp_msnor4f_1.sizes.toml", "cells/msnor4f/dp_msnor4f_1.spice"):
-        target = tmp_path / relative
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / relative, target)
-    lef = ROOT / "cells" / "msnor4f" / "dp_msnor4f_1.lef"
-    if lef.exists():
-        shutil.copy(lef, tmp_path / "cells" / "msnor4f")
+    (tmp_path / "tech").mkdir()
+    shutil.copy(UNIT_PMOS, tmp_path / "tech")
+    shutil.copytree(ROOT / "cells", tmp_path / "cells",
+                    ignore=shutil.ignore_patterns("__pycache__", "layout.py"))
 
 
 def test_check_passes_on_committed_outputs():
