@@ -264,6 +264,103 @@ def draw_drive_1(lay, dev, rows):
     lay.pin("Y", y_pin_x0, rows.pin_row[0], y_left + lc, rows.pin_row[1])
 
 
+def draw_drive_2(lay, dev, rows):
+    v = lay.v
+    lc, gl, li_space, enc, edge = rows.lc, rows.gl, rows.li_space, rows.enc, rows.edge
+    poly_space = v("poly_space")
+    inputs = "DCBA"
+    for name in ("MNA", "MNB", "MNC", "MND", "MPA", "MPB", "MPC", "MPD"):
+        assert dev[name]["fingers"] == 2, name
+    assert dev["MPP"]["fingers"] == 1
+    footer = dev["MNF"]["fingers"]
+    assert footer % 2 == 0
+
+    s3, s2, s1 = rows.keeper_row()
+    p_gates = {"D": (s3.gate["D1"], s3.gate["D2"]), "C": (s2.gate["C1"], s2.gate["C2"]),
+               "B": (s1.gate["B1"], s1.gate["B2"]), "A": (s1.gate["A1"], s1.gate["A2"])}
+
+    # strips: footer fingers between foot and ground contacts, then every input finger
+    items = [("c", "u0")]
+    for k in range(footer):
+        items += [("g", f"F{k}"), ("c", f"u{k + 1}")]
+    feet = Strip(lay, edge, items)
+    items = []
+    for k, name in enumerate(inputs):
+        items += [("c", f"y{k}"), ("g", f"{name}1"), ("c", f"f{k}"), ("g", f"{name}2")]
+    items.append(("c", f"y{len(inputs)}"))
+    data = Strip(lay, feet.x1 + v("diff_space"), items)
+    assert data.x1 + edge <= lay.width + 1e-9, "n row does not fit"
+    for strip in (feet, data):
+        lay.rect("diff", strip.x0, rows.n_diff[0], strip.x1, rows.n_diff[1])
+
+    # n contacts: foot on the upper strap over the footer, on the lower one under the inputs
+    last = f"u{footer}"
+    for name, x in feet.contact.items():
+        if int(name[1:]) % 2:
+            rows.ground_contact(x)
+        else:
+            rows.n_contact(x, "both" if name == last else "high")
+    for name, x in data.contact.items():
+        rows.n_contact(x, "high" if name.startswith("y") else "low")
+
+    # n li1 straps
+    low, high = rows.n_strap_low, rows.n_strap_high
+    lay.rect("li1", feet.contact["u0"], high[0], feet.contact[last] + lc, high[1])
+    # the ends reach past their licons, which the strap covers by only 0.04 below
+    lay.rect("li1", feet.contact[last] - enc, low[0], data.contact[f"f{len(inputs) - 1}"] + lc + enc,
+             low[1])
+    y_left = data.contact["y0"]
+    lay.rect("li1", y_left, high[0], data.contact[f"y{len(inputs)}"] + lc, high[1])
+    lay.rect("li1", y_left, high[1] - 0.01, y_left + lc, rows.pin_row[1])
+
+    # n gates
+    for k in range(footer):
+        x = feet.gate[f"F{k}"]
+        lay.rect("poly", x, rows.n_poly[0], x + gl, rows.pad[1])
+    for name in inputs:
+        for x in (data.gate[f"{name}1"], data.gate[f"{name}2"]):
+            lay.rect("poly", x, rows.n_poly[0], x + gl, rows.pad[0] + 0.01)
+
+    # pads, poly contacts and pins, packed from the left
+    rows.npc()
+    pin_w = v("pin_min_width")
+    poly_enc = v("poly_enc_licon_end")
+
+    def place(pad_low, pad_high, left):
+        """Licon and pin x for a pad spanning pad_low..pad_high, with the pin left of `left`."""
+        licon = round(max(pad_low + poly_enc, left + enc), 3)
+        assert licon + lc + poly_enc <= pad_high + 1e-9, "poly contact leaves its pad"
+        pin_x0 = round(max(left, licon + lc / 2 - pin_w / 2), 3)
+        assert licon + lc + enc <= pin_x0 + pin_w + 1e-9, "poly contact leaves its pin"
+        return licon, pin_x0
+
+    clk_high = max(feet.gate[f"F{footer - 1}"], s3.gate["PRE"]) + gl
+    licon, pin_x0 = place(poly_space / 2, clk_high, li_space / 2)
+    rows.pin_at("CLK", licon, min(feet.gate["F0"], s3.gate["PRE"]), clk_high, pin_x0)
+
+    # Y pin from the p column at t1 to the n column at y0
+    y_pin_x0 = pin_x0 + pin_w + li_space
+    assert y_pin_x0 <= s3.contact["t1"]
+    lay.pin("Y", y_pin_x0, rows.pin_row[0], y_left + lc, rows.pin_row[1])
+
+    # each U meets its pad through a leg just clear of the pad to its left
+    pad_right, pin_right = clk_high, y_left + lc
+    next_u = {"D": s2.gate["C1"], "C": s1.gate["B1"], "B": s1.gate["A1"], "A": lay.width}
+    for name in inputs:
+        leg = round(pad_right + poly_space, 3)
+        u_left, u_right = p_gates[name][0], p_gates[name][1] + gl
+        assert u_left <= leg <= data.gate[f"{name}1"], f"{name} leg"
+        assert leg + gl + poly_space <= next_u[name] + 1e-9, f"{name} leg"
+        if leg + gl > u_right:
+            lay.rect("poly", u_right - 0.01, rows.u_bar[0], leg + gl, rows.u_bar[1])
+        pad_high = data.gate[f"{name}2"] + gl
+        licon, pin_x0 = place(leg, pad_high, pin_right + li_space)
+        rows.pin_at(name, licon, leg, pad_high, pin_x0, leg)
+        pad_right = max(pad_high, licon + lc + poly_enc)
+        pin_right = pin_x0 + pin_w
+    assert pin_right + li_space / 2 <= lay.width + 1e-9, "pins do not fit"
+
+
 def draw(cell_name, out_path):
     lay = Cell(cell_name, SITES[cell_name])
     dev = devices(cell_name)
