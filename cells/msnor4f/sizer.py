@@ -67,7 +67,7 @@ CELLS = (
                          "and footer of dp_msnor4f_1.",
              ports=("A", "B", "C", "D", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"),
              outputs=("Y",), counterpart="sky130_fd_sc_hd__nor4_2", drive=2, sizer=size_msnor4f,
-             p_strips=(("MPP",), ("MPA", "MPA", "MPB", "MPB"), ("MPC", "MPC", "MPD", "MPD")),
-             n_strips=(("MNF", "MNF", "MNF", "MNF"), ("MNA", "MNA", "MNB", "MNB"),
-                       ("MNC", "MNC", "MND", "MND"))),
+             p_strips=(("MPP", "MPD", "MPD"), ("MPC", "MPC"), ("MPB", "MPB", "MPA", "MPA")),
+             n_strips=(("MNF", "MNF", "MNF", "MNF"),
+                       ("MND", "MND", "MNC", "MNC", "MNB", "MNB", "MNA", "MNA"))),
 )

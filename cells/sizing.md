@@ -73,10 +73,10 @@ Footed low-skew MS-CMOS NOR4 of drive 2, with twice the critical network and foo
 | MPC | pfet_01v8_hvt | k3 | C | k2 | 1.38 | 2 x 0.69 | non-critical stack of 4: balanced 5.52 over skew ratio 4, at least 0.42 |
 | MPD | pfet_01v8_hvt | Y | D | k3 | 1.38 | 2 x 0.69 | non-critical stack of 4: balanced 5.52 over skew ratio 4, at least 0.42 |
 
-The p row is folded as [Y] MPP [VPWR] | [k1] MPA [VPWR] MPA [k1] MPB [k2] MPB [k1] | [k3] MPC [k2] MPC [k3] MPD [Y] MPD [k3], the n row as [foot] MNF [VGND] MNF [foot] MNF [VGND] MNF [foot] | [Y] MNA [foot] MNA [Y] MNB [foot] MNB [Y] | [Y] MNC [foot] MNC [Y] MND [foot] MND [Y]. The n row is the busier one.
+The p row is folded as [VPWR] MPP [Y] MPD [k3] MPD [Y] | [k3] MPC [k2] MPC [k3] | [k1] MPB [k2] MPB [k1] MPA [VPWR] MPA [k1], the n row as [foot] MNF [VGND] MNF [foot] MNF [VGND] MNF [foot] | [Y] MND [foot] MND [Y] MNC [foot] MNC [Y] MNB [foot] MNB [Y] MNA [foot] MNA [Y]. The n row is the busier one.
 
 | width | sites | um |
 |---|---|---|
-| estimated from the n row | 15 | 6.84 |
+| estimated from the n row | 14 | 6.28 |
 | sky130_fd_sc_hd__nor4_2 | 10 | 4.60 |
-| drawn layout | not drawn yet | |
+| drawn layout (LEF) | 14 | 6.44 |
