@@ -1,0 +1,284 @@
+# Keeper margin of a clocked gate: data inputs nudged towards evaluation while CLK = 1
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from dense_pulse import cellinfo, spice
+
+NS = 1e-9
+
+# stimulus, in ns
+PRECHARGE_NS = 10.0
+EDGE_NS = 0.1
+NOISE_DELAY_NS = 10.0
+NOISE_HOLD_NS = 500.0
+EVALUATE_NS = 1000.0
+AFTER_NS = 2.0
+MAX_STEP_NS = 1.0
+
+NOISE_FRACTION = 0.25
+LOAD_FARAD = 10e-15
+
+# one side of a time point's rounding in the wrdata file
+STEP_SLACK_NS = 1e-5
+
+SUPPLY_LEVELS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+
+
+class KeeperError(Exception):
+    pass
+
+
+def evaluate_window():
+    """Start and end of the evaluate phase, in ns: the starts of the CLK edges."""
+    return PRECHARGE_NS, PRECHARGE_NS + EVALUATE_NS
+
+
+def noise_window():
+    """Start and end of the data inputs' noise level, in ns, edges included."""
+    start = PRECHARGE_NS + NOISE_DELAY_NS
+    return start, start + EDGE_NS + NOISE_HOLD_NS + EDGE_NS
+
+
+def levels(held, vdd):
+    """(non-evaluating, noise) levels of a data input in volts, for an output held high or low."""
+    if held == "high":
+        return 0.0, NOISE_FRACTION * vdd
+    if held == "low":
+        return vdd, (1 - NOISE_FRACTION) * vdd
+    raise KeeperError(f"held level must be high or low, not {held!r}")
+
+
+def held_pct(volts, vdd, held):
+    """Level of a held node in % of VDD, read one-sided towards the evaluating rail."""
+    if not vdd > 0:
+        raise KeeperError(f"VDD must be positive, not {vdd}")
+    if held == "high":
+        fraction = volts / vdd
+    elif held == "low":
+        fraction = (vdd - volts) / vdd
+    else:
+        raise KeeperError(f"held level must be high or low, not {held!r}")
+    return 100.0 * min(fraction, 1.0)
+
+
+def interpolate(times, values, at):
+    for i in range(1, len(times)):
+        if times[i] >= at:
+            t0, t1 = times[i - 1], times[i]
+            if t1 == t0:
+                return values[i]
+            return values[i - 1] + (values[i] - values[i - 1]) * (at - t0) / (t1 - t0)
+    raise KeeperError(f"waveform ends at {times[-1]} ns, before {at} ns")
+
+
+def window_levels(times, volts, vdd, held, start, end, max_step=MAX_STEP_NS):
+    """Least level over [start, end] and the level at end, in % of VDD; times in ns.
+
+    Raises when the waveform does not cover the window or steps wider than max_step in it.
+    """
+    if len(times) != len(volts) or len(times) < 2:
+        raise KeeperError("waveform needs at least two points, one value per time")
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise KeeperError("waveform time runs backwards")
+    if times[0] > start or times[-1] < end:
+        raise KeeperError(f"waveform spans {times[0]} to {times[-1]} ns, "
+                          f"not the window {start} to {end} ns")
+
+    inside = [i for i, t in enumerate(times) if start < t < end]
+    edges = [start] + [times[i] for i in inside] + [end]
+    widest = max(b - a for a, b in zip(edges, edges[1:]))
+    if widest > max_step + STEP_SLACK_NS:
+        raise KeeperError(f"time step of {widest:.4g} ns in the evaluate phase, "
+                          f"more than {max_step} ns")
+
+    samples = [interpolate(times, volts, start)] + [volts[i] for i in inside]
+    end_volts = interpolate(times, volts, end)
+    samples.append(end_volts)
+    least = min(held_pct(v, vdd, held) for v in samples)
+    return least, held_pct(end_volts, vdd, held)
+
+
+def worst_levels(waveforms, vdd, held, start, end):
+    """Least level and least end level over several outputs, with the output that set each.
+
+    `waveforms` maps an output name to (times in ns, volts).
+    """
+    if not waveforms:
+        raise KeeperError("no output waveform to measure")
+    per_output = {name: window_levels(times, volts, vdd, held, start, end)
+                  for name, (times, volts) in waveforms.items()}
+    least = min(per_output, key=lambda name: per_output[name][0])
+    least_end = min(per_output, key=lambda name: per_output[name][1])
+    return per_output[least][0], least, per_output[least_end][1], least_end
+
+
+def read_wrdata(path, outputs, points):
+    """Times in ns and each output's volts from a wrdata file with one time column and names."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise KeeperError(f"{path}: cannot read waveform ({error.strerror})") from None
+    if not lines:
+        raise KeeperError(f"{path}: empty waveform file")
+
+    header = lines[0].split()
+    wanted = ["time"] + [f"v({name})".lower() for name in outputs]
+    if [name.lower() for name in header] != wanted:
+        raise KeeperError(f"{path}: columns {' '.join(header)}, expected {' '.join(wanted)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise KeeperError(f"{path}:{number}: garbled value in {line.strip()!r}") from None
+        if len(row) != len(wanted) or not all(math.isfinite(value) for value in row):
+            raise KeeperError(f"{path}:{number}: garbled row {line.strip()!r}")
+        rows.append(row)
+    if len(rows) != points:
+        raise KeeperError(f"{path}: {len(rows)} rows, but ngspice counted {points} points")
+
+    times = [row[0] / NS for row in rows]
+    return {name: (times, [row[1 + k] for row in rows]) for k, name in enumerate(outputs)}
+
+
+def subckt_ports(netlist_text, cell):
+    """Port order of `cell` in a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return [field for field in fields[2:] if "=" not in field]
+    raise KeeperError(f"netlist has no .subckt {cell}")
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.4f}n {v:.6g}" for t, v in points) + ")"
+
+
+def deck(cell, ports, inputs, outputs, held, vdd, clock, header, netlist):
+    """The transient deck of one keeper run, which writes wave.txt and prints `points`."""
+    rise, fall = evaluate_window()
+    noise_start, noise_end = noise_window()
+    stop = fall + AFTER_NS
+    quiet, noisy = levels(held, vdd)
+
+    lines = [f"keeper margin of {cell}", f".include {header}", f".include {netlist}", ""]
+    lines.append(f"Xdut {' '.join(ports)} {cell}")
+    for port in ports:
+        if port in SUPPLY_LEVELS:
+            lines.append(f"V{port} {port} 0 {SUPPLY_LEVELS[port] * vdd:.6g}")
+    lines.append(f"V{clock} {clock} 0 " + pwl([
+        (0, 0), (rise, 0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0)]))
+    for port in inputs:
+        lines.append(f"V{port} {port} 0 " + pwl([
+            (0, quiet), (noise_start, quiet), (noise_start + EDGE_NS, noisy),
+            (noise_end - EDGE_NS, noisy), (noise_end, quiet)]))
+    for port in outputs:
+        lines.append(f"Cload_{port} {port} 0 {LOAD_FARAD:.3g}")
+
+    vectors = " ".join(f"v({port})" for port in outputs)
+    lines += [
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 10p {stop:.4f}n 0 {MAX_STEP_NS}n",
+        f"wrdata wave.txt {vectors}",
+        "let points = length(time)",
+        "print points",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def check_ports(info, ports, inputs, outputs, clock):
+    if sorted(ports) != sorted(info.ports):
+        raise KeeperError(f"netlist ports {' '.join(ports)} differ from the size table's "
+                          f"{' '.join(info.ports)}")
+    if not outputs:
+        raise KeeperError(f"size table of {info.cell} lists no output")
+    driven = set(SUPPLY_LEVELS) | {clock} | set(inputs)
+    for port in [clock, *inputs]:
+        if port not in info.ports:
+            raise KeeperError(f"{port} is not a port of {info.cell}")
+    if len(set(inputs)) != len(inputs) or clock in inputs:
+        raise KeeperError("data inputs must be distinct and exclude the clock")
+    clash = driven & set(outputs)
+    if clash:
+        raise KeeperError(f"{' '.join(sorted(clash))} is an output of {info.cell}")
+    loose = [port for port in info.ports if port not in driven and port not in outputs]
+    if loose:
+        raise KeeperError(f"no drive for {' '.join(loose)} of {info.cell}")
+
+
+def measure(cell, held, inputs, vdd, header, netlist, run_dir, clock="CLK", sizes=None):
+    """Run the bench once and return (held_min_pct, worst output, held_end_pct, worst output)."""
+    info = cellinfo.read_sizes(sizes or cellinfo.sizes_path(cell))
+    if info.cell != cell:
+        raise KeeperError(f"size table {info.path} is for {info.cell}, not {cell}")
+    try:
+        netlist_text = Path(netlist).read_text()
+    except OSError as error:
+        raise KeeperError(f"{netlist}: cannot read netlist ({error.strerror})") from None
+    ports = subckt_ports(netlist_text, cell)
+    outputs = list(info.outputs)
+    check_ports(info, ports, inputs, outputs, clock)
+
+    run_dir = Path(run_dir)
+    text = deck(cell, ports, inputs, outputs, held, vdd, clock, header, netlist)
+    points = spice.run(text, ("points",), run_dir)["points"]
+    if points != int(points) or points < 2:
+        raise KeeperError(f"ngspice counted {points} points")
+    waveforms = read_wrdata(run_dir / "wave.txt", outputs, int(points))
+    start, end = evaluate_window()
+    return worst_levels(waveforms, vdd, held, start, end)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise KeeperError(f"{name} is not set; run the bench through signoff or set it")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m benches.keeper",
+                                     description="Keeper margin of a clocked gate at one corner.")
+    parser.add_argument("cell")
+    parser.add_argument("--held", required=True, choices=("high", "low"),
+                        help="level the output holds while no input evaluates")
+    parser.add_argument("--inputs", required=True, nargs="+", help="data inputs")
+    parser.add_argument("--clock", default="CLK")
+    args = parser.parse_args(argv)
+
+    try:
+        vdd_text = environment("SIGNOFF_VDD")
+        try:
+            vdd = float(vdd_text)
+        except ValueError:
+            raise KeeperError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        run_dir = Path(environment("SIGNOFF_DIR")) / "keeper"
+        least, least_output, end, end_output = measure(
+            args.cell, args.held, args.inputs, vdd, header, netlist, run_dir, args.clock)
+    except (KeeperError, cellinfo.CellInfoError, spice.SpiceError) as error:
+        print(f"keeper bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"least level on {least_output}, end level on {end_output}")
+    print(f"held_min_pct = {least:.3f}")
+    print(f"held_end_pct = {end:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
