@@ -27,6 +27,8 @@ STEP_SLACK_NS = 1e-5
 
 SUPPLY_LEVELS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 
+FIGURES = ("held_min_pct", "held_end_pct", "held_noise_pct")
+
 
 class KeeperError(Exception):
     pass
@@ -102,18 +104,27 @@ def window_levels(times, volts, vdd, held, start, end, max_step=MAX_STEP_NS):
     return least, held_pct(end_volts, vdd, held)
 
 
-def worst_levels(waveforms, vdd, held, start, end):
-    """Least level and least end level over several outputs, with the output that set each.
+def worst_levels(waveforms, vdd, held, start, end, steady):
+    """Each figure as (least value over the outputs, output that set it).
 
-    `waveforms` maps an output name to (times in ns, volts).
+    `waveforms` maps an output name to (times in ns, volts). held_noise_pct is the level at
+    `steady`, the end of the noise hold, where the held node has settled against the inputs.
     """
     if not waveforms:
         raise KeeperError("no output waveform to measure")
-    per_output = {name: window_levels(times, volts, vdd, held, start, end)
-                  for name, (times, volts) in waveforms.items()}
-    least = min(per_output, key=lambda name: per_output[name][0])
-    least_end = min(per_output, key=lambda name: per_output[name][1])
-    return per_output[least][0], least, per_output[least_end][1], least_end
+    if not start <= steady <= end:
+        raise KeeperError(f"noise hold ends at {steady} ns, outside the evaluate phase")
+    per_output = {}
+    for name, (times, volts) in waveforms.items():
+        least, at_end = window_levels(times, volts, vdd, held, start, end)
+        per_output[name] = {"held_min_pct": least, "held_end_pct": at_end,
+                            "held_noise_pct": held_pct(interpolate(times, volts, steady), vdd, held)}
+
+    figures = {}
+    for figure in FIGURES:
+        output = min(per_output, key=lambda name: per_output[name][figure])
+        figures[figure] = (per_output[output][figure], output)
+    return figures
 
 
 def read_wrdata(path, outputs, points):
@@ -220,7 +231,7 @@ def check_ports(info, ports, inputs, outputs, clock):
 
 
 def measure(cell, held, inputs, vdd, header, netlist, run_dir, clock="CLK", sizes=None):
-    """Run the bench once and return (held_min_pct, worst output, held_end_pct, worst output)."""
+    """Run the bench once and return each figure with the output that set it."""
     info = cellinfo.read_sizes(sizes or cellinfo.sizes_path(cell))
     if info.cell != cell:
         raise KeeperError(f"size table {info.path} is for {info.cell}, not {cell}")
@@ -239,7 +250,8 @@ def measure(cell, held, inputs, vdd, header, netlist, run_dir, clock="CLK", size
         raise KeeperError(f"ngspice counted {points} points")
     waveforms = read_wrdata(run_dir / "wave.txt", outputs, int(points))
     start, end = evaluate_window()
-    return worst_levels(waveforms, vdd, held, start, end)
+    steady = noise_window()[1] - EDGE_NS
+    return worst_levels(waveforms, vdd, held, start, end, steady)
 
 
 def environment(name):
@@ -268,15 +280,16 @@ def main(argv=None):
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         run_dir = Path(environment("SIGNOFF_DIR")) / "keeper"
-        least, least_output, end, end_output = measure(
-            args.cell, args.held, args.inputs, vdd, header, netlist, run_dir, args.clock)
+        figures = measure(args.cell, args.held, args.inputs, vdd, header, netlist, run_dir,
+                          args.clock)
     except (KeeperError, cellinfo.CellInfoError, spice.SpiceError) as error:
         print(f"keeper bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"least level on {least_output}, end level on {end_output}")
-    print(f"held_min_pct = {least:.3f}")
-    print(f"held_end_pct = {end:.3f}")
+    for figure in FIGURES:
+        value, output = figures[figure]
+        print(f"{figure} = {value:.4f}")
+        print(f"  set by {output}")
     return 0
 
 
