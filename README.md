@@ -27,7 +27,7 @@ The layout is drawn by `cells/msnor4f/layout.py` with the gdstk routines of `den
 
 ### Sign-off status
 
-`make test` ends in `SIGNOFF OPEN`. On the run named in the CI timing table below, drc (KLayout and Magic), abutment, lvs, pex, lef, original and rebuilt passed for dp_msnor4f_1, and so did the spec row pin_access_cell (1 on-grid access point on every pin, at least 1 required). The checks that need Liberty (logic, liberty and arcs), the routed block and every other spec row stand in `signoff/pending` with their reasons, together with the cells, faults and block of the plan that are not built yet. The lock check passed in the work tree, where the locked files lie beside the project. The timed clone lay in a scratch folder without them, so lock was not applicable there. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track.
+`make test` ends in `SIGNOFF OPEN`. On the run named in the CI timing table below, drc (KLayout and Magic), abutment, lvs, pex, lef, original and rebuilt passed for dp_msnor4f_1, and so did the spec row pin_access_cell (1 on-grid access point on every pin, at least 1 required). The checks that need Liberty (logic, liberty and arcs), the routed block and every other spec row stand in `signoff/pending` with their reasons, together with the cells, faults and block of the plan that are not built yet. The lock check passed in the work tree, where the locked files lie beside the project. The timed clone lay in a scratch folder without them, so lock was not applicable there. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track. Since that run the keeper bench was added, and `signoff run signoff/dense_pulse.toml --only spec` passed the rows keeper_min_dp_msnor4f_1 and keeper_end_dp_msnor4f_1 at tt and ss on the extracted layout.
 
 ## Setting up and testing
 
@@ -117,6 +117,29 @@ The unit pMOS comes from one ngspice process (`python -m dense_pulse.sizing --un
 `dense_pulse/spice.py` runs each deck with `ngspice -b` in its own folder under `build/`, next to a `.spiceinit` with the kit's settings and one thread. It raises on a non-zero exit, on any error line, and on a wanted value that is missing, printed twice or unreadable.
 
 The report estimates each cell's width from a fold of its busier row into diffusion strips and sets it beside the kit counterpart's width from the kit LEF. Once a drawn layout's LEF is committed as `cells/<family>/<cell>.lef`, the report also gives the drawn width, so the generator must be rerun after that commit.
+
+## Keeper bench
+
+`benches/keeper.py` measures how well a clocked gate holds its output while no input evaluates. signoff runs it once per corner as the command of the `keeper_<cell>` benches, for example `python -m benches.keeper dp_msnand4_1 --held low --inputs A B C D`. The bench writes its own ngspice deck around the netlist that signoff hands it, with every output of the size table on 10 fF. CLK rises after 10 ns of precharge and stays high for 1 us. 10 ns after the rising edge every data input moves a quarter of VDD towards its evaluating level (to 0.25 VDD on the footed NOR4, to 0.75 VDD on the NAND4) for 500 ns, and all edges take 100 ps. The transient steps at most 1 ns, and the bench refuses a waveform with a wider step inside the evaluate phase.
+
+The level of a node held high is V/VDD, and that of a node held low is (VDD - V)/VDD. Anything past the held rail counts as 100 %, so clock feedthrough never lowers the figure. The bench prints three figures, each the least over the outputs:
+
+| figure | meaning |
+|---|---|
+| held_min_pct | lowest level during the evaluate phase (spec rows keeper_min_*, at least 80 %) |
+| held_end_pct | level at the end of the evaluate phase (spec rows keeper_end_*, at least 95 %) |
+| held_noise_pct | level at the end of the noise hold, where the node has settled against the inputs |
+
+On the three cells of today the lowest level comes from coupling when the inputs return, at 520.2 ns, and not from the steady pull of the inputs. In the footed NOR4 at tt one 0.63 um input at 0.45 V conducts about 12 nA, while the keeper stack, whose gates also sit at 0.45 V, sources about 7 uA at a droop of 0.18 V. So Y settles about 1 mV below VDD, and a DC operating point with CLK = 1 and the inputs at their noise level gives the same held_noise_pct within 1 % of the droop (`tests/test_keeper.py` runs this comparison for dp_msnor4f_1 and dp_msnand4_1).
+
+| cell | netlist | tt min / end / noise (%) | ss min / end / noise (%) |
+|---|---|---|---|
+| dp_msnor4f_1 | extracted | 94.90 / 100.00 / 99.94 | 94.89 / 100.00 / 99.90 |
+| dp_msnor4f_1 | schematic | 94.59 / 100.00 / 99.94 | 94.49 / 100.00 / 99.90 |
+| dp_msnor4f_2 | schematic | 93.96 / 100.00 / 99.89 | 93.83 / 100.00 / 99.80 |
+| dp_msnand4_1 | schematic | 97.64 / 100.00 / 99.99 | 97.25 / 100.00 / 99.95 |
+
+With the four keeper pMOS (eight fingers) and the stack's wiring capacitance deleted from a scratch copy of the extracted dp_msnor4f_1, Y drains through the inputs and the bench gives 34.4 % (tt) and 28.4 % (ss) for both held_min_pct and held_end_pct, so both rows fail.
 
 ## CI budget
 
