@@ -1,4 +1,4 @@
-# Keeper margin of a clocked gate: data inputs nudged towards evaluation while CLK = 1
+# Keeper margin of a clocked gate whose data inputs are nudged towards evaluation
 import argparse
 import math
 import os
@@ -22,7 +22,7 @@ MAX_STEP_NS = 1.0
 NOISE_FRACTION = 0.25
 LOAD_FARAD = 10e-15
 
-# one side of a time point's rounding in the wrdata file
+# wrdata prints 8 digits, so a step of exactly 1 ns can read 10 fs wider
 STEP_SLACK_NS = 1e-5
 
 SUPPLY_LEVELS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
@@ -257,7 +257,7 @@ def measure(cell, held, inputs, vdd, header, netlist, run_dir, clock="CLK", size
 def environment(name):
     value = os.environ.get(name)
     if not value:
-        raise KeeperError(f"{name} is not set; run the bench through signoff or set it")
+        raise KeeperError(f"{name} is not set, so run the bench through signoff or set it")
     return value
 
 
