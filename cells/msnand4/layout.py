@@ -9,6 +9,7 @@ gate is one straight poly column, and CLKB crosses the pin row as a short li1 co
 that also lands on the precharge gate.
 """
 
+import math
 import pathlib
 import sys
 
@@ -34,6 +35,10 @@ def snap(value):
 
 def snap_up(value):
     return round(-(-round(value * 1000) // 5) * 5 / 1000, 3)
+
+
+def snap_down(value):
+    return round(round(value * 1000) // 5 * 5 / 1000, 3)
 
 
 class Strip:
@@ -142,6 +147,7 @@ def draw(cell_name, out_path):
                     ("c", f"P{i + 1}")]
     ps = Strip(lay, x_start, p_items)
     assert ps.contact["Y0"] >= riser[1] + li_space - 1e-9
+    assert ps.gate["A1"] - ps.gate["I"] - gl >= step_contact - 1e-9
     assert ps.x1 + edge <= lay.width + 1e-9, "p row does not fit"
     step = snap(ps.gate["I"] + gl + v("poly_diff_space"))
 
@@ -154,6 +160,14 @@ def draw(cell_name, out_path):
     pre_pad = (pre_licon - v("poly_enc_licon"), pre_licon + lc + v("poly_enc_licon"))
     assert pre_licon <= riser[1] + 1e-9, "precharge licon misses the CLKB riser"
     clkb_piece = (pre_licon, pre_licon + lc)
+    # the li1 over the precharge licon ends low enough to clear the corner of the Y strap
+    corner_x = ps.contact["Y0"] - clkb_piece[1]
+    pre_licon_y = poly_licon_y
+    if corner_x < li_space:
+        clear = high_track[0] - math.sqrt(li_space ** 2 - corner_x ** 2)
+        pre_licon_y = min(poly_licon_y, snap_down(clear - enc - lc))
+    pre_pad_y = (pre_licon_y - v("poly_enc_licon_end"), pre_licon_y + lc + v("poly_enc_licon_end"))
+    assert pre_licon_y - n_diff[1] >= v("poly_licon_diff_space") - 1e-9
 
     # n row: clock inverter, precharge, Y contact clear of CLKB, then the stack
     n_y_licon = clkb_piece[1] + li_space
@@ -234,7 +248,7 @@ def draw(cell_name, out_path):
     x_n = ns.contact["CLKB"]
     x_p = ps.contact["CLKB"]
     lay.rect("li1", x_n, low_track[0], clkb_piece[1], low_track[1])
-    lay.rect("li1", clkb_piece[0], low_track[0], clkb_piece[1], poly_licon_y + lc + enc)
+    lay.rect("li1", clkb_piece[0], low_track[0], clkb_piece[1], pre_licon_y + lc + enc)
     lay.rect("li1", riser[0], low_track[0], riser[1], high_track[1])
     lay.rect("li1", x_p, high_track[0], riser[1], high_track[1])
 
@@ -249,9 +263,9 @@ def draw(cell_name, out_path):
     lay.rect("poly", x_clk, n_poly_low, x_clk + gl, p_poly_high)
     lay.rect("poly", clk_pad[0], pad_y[0], clk_pad[1], pad_y[1])
     lay.licon(clk_licon, poly_licon_y)
-    lay.rect("poly", gate_p, n_poly_low, gate_p + gl, pad_y[1])
-    lay.rect("poly", pre_pad[0], pad_y[0], pre_pad[1], pad_y[1])
-    lay.licon(pre_licon, poly_licon_y)
+    lay.rect("poly", gate_p, n_poly_low, gate_p + gl, pre_pad_y[1])
+    lay.rect("poly", pre_pad[0], pre_pad_y[0], pre_pad[1], pre_pad_y[1])
+    lay.licon(pre_licon, pre_licon_y)
 
     # poly: each input's column, U bar, fingers and pad
     for name in INPUTS:
@@ -265,7 +279,7 @@ def draw(cell_name, out_path):
 
     # npc over the poly licons, the CLK pin
     npc_enc = v("npc_enc_licon")
-    lay.rect("npc", 0, poly_licon_y - npc_enc, lay.width, poly_licon_y + lc + npc_enc)
+    lay.rect("npc", 0, min(pre_licon_y, poly_licon_y) - npc_enc, lay.width, poly_licon_y + lc + npc_enc)
     lay.pin("CLK", clk_pin[0], pin_row[0], clk_pin[1], pin_row[1])
 
     lay.write(out_path)
