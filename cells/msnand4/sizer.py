@@ -52,6 +52,6 @@ CELLS = (
                          "and is precharged low while CLK is low, when every input must be high.",
              ports=("A", "B", "C", "D", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"),
              outputs=("Y",), counterpart="sky130_fd_sc_hd__nand4_1", drive=1, sizer=size_msnand4,
-             p_strips=(("MPA", "MPA", "MPB", "MPB", "MPC", "MPC", "MPD", "MPD", "MPI"),),
+             p_strips=(("MPI", "MPA", "MPA", "MPB", "MPB", "MPC", "MPC", "MPD", "MPD"),),
              n_strips=(("MNI", "MNP", "MNA", "MNB", "MNC", "MND"),)),
 )

@@ -23,7 +23,7 @@ Unfooted high-skew MS-CMOS NAND4. Y is the NAND of A to D while CLK is high and 
 | MNI | nfet_01v8 | CLKB | CLK | VGND | 0.42 | 1 x 0.42 | clock inverter: minimum device, it drives only MNP |
 | MPI | pfet_01v8_hvt | CLKB | CLK | VPWR | 0.42 | 1 x 0.42 | clock inverter: minimum device, it drives only MNP |
 
-The p row is folded as [VPWR] MPA [Y] MPA [VPWR] MPB [Y] MPB [VPWR] MPC [Y] MPC [VPWR] MPD [Y] MPD [VPWR] MPI [CLKB], the n row as [CLKB] MNI [VGND] MNP [Y] MNA [s1] MNB [s2] MNC [s3] MND [VGND]. The p row is the busier one.
+The p row is folded as [CLKB] MPI [VPWR] MPA [Y] MPA [VPWR] MPB [Y] MPB [VPWR] MPC [Y] MPC [VPWR] MPD [Y] MPD [VPWR], the n row as [CLKB] MNI [VGND] MNP [Y] MNA [s1] MNB [s2] MNC [s3] MND [VGND]. The p row is the busier one.
 
 | width | sites | um |
 |---|---|---|
