@@ -29,7 +29,7 @@ The p row is folded as [CLKB] MPI [VPWR] MPA [Y] MPA [VPWR] MPB [Y] MPB [VPWR] M
 |---|---|---|
 | estimated from the p row | 10 | 4.43 |
 | sky130_fd_sc_hd__nand4_1 | 5 | 2.30 |
-| drawn layout | not drawn yet | |
+| drawn layout (LEF) | 10 | 4.60 |
 
 ## dp_msnor4f_1
 
