@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Layout of the unfooted high-skew MS-CMOS NAND4, dp_msnand4_1.
-
-Both rows are one diffusion strip each. The p row holds the clock inverter's pMOS at
-its left end on narrow diffusion, then the eight data fingers on the full height, with
-their Y contacts strapped in li1 under the p contacts. The n row holds the clock
-inverter's nMOS under it, the precharge device, and the series keeper stack. Every
-gate is one straight poly column, and CLKB crosses the pin row as a short li1 column
-that also lands on the precharge gate.
-"""
+"""Layout of the unfooted high-skew MS-CMOS NAND4, dp_msnand4_1."""
 
 import math
 import pathlib
@@ -132,7 +124,8 @@ def draw(cell_name, out_path):
     n_poly_low = n_diff[0] - v("poly_past_diff")
     p_poly_high = v("pdiff_y_high") + v("poly_past_diff")
 
-    # horizontal plan, left end: CLK pin, then CLKB rising past the first Y contact
+    # horizontal plan, left end: CLK pin, then the CLKB riser that crosses the pin row
+    # between the CLK pin and the first Y contact of the p row
     clk_pin = (li_edge, li_edge + pin_width)
     riser = (clk_pin[1] + li_space, clk_pin[1] + li_space + lc)
     # the step of the p diffusion stands off the CLK poly, and the first data finger keeps
@@ -147,7 +140,7 @@ def draw(cell_name, out_path):
                     ("c", f"P{i + 1}")]
     ps = Strip(lay, x_start, p_items)
     assert ps.contact["Y0"] >= riser[1] + li_space - 1e-9
-    assert ps.gate["A1"] - ps.gate["I"] - gl >= step_contact - 1e-9
+    assert step_contact >= 2 * gate_gap + lc - 1e-9
     assert ps.x1 + edge <= lay.width + 1e-9, "p row does not fit"
     step = snap(ps.gate["I"] + gl + v("poly_diff_space"))
 
@@ -201,7 +194,7 @@ def draw(cell_name, out_path):
         if bars:
             assert bar[0] - list(bars.values())[-1][1] >= poly_space - 1e-9, f"bar of {name} too close"
         column[name], licon[name], pads[name], bars[name] = col, x_licon, pad, bar
-        lay.pin(name, *pin[:1], pin_row[0], pin[1], pin_row[1])
+        lay.pin(name, pin[0], pin_row[0], pin[1], pin_row[1])
         left_poly = pad[1]
         pin_x = pin[1] + li_space
     y_pin = (pin_x, pin_x + pin_width)
