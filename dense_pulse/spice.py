@@ -93,3 +93,75 @@ def run(deck, names, run_dir, program="ngspice"):
         return check_output(result.stdout, result.stderr, result.returncode, names)
     except SpiceError as error:
         raise SpiceError(f"{error} (run folder {run_dir})") from None
+
+
+class Session:
+    """One ngspice process in pipe mode, driven command by command from Python.
+
+    The deck is loaded once, so the models are read once, and each later command runs
+    against it (alterparam, reset, tran, wrdata, op). Every reply is read up to an echoed
+    marker and checked for error lines.
+    """
+
+    def __init__(self, deck, run_dir, program="ngspice"):
+        executable = shutil.which(program)
+        if executable is None:
+            raise SpiceError(f"{program} not found on PATH")
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        (self.run_dir / ".spiceinit").write_text(SPICEINIT)
+        (self.run_dir / "deck.sp").write_text(deck)
+        self.log = open(self.run_dir / "session.log", "w")
+        self.count = 0
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen([executable, "-p", "deck.sp"], cwd=self.run_dir, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("echo loaded")
+
+    def command(self, text):
+        """Send one or more control lines and return what ngspice printed for them."""
+        self.count += 1
+        marker = f"end_of_command_{self.count}"
+        self.log.write(text + "\n")
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"ngspice has stopped (run folder {self.run_dir})") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise SpiceError(f"ngspice stopped during: {text.splitlines()[0]} "
+                                 f"(run folder {self.run_dir})")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        reply = "".join(lines)
+        self.log.write(reply)
+        errors = [line.strip() for line in lines if ERROR_LINE.search(line)]
+        if errors:
+            raise SpiceError(f"ngspice reported an error: {errors[0]} (run folder {self.run_dir})")
+        return reply
+
+    def values(self, text, names):
+        """Run the lines and read the wanted `name = value` lines from the reply."""
+        return parse_values(self.command(text), names)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

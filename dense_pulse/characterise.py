@@ -1,0 +1,636 @@
+# Characterisation of the clocked gates on the netlists that `signoff extract` writes
+import argparse
+import json
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dense_pulse import cellinfo, logic, measure, spice
+
+PROJECT_ROOT = Path(__file__).resolve().parents[1]
+LIMITS = Path("signoff") / "dense_pulse.limits.toml"
+KIT_LIB = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+CONSTRAINT_CELL = "sky130_fd_sc_hd__dfxtp_1"
+OUT = Path("build") / "char"
+
+# simulation
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+MAX_STEP = 25e-12
+QUICK_SLEW = 50e-12
+# settling time before a timed move and after it: a floor plus a rate per farad of load,
+# each rate tripled whenever an output has not settled
+SETTLE_FLOOR = 0.3e-9
+FIRST_RATE = 20e-12 / 1e-15
+RETRIES = 4
+LEAKAGE_GMIN = 1e-15
+
+# searches and limits
+SEARCH_STEPS = 10
+GLITCH = 0.1
+PROBES = (0, 3, 6)
+PULSE_LOAD = 3
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    lib: str
+
+    @property
+    def tag(self):
+        match = re.fullmatch(r"dense_pulse__(\w+)\.lib", Path(self.lib).name)
+        if not match:
+            raise CharacteriseError(f"corner {self.name}: Liberty name {self.lib} is not "
+                                    f"dense_pulse__<corner>.lib")
+        return match.group(1)
+
+
+def corners(root=PROJECT_ROOT):
+    path = Path(root) / LIMITS
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read the corners in {path}: {error}") from None
+    found = []
+    for entry in table.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                float(entry["temp"]), entry["lib"][0]))
+        except (KeyError, IndexError, TypeError, ValueError):
+            raise CharacteriseError(f"{path}: a [[corner]] lacks name, process, vdd, temp "
+                                    f"or lib") from None
+    if not found:
+        raise CharacteriseError(f"{path} names no corner")
+    return found
+
+
+def ramp(slew):
+    """A straight rail-to-rail edge whose 20-80 % time is `slew`."""
+    return slew / measure.SLEW_SPAN
+
+
+# index of the kit's tables
+
+def kit_lib_path(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set, so the kit Liberty cannot be read")
+    return Path(root) / KIT_LIB / f"sky130_fd_sc_hd__{corner.tag}.lib"
+
+
+def cell_block(text, cell, source):
+    start = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
+    if start is None:
+        raise CharacteriseError(f"{source} has no cell {cell}")
+    following = re.compile(r'\bcell\s*\(').search(text, start.end())
+    return text[start.end():following.start() if following else len(text)]
+
+
+def numbers(text, what):
+    try:
+        values = [float(word) for word in text.replace(",", " ").split()]
+    except ValueError:
+        raise CharacteriseError(f"{what} is not a list of numbers: {text!r}") from None
+    if not values or any(b <= a for a, b in zip(values, values[1:])):
+        raise CharacteriseError(f"{what} is empty or does not rise")
+    return values
+
+
+def table_index(block, group, what):
+    match = re.search(rf'{group}\s*\(\s*"?\w+"?\s*\)\s*\{{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;'
+                      rf'(?:\s*index_2\s*\(\s*"([^"]*)"\s*\)\s*;)?', block)
+    if match is None:
+        raise CharacteriseError(f"{what}: no {group} table with an index")
+    return match.group(1), match.group(2)
+
+
+def kit_index(text, counterpart, source):
+    """Slews (s) and loads (F) of the counterpart's delay tables, and the constraint slews of dfxtp_1."""
+    block = cell_block(text, counterpart, source)
+    slews, loads = table_index(block, "cell_fall", f"{source} {counterpart}")
+    if loads is None:
+        raise CharacteriseError(f"{source} {counterpart}: cell_fall has no load index")
+    register = cell_block(text, CONSTRAINT_CELL, source)
+    setup, _ = table_index(register, "fall_constraint", f"{source} {CONSTRAINT_CELL}")
+    index = {"slews": [v * 1e-9 for v in numbers(slews, "slew index")],
+             "loads": [v * 1e-12 for v in numbers(loads, "load index")],
+             "constraint_slews": [v * 1e-9 for v in numbers(setup, "constraint index")]}
+    if len(index["slews"]) != 7 or len(index["loads"]) != 7 or len(index["constraint_slews"]) != 3:
+        raise CharacteriseError(f"{source} {counterpart}: expected 7 slews, 7 loads and 3 "
+                                f"constraint slews")
+    return index
+
+
+# the family's arcs
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    output: str
+    sense: str
+    when: str = None
+
+
+@dataclass
+class Timing:
+    gate: logic.Gate
+    arcs: list
+    idle: dict
+    leakage: list
+    functions: dict
+
+
+def read_timing(path):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read {path}: {error}") from None
+    try:
+        functions, clock = table["function"], table["clock"]
+        idle, arcs, states = table["idle"], table["arc"], table["leakage"]["states"]
+    except (KeyError, TypeError):
+        raise CharacteriseError(f"{path}: function, clock, idle, arc and leakage.states are "
+                                f"all needed") from None
+    inputs = [clock] + sorted(idle)
+    try:
+        gate = logic.Gate(inputs, functions, table.get("legal", "1"), clock)
+    except logic.LogicError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    found = []
+    for entry in arcs:
+        if entry.get("sense") not in ("positive_unate", "negative_unate"):
+            raise CharacteriseError(f"{path}: arc {entry.get('related')} needs a sense")
+        if entry.get("related") not in inputs or entry.get("output") not in functions:
+            raise CharacteriseError(f"{path}: arc {entry.get('related')} to {entry.get('output')} "
+                                    f"names no input or output")
+        found.append(Arc(entry["related"], entry["output"], entry["sense"], entry.get("when")))
+    return Timing(gate, found, dict(idle), list(states), dict(functions))
+
+
+def state_vector(gate, when):
+    """The single input vector that a leakage `when` names."""
+    matches = [v for v in gate.vectors() if logic.holds(when, dict(zip(gate.inputs, v)))]
+    if len(matches) != 1:
+        raise CharacteriseError(f"leakage state {when!r} names {len(matches)} legal vectors, not one")
+    return matches[0]
+
+
+# waveforms
+
+class Wave:
+    def __init__(self, names, data):
+        self.columns = dict(zip(names, data.T))
+        self.time = data[:, 0]
+
+    def volts(self, node):
+        return self.columns[f"v({node})"]
+
+    def amperes(self, source):
+        return self.columns[f"i({source})"]
+
+
+def read_wrdata(path):
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise CharacteriseError(f"ngspice wrote no waveform {path}: {error.strerror}") from None
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise CharacteriseError(f"{path}: a waveform sample is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise CharacteriseError(f"{path}: expected columns {names}, got shape {data.shape}")
+    if not np.isfinite(data).all():
+        raise CharacteriseError(f"{path}: a waveform sample is not finite")
+    return Wave(names, data)
+
+
+# one cell at one corner
+
+class Bench:
+    """An ngspice session on one extracted cell, with a PWL source of `edges` steps on each input."""
+
+    def __init__(self, cell, corner, netlist, timing, run_dir, edges):
+        self.cell, self.corner, self.timing = cell, corner, timing
+        info = cellinfo.read_sizes(cellinfo.sizes_path(cell))
+        self.ports = list(info.ports)
+        self.outputs = list(info.outputs)
+        self.inputs = list(timing.gate.inputs)
+        signals = [p for p in self.ports if cellinfo.is_signal(p)]
+        if sorted(signals) != sorted(self.inputs + self.outputs):
+            raise CharacteriseError(f"{cell}: ports {signals} differ from the timing "
+                                    f"description's {self.inputs + self.outputs}")
+        self.edges = edges
+        self.vdd = corner.vdd
+        self.settle_rate = self.tail_rate = FIRST_RATE
+        self.load = 1e-15
+        self.count = 0
+        self.supplies = {"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0}
+        self.session = spice.Session(self.deck(netlist), run_dir)
+        self.session.command("set wr_singlescale\nset wr_vecnames")
+        self.probes = " ".join([f"v({p.lower()})" for p in self.outputs + self.inputs]
+                               + [f"i(v{p.lower()})" for p in self.inputs + list(self.supplies)])
+
+    def deck(self, netlist):
+        lines = [f"dense-pulse characterisation of {self.cell} at {self.corner.name}",
+                 spice.model_library(self.corner.process),
+                 f".temp {self.corner.temp:g}",
+                 f".option {OPTIONS}",
+                 f'.include "{Path(netlist).resolve()}"']
+        parameters = [f"load_{p.lower()}=1f" for p in self.outputs]
+        for pin in self.inputs:
+            node = pin.lower()
+            parameters.append(f"lv_{node}_0=0")
+            points = [f"0 {{lv_{node}_0}}"]
+            for k in range(1, self.edges + 1):
+                parameters += [f"ta_{node}_{k}={2 * k}u", f"tb_{node}_{k}={2 * k + 1}u",
+                               f"lv_{node}_{k}=0"]
+                points += [f"{{ta_{node}_{k}}} {{lv_{node}_{k - 1}}}", f"{{tb_{node}_{k}}} {{lv_{node}_{k}}}"]
+            lines.append(f"v{node} {node} 0 pwl({' '.join(points)})")
+        lines.insert(5, ".param " + " ".join(parameters))
+        lines += [f"v{name.lower()} {name.lower()} 0 {volts:g}" for name, volts in self.supplies.items()]
+        lines.append(f"xdut {' '.join(p.lower() for p in self.ports)} {self.cell}")
+        lines += [f"cload_{p.lower()} {p.lower()} 0 {{load_{p.lower()}}}" for p in self.outputs]
+        return "\n".join(lines + [".end", ""])
+
+    @property
+    def settle(self):
+        return SETTLE_FLOOR + self.settle_rate * self.load
+
+    @property
+    def tail(self):
+        return SETTLE_FLOOR + self.tail_rate * self.load
+
+    def levels(self, vector):
+        return {pin: level * self.vdd for pin, level in zip(self.inputs, vector)}
+
+    def parameters(self, start, edges, loads, end):
+        """alterparam lines: each pin starts at `start`, then makes its own edges in time order."""
+        lines = [f"alterparam load_{p.lower()}={loads[p]:.6g}" for p in self.outputs]
+        for pin in self.inputs:
+            node, level = pin.lower(), start[pin]
+            own = sorted((edge for edge in edges if edge[0] == pin), key=lambda edge: edge[1])
+            if len(own) > self.edges:
+                raise CharacteriseError(f"{pin} has {len(own)} edges, the bench takes {self.edges}")
+            lines.append(f"alterparam lv_{node}_0={level:.6g}")
+            later = end
+            for k in range(1, self.edges + 1):
+                if k <= len(own):
+                    _, middle, level, length = own[k - 1]
+                    first, last = middle - length / 2, middle + length / 2
+                else:
+                    later += 1e-9
+                    first, last = later, later + 0.5e-9
+                    later += 0.5e-9
+                lines += [f"alterparam ta_{node}_{k}={first:.12g}", f"alterparam tb_{node}_{k}={last:.12g}",
+                          f"alterparam lv_{node}_{k}={level:.6g}"]
+        return lines
+
+    def transient(self, start, edges, loads, end):
+        """Run one transient. edges are (pin, time of its 50 % point, level after, ramp)."""
+        self.count += 1
+        lines = self.parameters(start, edges, loads, end)
+        lines += ["reset", f"tran 5p {end:.12g} 0 {MAX_STEP:g}", f"wrdata tran.txt {self.probes}"]
+        self.session.command("\n".join(lines))
+        return read_wrdata(self.session.run_dir / "tran.txt")
+
+    # a path of vectors, the last move timed
+
+    def path_edges(self, path, slew, together=False):
+        """Edges that walk `path`, quick edges first and the last move at `slew`; returns the edges,
+        the time of the last move's 50 % point and its ramp."""
+        edges, now, previous = [], 0.0, 0.0
+        for k in range(1, len(path)):
+            length = ramp(slew) if k == len(path) - 1 else ramp(QUICK_SLEW)
+            now += previous / 2 + self.settle + length / 2
+            previous = length
+            for pin, old, new in zip(self.inputs, path[k - 1], path[k]):
+                if old != new:
+                    edges.append((pin, now, new * self.vdd, length))
+        return edges, now, previous
+
+    def supply_energy(self, wave, start):
+        charge = sum(-measure.charge(wave.time, wave.amperes(f"v{name.lower()}"), start)
+                     for name, volts in self.supplies.items() if volts > 0)
+        return charge * self.vdd
+
+    def change(self, path, output, edge, slew, load, others=None):
+        """Delay, slew, time to 90 % and supply energy of `output` going to `edge` at the end of `path`."""
+        loads = {p: (load if p == output else (others if others is not None else load))
+                 for p in self.outputs}
+        self.load = max(loads.values())
+        start = self.levels(path[0])
+        for _ in range(RETRIES):
+            edges, reference, length = self.path_edges(path, slew)
+            first = reference - length / 2
+            end = reference + length / 2 + self.tail
+            wave = self.transient(start, edges, loads, end)
+            volts = wave.volts(output.lower())
+            before = measure.level_at(wave.time, volts, first)
+            if not measure.settled(before, (1 - edge) * self.vdd, self.vdd):
+                self.settle_rate *= 3
+                continue
+            if not measure.settled(volts[-1], edge * self.vdd, self.vdd):
+                self.tail_rate *= 3
+                continue
+            found = measure.output_edge(wave.time, volts, self.vdd, edge == 1, first, reference)
+            found["energy"] = self.supply_energy(wave, first - ramp(QUICK_SLEW))
+            return found
+        raise CharacteriseError(f"{self.cell} {output} did not settle in {RETRIES} tries "
+                                f"(settle {self.settle * 1e9:.3g} ns, tail {self.tail * 1e9:.3g} ns "
+                                f"at {self.load * 1e15:.3g} fF)")
+
+    def quiet(self, path, pin, slew, load):
+        """Supply energy and the pin's own charge when `pin` moves last and no output moves."""
+        loads = {p: load for p in self.outputs}
+        self.load = load
+        start = self.levels(path[0])
+        final = self.timing.gate.levels(path[-1])
+        for _ in range(RETRIES):
+            edges, reference, length = self.path_edges(path, slew)
+            first = reference - length / 2
+            end = reference + length / 2 + self.tail
+            wave = self.transient(start, edges, loads, end)
+            still = [measure.settled(wave.volts(p.lower())[-1], final[p] * self.vdd, self.vdd)
+                     and measure.settled(measure.level_at(wave.time, wave.volts(p.lower()), first),
+                                         final[p] * self.vdd, self.vdd)
+                     for p in self.outputs]
+            if all(still):
+                energy = self.supply_energy(wave, first - ramp(QUICK_SLEW))
+                own = measure.charge(wave.time, wave.amperes(f"v{pin.lower()}"), first - ramp(QUICK_SLEW))
+                return {"energy": energy, "capacitance": abs(own) / self.vdd}
+            self.settle_rate *= 3
+            self.tail_rate *= 3
+        raise CharacteriseError(f"{self.cell}: outputs moved or did not settle when {pin} moved alone")
+
+    def glitch(self, pin, idle, clock_slew, data_slew, setup, load, window):
+        """Share of vdd by which the output leaves its precharged rail when `pin` reaches its idle
+        level `setup` before the clock rises."""
+        gate = self.timing.gate
+        start = {p: (self.timing.idle[p] if p in self.timing.idle else 0) for p in self.inputs}
+        start[pin] = 1 - idle
+        start = {p: level * self.vdd for p, level in start.items()}
+        clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
+        self.load = load
+        clock_time = window[1] + data_ramp / 2 + 0.1e-9
+        edges = [(pin, clock_time - setup, idle * self.vdd, data_ramp),
+                 (gate.clock, clock_time, self.vdd, clock_ramp)]
+        end = clock_time + max(clock_ramp / 2, data_ramp / 2 - window[0]) + self.tail
+        wave = self.transient(start, edges, {p: load for p in self.outputs}, end)
+        worst = 0.0
+        for output, level in gate.precharged.items():
+            worst = max(worst, measure.worst_departure(wave.time, wave.volts(output.lower()),
+                                                       level * self.vdd, self.vdd,
+                                                       clock_time - clock_ramp / 2))
+        return worst
+
+    def leakage(self, vector):
+        """Power from every source in one static state, at a small gmin, in watts."""
+        levels = self.levels(vector)
+        lines = self.parameters(levels, [], {p: 1e-15 for p in self.outputs}, 1e-6)
+        names = [f"i(v{p.lower()})" for p in self.inputs + list(self.supplies)]
+        names += [f"v({p.lower()})" for p in self.outputs]
+        lines += ["reset", f"option gmin={LEAKAGE_GMIN:g}", "op"] + [f"print {name}" for name in names]
+        values = self.session.values("\n".join(lines), names)
+        expected = self.timing.gate.levels(vector)
+        for output in self.outputs:
+            if not measure.settled(values[f"v({output.lower()})"], expected[output] * self.vdd, self.vdd):
+                raise CharacteriseError(f"{self.cell}: {output} is at {values[f'v({output.lower()})']:.3f} V "
+                                        f"in leakage state {vector}")
+        volts = {**levels, **self.supplies}
+        return sum(-volts[p] * values[f"i(v{p.lower()})"] for p in volts)
+
+    def close(self):
+        self.session.close()
+
+
+def pick_slowest(delays):
+    """Indices of the candidates that are slowest at any probe; delays[candidate][probe]."""
+    if not delays or not all(delays):
+        raise CharacteriseError("no candidate was measured")
+    probes = len(delays[0])
+    return sorted({max(range(len(delays)), key=lambda c: delays[c][p]) for p in range(probes)})
+
+
+def vector_text(gate, vector):
+    return " ".join(f"{pin}={level}" for pin, level in zip(gate.inputs, vector))
+
+
+def sense_filter(candidates, arc, edge):
+    wanted = edge if arc.sense == "positive_unate" else 1 - edge
+    kept = [c for c in candidates if c.after[arc.related] == wanted]
+    if candidates and not kept:
+        raise CharacteriseError(f"arc {arc.related} to {arc.output} is {arc.sense}, and the function "
+                                f"makes {arc.output} {'rise' if edge else 'fall'} the other way")
+    return kept
+
+
+# the whole cell
+
+def characterise(cell, corner, root=PROJECT_ROOT, log=print):
+    root = Path(root)
+    family = cellinfo.family_of(cell)
+    timing = read_timing(root / "cells" / family / "timing.toml")
+    gate = timing.gate
+    info_path = cellinfo.sizes_path(cell, root)
+    counterpart = re.search(r'kit_counterpart\s*=\s*"([^"]+)"', info_path.read_text())
+    if counterpart is None:
+        raise CharacteriseError(f"{info_path} names no kit_counterpart")
+    kit = kit_lib_path(corner)
+    index = kit_index(kit.read_text(), counterpart.group(1), kit.name)
+    slews, loads, constraint_slews = index["slews"], index["loads"], index["constraint_slews"]
+    netlist = root / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist} is missing; run signoff extract first")
+
+    longest = max(len(change.path) - 1 for change in gate.changes())
+    bench = Bench(cell, corner, netlist, timing, root / OUT / corner.name / cell, max(longest, 2))
+    began = time.monotonic()
+    result = {"cell": cell, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+              "index": index, "arcs": [], "setup": {}, "pulse": {}, "pins": {}, "leakage": []}
+    try:
+        # delay, slew and output energy tables
+        for arc in timing.arcs:
+            entry = {"related": arc.related, "output": arc.output, "sense": arc.sense,
+                     "when": arc.when, "edges": {}}
+            for edge in (0, 1):
+                candidates = sense_filter(gate.candidates(arc.related, arc.output, edge, arc.when), arc, edge)
+                if not candidates:
+                    continue
+                chosen = candidates
+                if len(candidates) > 1:
+                    probes = [[bench.change(c.path, arc.output, edge, slews[p], loads[p])["delay"]
+                               for p in PROBES] for c in candidates]
+                    chosen = [candidates[k] for k in pick_slowest(probes)]
+                tables = {"delay": [], "slew": [], "energy": []}
+                for slew in slews:
+                    rows = {key: [] for key in tables}
+                    for load in loads:
+                        found = max((bench.change(c.path, arc.output, edge, slew, load) for c in chosen),
+                                    key=lambda f: f["delay"])
+                        rows["delay"].append(found["delay"])
+                        rows["slew"].append(found["slew"])
+                        energy = found["energy"] - (load * corner.vdd ** 2 if edge else 0.0)
+                        rows["energy"].append(energy)
+                    for key in tables:
+                        tables[key].append(rows[key])
+                tables["states"] = [vector_text(gate, c.path[-2]) for c in chosen]
+                tables["candidates"] = len(candidates)
+                entry["edges"]["rise" if edge else "fall"] = tables
+            if not entry["edges"]:
+                raise CharacteriseError(f"{cell}: arc {arc.related} to {arc.output} has no legal change")
+            result["arcs"].append(entry)
+            log(f"{cell} {corner.name}: arc {arc.related} to {arc.output} done, {bench.count} transients")
+
+        # least clock pulses
+        result["pulse"] = pulse_widths(bench, timing, constraint_slews, loads[PULSE_LOAD])
+
+        # non_seq setup of each data pin to the evaluate edge
+        for pin, idle in sorted(timing.idle.items()):
+            table = [[search_setup(bench, pin, idle, related, constrained, loads[0])
+                      for constrained in constraint_slews] for related in constraint_slews]
+            result["setup"][pin] = {"edge": "rise" if idle else "fall", "values": table}
+        log(f"{cell} {corner.name}: setup and pulse done, {bench.count} transients")
+
+        # input capacitance and energy
+        for pin in gate.inputs:
+            found = {}
+            for edge in (0, 1):
+                quiet = gate.quiet(pin, edge)
+                if not quiet:
+                    continue
+                path = quiet[0].path
+                runs = [bench.quiet(path, pin, slew, loads[0]) for slew in slews]
+                found["rise" if edge else "fall"] = {
+                    "energy": [r["energy"] for r in runs], "capacitance": runs[0]["capacitance"],
+                    "state": vector_text(gate, path[-2])}
+            if not found:
+                raise CharacteriseError(f"{cell}: {pin} never moves alone without moving an output")
+            result["pins"][pin] = found
+
+        # leakage
+        for when in timing.leakage:
+            watts = bench.leakage(state_vector(gate, when))
+            result["leakage"].append({"when": when, "watts": watts})
+    finally:
+        bench.close()
+    result["transients"] = bench.count
+    result["seconds"] = round(time.monotonic() - began, 1)
+    log(f"{cell} {corner.name}: {bench.count} transients in {result['seconds']} s")
+    return result
+
+
+def pulse_widths(bench, timing, slews, load):
+    """Least CLK high and low times: the clock edge's ramp, or the time for the output to come
+    within 10 % of its rail plus half the ramp, whichever is longer."""
+    gate = timing.gate
+    clock = gate.clock
+    widths = {}
+    for phase, edge_of_clock in (("high", 1), ("low", 0)):
+        scenarios = []
+        for arc in timing.arcs:
+            for edge in (0, 1):
+                leaving = gate.precharged[arc.output] != edge
+                if leaving != (phase == "high"):
+                    continue
+                for change in sense_filter(gate.candidates(arc.related, arc.output, edge, arc.when), arc, edge):
+                    path = change.path
+                    if clock not in change.moved:
+                        # evaluation from data: the data moves at the clock edge itself
+                        if len(path) < 3 or gate_moved(gate, path[-3], path[-2]) != (clock,):
+                            continue
+                        path = path[:-2] + path[-1:]
+                    if path[-2][gate.inputs.index(clock)] == edge_of_clock:
+                        continue
+                    scenarios.append((path, arc.output, edge))
+        if not scenarios:
+            raise CharacteriseError(f"{bench.cell}: no change times the {phase} clock phase")
+        row = []
+        for slew in slews:
+            full = max(bench.change(path, output, edge, slew, load)["full"] for path, output, edge in scenarios)
+            row.append(max(full + ramp(slew) / 2, ramp(slew)))
+        widths[phase] = row
+    return widths
+
+
+def gate_moved(gate, before, after):
+    return tuple(pin for pin, old, new in zip(gate.inputs, before, after) if old != new)
+
+
+def search_setup(bench, pin, idle, clock_slew, data_slew, load):
+    """Least time from the data pin's 50 % point to the clock's rising 50 % point that keeps every
+    output within GLITCH of its precharged rail, by bisection over SEARCH_STEPS steps."""
+    clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
+    low = -(clock_ramp / 2 + data_ramp / 2 + 0.3e-9)
+    high = clock_ramp / 2 + data_ramp / 2 + 1e-9
+    window = (low, high)
+    return bisect(lambda setup: bench.glitch(pin, idle, clock_slew, data_slew, setup, load, window) <= GLITCH,
+                  low, high, SEARCH_STEPS, f"{bench.cell} setup of {pin}")
+
+
+def bisect(passes, low, high, steps, what):
+    """The passing end after `steps` halvings of [low, high], where low must fail and high pass."""
+    if not passes(high):
+        raise CharacteriseError(f"{what}: still fails at {high * 1e12:.4g} ps, the top of its range")
+    if passes(low):
+        raise CharacteriseError(f"{what}: already passes at {low * 1e12:.4g} ps, the bottom of its range")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def run_one(job):
+    cell, corner_name, root = job
+    corner = next(c for c in corners(root) if c.name == corner_name)
+    result = characterise(cell, corner, root)
+    out = Path(root) / OUT / corner.name / f"{cell}.json"
+    out.write_text(json.dumps(result, indent=1) + "\n")
+    return cell, corner.name, result["transients"], result["seconds"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dense_pulse.characterise")
+    parser.add_argument("cells", nargs="+", help="cells to characterise")
+    parser.add_argument("--corners", nargs="*", help="corner names (default: every corner)")
+    parser.add_argument("--jobs", type=int, default=1, help="workers, one ngspice process each")
+    parser.add_argument("--root", type=Path, default=PROJECT_ROOT)
+    arguments = parser.parse_args(argv)
+    try:
+        names = [c.name for c in corners(arguments.root)]
+        wanted = arguments.corners or names
+        unknown = sorted(set(wanted) - set(names))
+        if unknown:
+            raise CharacteriseError(f"unknown corners {unknown}; the specification has {names}")
+        jobs = [(cell, corner, arguments.root) for cell in arguments.cells for corner in wanted]
+        with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+            for cell, corner, count, seconds in pool.map(run_one, jobs):
+                print(f"characterised {cell} at {corner}: {count} transients, {seconds} s")
+    except (CharacteriseError, spice.SpiceError, measure.MeasureError, logic.LogicError,
+            cellinfo.CellInfoError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
