@@ -3,14 +3,16 @@ SHELL := /bin/bash
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 CELLS := dp_msnor4f_1 dp_msnor4f_2 dp_msnand4_1
+JOBS ?= $(shell nproc)
 family = $(word 2,$(subst _, ,$(1)))
 
 GDS := $(foreach c,$(CELLS),build/gds/$(c).gds)
 LEF := $(foreach c,$(CELLS),build/lef/$(c).lef)
 
-.PHONY: all setup test check pytest signoff template sizing layout lef lef-commit clean FORCE
+.PHONY: all setup test check pytest signoff template sizing layout lef lef-commit extract \
+	characterise liberty verilog views-commit clean FORCE
 
-all: layout lef
+all: layout lef liberty verilog
 
 setup: $(VENV)/.installed
 
@@ -45,6 +47,26 @@ lef: $(LEF) build/lef/dense_pulse.lef
 lef-commit: lef
 	$(foreach c,$(CELLS),cp build/lef/$(c).lef cells/$(call family,$(c))/$(c).lef;)
 	cp build/lef/dense_pulse.lef lib/dense_pulse.lef
+
+# the netlists that signoff simulates, which the characteriser must use too
+extract: lef
+	signoff extract signoff/dense_pulse.toml $(CELLS)
+
+characterise: extract
+	$(PYTHON) -m dense_pulse.characterise $(CELLS) --jobs $(JOBS)
+
+liberty: characterise
+	$(PYTHON) -m dense_pulse.liberty $(CELLS)
+
+# from the committed tt Liberty, so a rebuilt model depends only on committed files
+verilog: setup
+	$(PYTHON) -m dense_pulse.verilog $(CELLS)
+
+# copies rebuilt Liberty and Verilog over the committed views after a recharacterisation
+views-commit: liberty
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m dense_pulse.verilog $(CELLS)
+	$(foreach c,$(CELLS),cp build/verilog/$(c).v cells/$(call family,$(c))/$(c).v;)
 
 check: template sizing
 

@@ -432,7 +432,11 @@ def vector_text(gate, vector):
     return " ".join(f"{pin}={level}" for pin, level in zip(gate.inputs, vector))
 
 
-def sense_filter(candidates, arc, edge):
+def sense_filter(candidates, arc, edge, clock):
+    """The candidates that the arc describes: its sense, and for a data arc no clock move, since
+    a data pin that moves with the clock (an unfooted gate's precharge) belongs to the clock arc."""
+    if arc.related != clock:
+        candidates = [c for c in candidates if clock not in c.moved]
     wanted = edge if arc.sense == "positive_unate" else 1 - edge
     kept = [c for c in candidates if c.after[arc.related] == wanted]
     if candidates and not kept:
@@ -470,7 +474,7 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=print):
             entry = {"related": arc.related, "output": arc.output, "sense": arc.sense,
                      "when": arc.when, "edges": {}}
             for edge in (0, 1):
-                candidates = sense_filter(gate.candidates(arc.related, arc.output, edge, arc.when), arc, edge)
+                candidates = sense_filter(gate.candidates(arc.related, arc.output, edge, arc.when), arc, edge, gate.clock)
                 if not candidates:
                     continue
                 chosen = candidates
@@ -549,7 +553,7 @@ def pulse_widths(bench, timing, slews, load):
                 leaving = gate.precharged[arc.output] != edge
                 if leaving != (phase == "high"):
                     continue
-                for change in sense_filter(gate.candidates(arc.related, arc.output, edge, arc.when), arc, edge):
+                for change in sense_filter(gate.candidates(arc.related, arc.output, edge, arc.when), arc, edge, gate.clock):
                     path = change.path
                     if clock not in change.moved:
                         # evaluation from data: the data moves at the clock edge itself

@@ -1,0 +1,160 @@
+from pathlib import Path
+
+import pytest
+
+from dense_pulse import characterise, logic
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+
+# bisection
+
+def test_bisect_closes_on_the_passing_side():
+    limit = 123e-12
+    found = characterise.bisect(lambda t: t >= limit, -1e-9, 1e-9, 10, "case")
+    assert limit <= found <= limit + 2e-9 / 1024
+
+
+def test_bisect_counts_its_steps():
+    calls = []
+    characterise.bisect(lambda t: calls.append(t) or t >= 0, -1, 1, 7, "case")
+    assert len(calls) == 2 + 7
+
+
+def test_bisect_just_past_each_end_of_its_range():
+    # the limit sits just inside the top, then just past it
+    assert characterise.bisect(lambda t: t >= 0.999, 0, 1, 10, "case") <= 1
+    with pytest.raises(characterise.CharacteriseError, match="top of its range"):
+        characterise.bisect(lambda t: t >= 1.001, 0, 1, 10, "case")
+    with pytest.raises(characterise.CharacteriseError, match="bottom of its range"):
+        characterise.bisect(lambda t: t >= -0.001, 0, 1, 10, "case")
+
+
+# slowest side state
+
+def test_pick_slowest_in_both_orders():
+    assert characterise.pick_slowest([[1, 1, 1], [2, 2, 2]]) == [1]
+    assert characterise.pick_slowest([[2, 2, 2], [1, 1, 1]]) == [0]
+
+
+def test_pick_slowest_keeps_each_probe_winner():
+    assert characterise.pick_slowest([[3, 1, 1], [1, 1, 3], [2, 2, 2]]) == [0, 1, 2]
+    assert characterise.pick_slowest([[3, 1, 1], [1, 3, 3]]) == [0, 1]
+
+
+def test_pick_slowest_needs_measurements():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.pick_slowest([])
+
+
+# index of the kit's tables
+
+def test_kit_index_of_a_small_library():
+    index = characterise.kit_index((CASES / "kit_index_small.lib").read_text(),
+                                   "sky130_fd_sc_hd__nor4_1", "case")
+    assert index["slews"][0] == pytest.approx(0.01e-9)
+    assert index["loads"][-1] == pytest.approx(0.037e-12)
+    assert index["constraint_slews"] == pytest.approx([0.01e-9, 0.5e-9, 1.5e-9])
+
+
+@pytest.mark.parametrize("name, cell, message", [
+    ("kit_index_falling.lib", "sky130_fd_sc_hd__nor4_1", "does not rise"),
+    ("kit_index_garbled.lib", "sky130_fd_sc_hd__nor4_1", "not a list of numbers"),
+    ("kit_index_small.lib", "nokit_nor4_1", "has no cell nokit_nor4_1"),
+])
+def test_bad_kit_index_is_refused(name, cell, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.kit_index((CASES / name).read_text(), cell, name)
+
+
+def test_kit_index_of_the_kit_counterparts():
+    for corner in characterise.corners(ROOT):
+        text = characterise.kit_lib_path(corner).read_text()
+        index = characterise.kit_index(text, "sky130_fd_sc_hd__nand4_1", corner.name)
+        assert index["slews"][0] == pytest.approx(0.01e-9)
+        assert index["loads"][0] == pytest.approx(0.5e-15)
+
+
+def test_corners_come_from_the_locked_limits():
+    found = {corner.name: corner for corner in characterise.corners(ROOT)}
+    assert (found["tt"].vdd, found["tt"].temp, found["tt"].tag) == (1.8, 25, "tt_025C_1v80")
+    assert (found["ss"].vdd, found["ss"].temp, found["ss"].tag) == (1.6, 100, "ss_100C_1v60")
+
+
+def test_missing_limits_are_refused(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="cannot read the corners"):
+        characterise.corners(tmp_path)
+
+
+# timing descriptions
+
+def test_family_descriptions_read():
+    nor = characterise.read_timing(ROOT / "cells" / "msnor4f" / "timing.toml")
+    nand = characterise.read_timing(ROOT / "cells" / "msnand4" / "timing.toml")
+    assert nor.gate.precharged == {"Y": 1} and nand.gate.precharged == {"Y": 0}
+    assert len(nor.arcs) == len(nand.arcs) == 5
+
+
+@pytest.mark.parametrize("name, message", [
+    ("timing_no_sense.toml", "needs a sense"),
+    ("timing_unknown_pin.toml", "no inputs"),
+    ("timing_no_leakage.toml", "are all needed"),
+    ("missing.toml", "cannot read"),
+])
+def test_bad_timing_description_is_refused(name, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.read_timing(CASES / name)
+
+
+def test_leakage_state_must_name_one_vector():
+    nor = characterise.read_timing(ROOT / "cells" / "msnor4f" / "timing.toml")
+    assert characterise.state_vector(nor.gate, "CLK & A & !B & !C & !D") == (1, 1, 0, 0, 0)
+    with pytest.raises(characterise.CharacteriseError, match="names 2 legal vectors"):
+        characterise.state_vector(nor.gate, "CLK & A & !B & !C")
+
+
+def test_data_arc_leaves_the_clock_moves_to_the_clock_arc():
+    nand = characterise.read_timing(ROOT / "cells" / "msnand4" / "timing.toml")
+    gate, arc = nand.gate, nand.arcs[1]
+    falls = gate.candidates(arc.related, "Y", 0, arc.when)
+    assert falls and all("CLK" in change.moved for change in falls)
+    assert characterise.sense_filter(falls, arc, 0, "CLK") == []
+    rises = characterise.sense_filter(gate.candidates(arc.related, "Y", 1, arc.when), arc, 1, "CLK")
+    assert [change.moved for change in rises] == [(arc.related,)]
+
+
+def test_sense_against_the_function_is_refused():
+    nor = characterise.read_timing(ROOT / "cells" / "msnor4f" / "timing.toml")
+    wrong = characterise.Arc("CLK", "Y", "positive_unate")
+    with pytest.raises(characterise.CharacteriseError, match="the other way"):
+        characterise.sense_filter(nor.gate.candidates("CLK", "Y", 0), wrong, 0, "CLK")
+
+
+# waveform files
+
+def test_wrdata_reads():
+    wave = characterise.read_wrdata(CASES / "wrdata_good.txt")
+    assert wave.volts("y")[2] == pytest.approx(0.9)
+    assert wave.amperes("vvpwr")[1] == pytest.approx(-1e-5)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_nan.txt",
+                                  "missing.txt"])
+def test_bad_wrdata_is_refused(name):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_wrdata(CASES / name)
+
+
+def test_ramp_matches_the_slew_thresholds():
+    # a 20-80 % slew of 60 ps is a 100 ps rail-to-rail ramp
+    assert characterise.ramp(60e-12) == pytest.approx(100e-12)
+
+
+def test_gates_of_the_families_agree_with_logic():
+    nor = characterise.read_timing(ROOT / "cells" / "msnor4f" / "timing.toml")
+    for vector in nor.gate.vectors():
+        levels = dict(zip(nor.gate.inputs, vector))
+        expected = 0 if levels["CLK"] and any(levels[p] for p in "ABCD") else 1
+        assert nor.gate.levels(vector)["Y"] == expected
+    assert isinstance(nor.gate, logic.Gate)
