@@ -25,14 +25,14 @@ OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 MAX_STEP = 25e-12
 QUICK_SLEW = 50e-12
 # settling time before a timed move and after it: a floor plus a rate per farad of load,
-# each rate tripled whenever an output has not settled
+# each rate doubled whenever an output has not settled
 SETTLE_FLOOR = 0.3e-9
 FIRST_RATE = 20e-12 / 1e-15
-RETRIES = 4
+RETRIES = 6
 LEAKAGE_GMIN = 1e-15
 
 # searches and limits
-SEARCH_STEPS = 10
+SEARCH_STEPS = 8
 GLITCH = 0.1
 PROBES = (0, 3, 6)
 PULSE_LOAD = 3
@@ -269,6 +269,10 @@ class Bench:
         lines += [f"cload_{p.lower()} {p.lower()} 0 {{load_{p.lower()}}}" for p in self.outputs]
         return "\n".join(lines + [".end", ""])
 
+    def relearn(self):
+        """Start the settling rates afresh, so one slow arc does not lengthen every later run."""
+        self.settle_rate = self.tail_rate = FIRST_RATE
+
     @property
     def settle(self):
         return SETTLE_FLOOR + self.settle_rate * self.load
@@ -306,7 +310,9 @@ class Bench:
         """Run one transient. edges are (pin, time of its 50 % point, level after, ramp)."""
         self.count += 1
         lines = self.parameters(start, edges, loads, end)
-        lines += ["reset", f"tran 5p {end:.12g} 0 {MAX_STEP:g}", f"wrdata tran.txt {self.probes}"]
+        # each run's plot is destroyed, since ngspice slows down as plots pile up
+        lines += ["reset", f"tran 5p {end:.12g} 0 {MAX_STEP:g}", f"wrdata tran.txt {self.probes}",
+                  "destroy all"]
         self.session.command("\n".join(lines))
         return read_wrdata(self.session.run_dir / "tran.txt")
 
@@ -344,10 +350,10 @@ class Bench:
             volts = wave.volts(output.lower())
             before = measure.level_at(wave.time, volts, first)
             if not measure.settled(before, (1 - edge) * self.vdd, self.vdd):
-                self.settle_rate *= 3
+                self.settle_rate *= 2
                 continue
             if not measure.settled(volts[-1], edge * self.vdd, self.vdd):
-                self.tail_rate *= 3
+                self.tail_rate *= 2
                 continue
             found = measure.output_edge(wave.time, volts, self.vdd, edge == 1, first, reference)
             found["energy"] = self.supply_energy(wave, first - ramp(QUICK_SLEW))
@@ -375,8 +381,8 @@ class Bench:
                 energy = self.supply_energy(wave, first - ramp(QUICK_SLEW))
                 own = measure.charge(wave.time, wave.amperes(f"v{pin.lower()}"), first - ramp(QUICK_SLEW))
                 return {"energy": energy, "capacitance": abs(own) / self.vdd}
-            self.settle_rate *= 3
-            self.tail_rate *= 3
+            self.settle_rate *= 2
+            self.tail_rate *= 2
         raise CharacteriseError(f"{self.cell}: outputs moved or did not settle when {pin} moved alone")
 
     def glitch(self, pin, idle, clock_slew, data_slew, setup, load, window):
@@ -477,6 +483,7 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=print):
                 candidates = sense_filter(gate.candidates(arc.related, arc.output, edge, arc.when), arc, edge, gate.clock)
                 if not candidates:
                     continue
+                bench.relearn()
                 chosen = candidates
                 if len(candidates) > 1:
                     probes = [[bench.change(c.path, arc.output, edge, slews[p], loads[p])["delay"]
@@ -500,9 +507,11 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=print):
             if not entry["edges"]:
                 raise CharacteriseError(f"{cell}: arc {arc.related} to {arc.output} has no legal change")
             result["arcs"].append(entry)
-            log(f"{cell} {corner.name}: arc {arc.related} to {arc.output} done, {bench.count} transients")
+            log(f"{cell} {corner.name}: arc {arc.related} to {arc.output} done, {bench.count} transients, "
+                f"{time.monotonic() - began:.0f} s")
 
         # least clock pulses
+        bench.relearn()
         result["pulse"] = pulse_widths(bench, timing, constraint_slews, loads[PULSE_LOAD])
 
         # non_seq setup of each data pin to the evaluate edge
@@ -510,9 +519,11 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=print):
             table = [[search_setup(bench, pin, idle, related, constrained, loads[0])
                       for constrained in constraint_slews] for related in constraint_slews]
             result["setup"][pin] = {"edge": "rise" if idle else "fall", "values": table}
-        log(f"{cell} {corner.name}: setup and pulse done, {bench.count} transients")
+        log(f"{cell} {corner.name}: setup and pulse done, {bench.count} transients, "
+            f"{time.monotonic() - began:.0f} s")
 
         # input capacitance and energy
+        bench.relearn()
         for pin in gate.inputs:
             found = {}
             for edge in (0, 1):
