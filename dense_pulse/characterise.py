@@ -25,9 +25,13 @@ OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 MAX_STEP = 25e-12
 QUICK_SLEW = 50e-12
 # settling time before a timed move and after it: a floor plus a rate per farad of load,
-# each rate doubled whenever an output has not settled
+# each doubled whenever an output has not settled
 SETTLE_FLOOR = 0.3e-9
 FIRST_RATE = 20e-12 / 1e-15
+
+# supply energy is read until this long after the end of the timed edge, since the inner nodes
+# of a stack keep drawing a falling current long after the output has settled
+ENERGY_WINDOW = 2e-9
 RETRIES = 6
 LEAKAGE_GMIN = 1e-15
 
@@ -238,10 +242,11 @@ class Bench:
                                     f"description's {self.inputs + self.outputs}")
         self.edges = edges
         self.vdd = corner.vdd
-        self.settle_rate = self.tail_rate = FIRST_RATE
+        self.relearn()
         self.load = 1e-15
         self.count = 0
         self.supplies = {"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0}
+        self.models = spice.model_section(corner.process, Path(run_dir) / "models.spice")
         self.session = spice.Session(self.deck(netlist), run_dir)
         self.session.command("set wr_singlescale\nset wr_vecnames")
         self.probes = " ".join([f"v({p.lower()})" for p in self.outputs + self.inputs]
@@ -249,7 +254,7 @@ class Bench:
 
     def deck(self, netlist):
         lines = [f"dense-pulse characterisation of {self.cell} at {self.corner.name}",
-                 spice.model_library(self.corner.process),
+                 self.models,
                  f".temp {self.corner.temp:g}",
                  f".option {OPTIONS}",
                  f'.include "{Path(netlist).resolve()}"']
@@ -270,16 +275,16 @@ class Bench:
         return "\n".join(lines + [".end", ""])
 
     def relearn(self):
-        """Start the settling rates afresh, so one slow arc does not lengthen every later run."""
-        self.settle_rate = self.tail_rate = FIRST_RATE
+        """Start the settling times afresh, so one slow arc does not lengthen every later run."""
+        self.settle_scale = self.tail_scale = 1
 
     @property
     def settle(self):
-        return SETTLE_FLOOR + self.settle_rate * self.load
+        return self.settle_scale * (SETTLE_FLOOR + FIRST_RATE * self.load)
 
     @property
     def tail(self):
-        return SETTLE_FLOOR + self.tail_rate * self.load
+        return self.tail_scale * (ENERGY_WINDOW + FIRST_RATE * self.load)
 
     def levels(self, vector):
         return {pin: level * self.vdd for pin, level in zip(self.inputs, vector)}
@@ -350,10 +355,10 @@ class Bench:
             volts = wave.volts(output.lower())
             before = measure.level_at(wave.time, volts, first)
             if not measure.settled(before, (1 - edge) * self.vdd, self.vdd):
-                self.settle_rate *= 2
+                self.settle_scale *= 2
                 continue
             if not measure.settled(volts[-1], edge * self.vdd, self.vdd):
-                self.tail_rate *= 2
+                self.tail_scale *= 2
                 continue
             found = measure.output_edge(wave.time, volts, self.vdd, edge == 1, first, reference)
             found["energy"] = self.supply_energy(wave, first - ramp(QUICK_SLEW))
@@ -381,13 +386,13 @@ class Bench:
                 energy = self.supply_energy(wave, first - ramp(QUICK_SLEW))
                 own = measure.charge(wave.time, wave.amperes(f"v{pin.lower()}"), first - ramp(QUICK_SLEW))
                 return {"energy": energy, "capacitance": abs(own) / self.vdd}
-            self.settle_rate *= 2
-            self.tail_rate *= 2
+            self.settle_scale *= 2
+            self.tail_scale *= 2
         raise CharacteriseError(f"{self.cell}: outputs moved or did not settle when {pin} moved alone")
 
     def glitch(self, pin, idle, clock_slew, data_slew, setup, load, window):
-        """Share of vdd by which the output leaves its precharged rail when `pin` reaches its idle
-        level `setup` before the clock rises."""
+        """Share of vdd by which the output leaves its precharged rail, from the clock's rising 50 %
+        point on, when `pin` reaches its idle level `setup` before that point."""
         gate = self.timing.gate
         start = {p: (self.timing.idle[p] if p in self.timing.idle else 0) for p in self.inputs}
         start[pin] = 1 - idle
@@ -397,13 +402,12 @@ class Bench:
         clock_time = window[1] + data_ramp / 2 + 0.1e-9
         edges = [(pin, clock_time - setup, idle * self.vdd, data_ramp),
                  (gate.clock, clock_time, self.vdd, clock_ramp)]
-        end = clock_time + max(clock_ramp / 2, data_ramp / 2 - window[0]) + self.tail
+        end = clock_time + max(clock_ramp / 2, data_ramp / 2 - window[0]) + SETTLE_FLOOR
         wave = self.transient(start, edges, {p: load for p in self.outputs}, end)
         worst = 0.0
         for output, level in gate.precharged.items():
             worst = max(worst, measure.worst_departure(wave.time, wave.volts(output.lower()),
-                                                       level * self.vdd, self.vdd,
-                                                       clock_time - clock_ramp / 2))
+                                                       level * self.vdd, self.vdd, clock_time))
         return worst
 
     def leakage(self, vector):
@@ -453,7 +457,11 @@ def sense_filter(candidates, arc, edge, clock):
 
 # the whole cell
 
-def characterise(cell, corner, root=PROJECT_ROOT, log=print):
+def progress(text):
+    print(text, flush=True)
+
+
+def characterise(cell, corner, root=PROJECT_ROOT, log=progress):
     root = Path(root)
     family = cellinfo.family_of(cell)
     timing = read_timing(root / "cells" / family / "timing.toml")

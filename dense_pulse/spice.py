@@ -33,6 +33,30 @@ def model_library(corner="tt"):
     return f".lib {path} {corner}"
 
 
+def model_section(corner, path):
+    """Write the kit's `.lib` section of a corner as plain includes and return its `.include` line.
+
+    ngspice takes about 8 s to pick one section out of the combined library and under a
+    second to read the same files included directly; the models are the same.
+    """
+    library = Path(model_library(corner).split()[1])
+    text = library.read_text()
+    start, end = f"\n.lib {corner}\n", f"\n.endl {corner}\n"
+    if start not in text or end not in text:
+        raise SpiceError(f"{library.name} has no section {corner}")
+    lines = []
+    for line in text[text.index(start) + len(start):text.index(end)].splitlines():
+        if line.startswith(".include "):
+            line = f".include {library.parent / line.split()[1]}"
+        elif line.startswith((".lib", ".endl")):
+            raise SpiceError(f"section {corner} of {library.name} nests another .lib")
+        lines.append(line)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return f'.include "{path.resolve()}"'
+
+
 def parse_values(text, names):
     """Read the `name = value` lines of the wanted names, each exactly once."""
     found = {}
