@@ -1,4 +1,4 @@
-// dp_msnor4f_1: footed MS-CMOS NOR4, Y = !(A | B | C | D) while CLK = 1, precharged to 1 while CLK = 0.
+// dp_msnor4f_1: written by `python -m dense_pulse.verilog` from lib/dense_pulse__tt_025C_1v80.lib; do not edit.
 
 `ifndef DP_MSNOR4F_1_V
 `define DP_MSNOR4F_1_V
@@ -18,9 +18,9 @@ module dp_msnor4f_1 (
     VPWR,
     VGND,
     VPB ,
-    VNB
+    VNB 
 `else
-    CLK
+    CLK 
 `endif
 );
 
@@ -42,11 +42,21 @@ module dp_msnor4f_1 (
     supply0 VNB ;
 `endif
 
-    wire nor_out  = ~(A | B | C | D);
-    wire eval_out = CLK ? nor_out : 1'b1;
+    // x unless VPWR and VGND are good, as hd's pwrgood primitive gives
+    wire power_good = (VPWR === 1'b1 && VGND === 1'b0);
+    assign Y = power_good ? (~(CLK & (A | B | C | D))) : 1'bx;
 
-    // x on Y unless VPWR and VGND are good, as hd's pwrgood primitive does
-    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? eval_out : 1'bx;
+    specify
+        (A => Y) = (0.1043, 0.1043);
+        (B => Y) = (0.1032, 0.1032);
+        (C => Y) = (0.0982, 0.0982);
+        (CLK => Y) = (0.3153, 0.0953);
+        (D => Y) = (0.0874, 0.0874);
+        $setup(negedge A, posedge CLK, -0.1020);
+        $setup(negedge B, posedge CLK, -0.0904);
+        $setup(negedge C, posedge CLK, -0.0672);
+        $setup(negedge D, posedge CLK, -0.0440);
+    endspecify
 
 endmodule
 `endcelldefine

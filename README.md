@@ -4,26 +4,38 @@ dense-pulse is a small add-on library for sky130_fd_sc_hd. It gives designers of
 
 ## Design
 
-The library's first cell is dp_msnor4f_1, the footed low-skew MS-CMOS NOR4 of section 3A of the paper, which the encoder uses as its lookahead stage. While CLK is 0 the gate precharges Y to 1 through a clocked pMOS, and the footer keeps the pull-down off whatever the inputs do. While CLK is 1 the inputs may only rise, and any input at 1 pulls Y down through its nMOS and the footer. The pull-up of a static NOR4 is still there, scaled down by the skew ratio, and serves as the keeper that holds Y high against leakage and noise.
+The library holds three clocked gates so far, the MS-CMOS lookahead and valid-flag gates of section 3A of the paper. Every clocked cell has one clock pin, CLK, and evaluates while CLK is 1 and precharges while CLK is 0. While CLK is 1 the data inputs may only move away from their idle level (the level at which the output keeps its precharged value), so the output makes at most one transition in each evaluate phase.
+
+| cell | function while CLK = 1 | precharged Y | sites | kit counterpart (sites) |
+|---|---|---|---|---|
+| dp_msnor4f_1 | Y = !(A \| B \| C \| D) | 1 | 13 | sky130_fd_sc_hd__nor4_1 (5) |
+| dp_msnor4f_2 | the same, drive 2 | 1 | 14 | sky130_fd_sc_hd__nor4_2 (10) |
+| dp_msnand4_1 | Y = !(A & B & C & D) | 0 | 10 | sky130_fd_sc_hd__nand4_1 (5) |
 
 | port | direction | function |
 |---|---|---|
-| A, B, C, D | input | data, monotonic (rising only) while CLK = 1 |
+| A, B, C, D | input | data, idle at 0 on the NOR4s and at 1 on the NAND4 |
 | CLK | input | evaluate while 1, precharge while 0 |
-| Y | output | !(A \| B \| C \| D) while CLK = 1, 1 while CLK = 0 |
+| Y | output | the function above while CLK = 1, the precharged level while CLK = 0 |
 | VPWR, VGND | supply | met1 rails shared with the row |
 | VPB, VNB | body | nwell and substrate, tied by the row's hd tap cells |
 
-The devices come from the size table `cells/msnor4f/dp_msnor4f_1.sizes.toml` (see Sizing below). The inputs are 0.63 um nfet_01v8 over a 1.26 um footer, so every critical path drives like the 0.42 um unit nMOS. The keeper stack is four 1.38 um pfet_01v8_hvt in series, each folded into two 0.69 um fingers. The precharge device is 0.42 um.
+dp_msnor4f_1 and dp_msnor4f_2 are the footed low-skew NOR4. While CLK is 0 a clocked pMOS precharges Y to 1, and the footer keeps the pull-down off whatever the inputs do. While CLK is 1 any input at 1 pulls Y down through its nMOS and the footer. The pull-up of a static NOR4 is still there, scaled down by the skew ratio, and is the keeper that holds Y high against leakage and noise. In dp_msnor4f_1 the inputs are 0.63 um nfet_01v8 over a 1.26 um footer, so every critical path drives like the 0.42 um unit nMOS. The keeper stack is four 1.38 um pfet_01v8_hvt in series, each folded into two 0.69 um fingers, and the precharge device is 0.42 um. dp_msnor4f_2 doubles the inputs and the footer (1.26 um and 2.52 um) and keeps the rest.
 
-The layout is drawn by `cells/msnor4f/layout.py` with the gdstk routines of `dense_pulse/draw.py`, on the hd template of `tech/template.toml`. It is 13 sites (5.98 um) wide, against 5 sites for sky130_fd_sc_hd__nor4_1. In the p row each keeper device has its two fingers side by side, so each input's poly is one U over a single n gate, and three diffusion strips hold the precharge device with D, then C, then B and A. The stack's inner nodes are strapped in li1 below and above the p contacts. In the n row the footer pair sits under the precharge gate, so one poly column carries CLK to both. The inputs sit in two strips whose Y contacts share one li1 strap and whose footer contacts share another. Every signal pin is an li1 bar 0.51 um wide on the horizontal met1 track at y = 1.19 um, so each pin holds a whole mcon on a vertical track at all 17 placement offsets. The cell has no taps, like the hd cells, and its rails, wells and implants follow hd's, so it abuts hd cells in both flips.
+dp_msnand4_1 is the unfooted high-skew NAND4 that gives the encoder's valid flag. A two-device inverter inside the cell makes CLKB, and while CLK is 0 a 0.42 um nMOS on CLKB precharges Y to 0. While CLK is 1 any input that falls pulls Y up through its 1.38 um pMOS (the unit pMOS), and the four 0.42 um nMOS in series are the keeper that holds Y low while every input is high. Having no footer, the gate needs its inputs at 1 while CLK is 0, since a low input fights the precharge device. The encoder meets this because the NOR4 stages that drive it precharge high, and the signoff configuration states it as `legal = "CLK | (A & B & C & D)"`.
+
+The devices of every cell come from its size table `cells/<family>/<cell>.sizes.toml` (see Sizing below). The layouts are drawn by `cells/msnor4f/layout.py` (both drives) and `cells/msnand4/layout.py` with the gdstk routines of `dense_pulse/draw.py`, on the hd template of `tech/template.toml`. The NOR4s put the precharge device and the keeper stack in the p row, each keeper device with its two fingers side by side so each input's poly is one U over its n gates. In dp_msnor4f_1 the footer pair sits under the precharge gate, so one poly column carries CLK to both, and in dp_msnor4f_2 the four footer fingers share one strip and the eight input fingers another. dp_msnand4_1 is one p strip (the CLKB pMOS, then the eight data fingers) over one n strip (the CLKB nMOS, the precharge device, then the stack), and CLK and each input are a straight poly column. Every signal pin is an li1 bar at least 0.51 um wide on the horizontal met1 track at y = 1.19 um, so each pin holds a whole mcon on a vertical track at all 17 placement offsets. The cells have no taps, like the hd cells, and their rails, wells and implants follow hd's, so they abut hd cells in both flips.
 
 | view | file | written by |
 |---|---|---|
-| schematic | `cells/msnor4f/dp_msnor4f_1.spice` | `python -m dense_pulse.sizing`, from the size table |
-| layout | `build/gds/dp_msnor4f_1.gds` (not committed) | `cells/msnor4f/layout.py` |
-| LEF | `cells/msnor4f/dp_msnor4f_1.lef`, merged in `lib/dense_pulse.lef` | `python -m dense_pulse.lef`, from the built GDS (`make lef-commit` copies them) |
-| Verilog | `cells/msnor4f/dp_msnor4f_1.v` | written by hand, functional only |
+| size table and schematic | `cells/<family>/<cell>.sizes.toml`, `cells/<family>/<cell>.spice` | `python -m dense_pulse.sizing`, with the family's `cells/<family>/sizer.py` |
+| layout | `build/gds/<cell>.gds` (not committed) | `cells/<family>/layout.py` |
+| LEF | `cells/<family>/<cell>.lef`, merged in `lib/dense_pulse.lef` | `python -m dense_pulse.lef`, from the built GDS (`make lef-commit` copies them) |
+| extracted netlist | `build/extracted/<cell>.spice` (not committed) | `signoff extract` (`make extract`) |
+| Liberty | `lib/dense_pulse__tt_025C_1v80.lib`, `lib/dense_pulse__ss_100C_1v60.lib` | `python -m dense_pulse.characterise` and `python -m dense_pulse.liberty` (`make liberty`, `make views-commit` copies them) |
+| Verilog | `cells/<family>/<cell>.v` | `python -m dense_pulse.verilog`, from the committed tt Liberty |
+
+Every cell is marked `dont_use` in Liberty, so synthesis never maps logic onto a gate whose inputs must be monotonic. The cells are placed by hand or by a generator.
 
 ### Sign-off status
 
@@ -94,7 +106,7 @@ So we draw our cells with gdstk straight from the template table. `tests/test_fl
 
 ## Sizing
 
-Each cell has one size table, `cells/<family>/<cell>.sizes.toml`, which lists every device with its nets, total width, finger count and the rule that set it. The schematic writer and the layout generator both read this table by device name, so the schematic is never derived from the layout. `python -m dense_pulse.sizing` writes the tables, the schematics `cells/<family>/<cell>.spice`, the log `cells/sizing.log` and the report `cells/sizing.md`. With `--check` it rebuilds them in memory and prints a diff if a committed file differs (`make sizing` runs this, and so do the tests).
+Each cell has one size table, `cells/<family>/<cell>.sizes.toml`, which lists every device with its nets, total width, finger count and the rule that set it. The schematic writer and the layout generator both read this table by device name, so the schematic is never derived from the layout. The shared rules are in `dense_pulse/sizing.py`, and each family's own sizer, which applies them to its devices, is `cells/<family>/sizer.py`. `python -m dense_pulse.sizing` runs every family's sizer and writes the tables, the schematics `cells/<family>/<cell>.spice`, the log `cells/sizing.log` and the report `cells/sizing.md`. With `--check` it rebuilds them in memory and prints a diff if a committed file differs (`make sizing` runs this, and so do the tests).
 
 The rules follow section 4A of the paper, with SKY130 values:
 
@@ -117,6 +129,35 @@ The unit pMOS comes from one ngspice process (`python -m dense_pulse.sizing --un
 `dense_pulse/spice.py` runs each deck with `ngspice -b` in its own folder under `build/`, next to a `.spiceinit` with the kit's settings and one thread. It raises on a non-zero exit, on any error line, and on a wanted value that is missing, printed twice or unreadable.
 
 The report estimates each cell's width from a fold of its busier row into diffusion strips and sets it beside the kit counterpart's width from the kit LEF. Once a drawn layout's LEF is committed as `cells/<family>/<cell>.lef`, the report also gives the drawn width, so the generator must be rerun after that commit.
+
+## Characterisation
+
+The characteriser (`python -m dense_pulse.characterise CELL ... --jobs N`) measures every cell on the netlist that `signoff extract` writes, at the two corners of the specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Each cell and corner gets one ngspice process, run in pipe mode with one thread in its own folder `build/char/<corner>/<cell>/`. It reads the models once, as the kit's section of the combined library written out as plain includes, which ngspice reads in under a second instead of 8 to 10 s. Every input has a PWL source whose levels and edge times are parameters and the output has a load capacitor whose value is a parameter, so each transient is set up with `alterparam` and `reset`, and the time step is at most 25 ps. The workers run cells and corners side by side, and each writes `build/char/<corner>/<cell>.json`. `python -m dense_pulse.liberty` then writes one library a corner into `build/lib/`.
+
+The family file `cells/<family>/timing.toml` gives the function, the legal inputs, the idle level of each data input, the arcs with their sense and `when`, and three leakage states. From the function `dense_pulse/logic.py` lists every allowed input move, by the rules that signoff's logic check follows. The gate evaluates while CLK is 1, and a data input may then move only if no output returns to its precharged level. On the NAND4 a data input may not be 0 while CLK is 0, so the last low input rises together with CLK's falling edge, and that pair is the precharge arc. Each move is reached by the shortest walk from a precharge state, made with 50 ps edges spaced so that the output settles, and then the timed move is made with the table's slew. If the output has not settled within 2 % of its rail before the timed move or at the end of the run, the spacing doubles and the run is repeated, at most six times.
+
+The tables are 7 slews by 7 loads, taken from the delay tables of the kit counterpart at the same corner, so that our tables can be set beside the kit's. The constraint tables take the three slews of dfxtp_1's setup tables (0.01, 0.5 and 1.5 ns at tt). Thresholds are those of the hd Liberty (50 % for delay, 20 % and 80 % for slew) with a straight input ramp.
+
+| entry | measurement |
+|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition | the last crossing of each threshold after the timed edge starts. Where an arc has several side states (the NOR4's CLK arcs have 15, the NAND4's precharge arc has 4), all are run at three points on the table's diagonal, every state that is slowest at one of them is swept, and each entry is the slowest. A comment in the Liberty names those states |
+| output internal_power | supply energy (VPWR and VPB) from the start of the timed edge to 2 ns after its end, less the standing current. A rising output's entry also leaves out C_load VDD^2, and an edge that cannot happen is a table of zeros |
+| non_seq_setup_rising | the least time from a data pin's 50 % point, on its way to the idle level, to CLK's rising 50 % point that keeps the output within 10 % of VDD of its precharged rail from then on, at the lightest load. It is found by eight halvings of a bracket that must fail at its bottom and pass at its top, and the passing end is written. The NOR4s' entries are fall constraints, the NAND4's rise constraints |
+| min_pulse_width | per CLK slew, the time from CLK's 50 % point until the output is within 10 % of its new rail in the slowest state, plus half the clock's ramp, and never less than the whole ramp. The high pulse is the evaluation (where the output evaluates from data, the data moves at the clock edge), the low pulse the precharge. It is read at the middle load of the delay tables |
+| capacitance | the charge the pin's own source delivers over a move of that pin alone that leaves the output still, over VDD, at the smallest slew (rise and fall, and their mean) |
+| input internal_power | the supply energy of that move, per slew |
+| leakage_power | a DC operating point at gmin = 1e-15 in each of the family's three states, the power of every source. cell_leakage_power is their mean |
+
+signoff's `arcs` check simulates delays, transitions, pin capacitance, leakage and energies again. It does not simulate non_seq setups. Its input sequences never reach the NAND4's precharge arc or the clock pulses of these cells, since it moves two pins at once only where neither may move alone, and it compares the energy of an output only for the rise and fall pair of one related pin, which the data arcs lack. `tests/test_second_simulation.py` therefore compares each of these with a deck of its own at tt on the extracted netlists, at one table entry:
+
+| entry | second simulation | bound |
+|---|---|---|
+| non_seq_setup_rising of A, the largest entry | the data edge at the stated setup keeps Y within 10 %, and the same edge three search steps later, or at half or twice the setup, does not | both sides |
+| min_pulse_width, high and low, at 10 ps | Y reaches its rail's 10 % band within the stated pulse and not within 70 % of it | both sides |
+| the NAND4's precharge arc at the first entry | four copies, one for each last low input, the slowest taken | 5 % or 2 ps |
+| fall_power of the NAND4's precharge and of A to Y of dp_msnor4f_1 | supply charge times VDD over the same 2 ns window | 20 % |
+
+The Verilog writer takes each output's function and one delay per arc from the committed tt Liberty, the entry at the middle slew and load, and one `$setup` per data pin from the middle of its setup table. Icarus applies the path delays when it is run with `-gspecify` and then warns that it does not support the timing checks. Without that flag it leaves the specify block out, as in our tests and in signoff's logic check.
 
 ## Keeper bench
 
