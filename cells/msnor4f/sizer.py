@@ -60,8 +60,8 @@ CELLS = (
                          "and is precharged high while CLK is low.",
              ports=("A", "B", "C", "D", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"),
              outputs=("Y",), counterpart="sky130_fd_sc_hd__nor4_1", drive=1, sizer=size_msnor4f,
-             p_strips=(("MPP",), ("MPA", "MPA", "MPB", "MPB"), ("MPC", "MPC", "MPD", "MPD")),
-             n_strips=(("MNA", "MNB", "MNC", "MND", "MNF", "MNF"),)),
+             p_strips=(("MPP", "MPD", "MPD"), ("MPC", "MPC"), ("MPB", "MPB", "MPA", "MPA")),
+             n_strips=(("MNF", "MNF"), ("MND", "MNC"), ("MNB", "MNA"))),
     CellSpec(name="dp_msnor4f_2", family="msnor4f",
              description="Footed low-skew MS-CMOS NOR4 of drive 2, with twice the critical network "
                          "and footer of dp_msnor4f_1.",

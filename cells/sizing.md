@@ -48,7 +48,7 @@ Footed low-skew MS-CMOS NOR4. Y is the NOR of A to D while CLK is high and is pr
 | MPC | pfet_01v8_hvt | k3 | C | k2 | 1.38 | 2 x 0.69 | non-critical stack of 4: balanced 5.52 over skew ratio 4, at least 0.42 |
 | MPD | pfet_01v8_hvt | Y | D | k3 | 1.38 | 2 x 0.69 | non-critical stack of 4: balanced 5.52 over skew ratio 4, at least 0.42 |
 
-The p row is folded as [Y] MPP [VPWR] | [k1] MPA [VPWR] MPA [k1] MPB [k2] MPB [k1] | [k3] MPC [k2] MPC [k3] MPD [Y] MPD [k3], the n row as [foot] MNA [Y] MNB [foot] MNC [Y] MND [foot] MNF [VGND] MNF [foot]. The p row is the busier one.
+The p row is folded as [VPWR] MPP [Y] MPD [k3] MPD [Y] | [k3] MPC [k2] MPC [k3] | [k1] MPB [k2] MPB [k1] MPA [VPWR] MPA [k1], the n row as [foot] MNF [VGND] MNF [foot] | [Y] MND [foot] MNC [Y] | [Y] MNB [foot] MNA [Y]. The p row is the busier one.
 
 | width | sites | um |
 |---|---|---|
