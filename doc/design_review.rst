@@ -26,9 +26,10 @@ it, and the case stands in ``signoff/pending`` until then.
        one-sided towards its evaluating rail. In schematic runs Y dipped about
        5 % with the keeper and fell about 80 % without it.
      - signoff spec rows keeper_min_* and keeper_end_* of every clocked gate
-       (pending until each cell's keeper bench exists). Fault
-       keeper_removed_dp_msnor4f_1, added by the characteriser work with the
-       first keeper bench.
+       (pending until each cell's keeper bench exists), met by dp_msnor4f_1,
+       dp_msnor4f_2 and dp_msnand4_1. Faults keeper_removed_min and
+       keeper_removed_end (``tests/faults/keeper_removed_dp_msnor4f_1.patch``),
+       which the rows catch at 29 % (ss) and 35 % (tt).
    * - CI ran past 60 minutes. The budget lines already added up to 60, and
        one ngspice process per table spent 23 to 35 core-minutes loading the
        combined models before any transient.
@@ -56,8 +57,8 @@ it, and the case stands in ``signoff/pending`` until then.
        keeps their data inputs at the precharge level while CLK = 0, and
        every precharge arc carries a ``when`` with that level. Each line is
        tried with ``signoff validate`` first.
-     - signoff ``logic`` and ``arcs`` on those three cells, added by each
-       cell's own work.
+     - signoff ``logic``, ``liberty`` and ``arcs`` on those three cells,
+       added by each cell's own work. They pass on dp_msnand4_1.
    * - A set-dominant latch on an EP output keeps the false 1. With
        D0 = D15 = 1, EP15 reaches the rail at 232 ps (tt) before it is pulled
        down, and 96 of the 120 two-hot vectors do the same.
@@ -206,3 +207,40 @@ it, and the case stands in ``signoff/pending`` until then.
        capture hold margin of every output register, COUT included.
      - The worst-case bench of pe16_pair, added by the block's worst-case
        work. Pending row plan:case:cout_hold_tspc.
+   * - signoff's logic model moves two inputs at once only where neither may
+       move alone, so it never precharges an unfooted gate once an input has
+       fallen: from CLK = 1 with A = 0 only CLK is bound. The precharge arc of
+       dp_msnand4_1, the clock pulses of all three cells and the energies of
+       the NAND4's data pins are therefore never simulated again by
+       ``arcs``, and non_seq setups are not simulated at all.
+     - moderate
+     - Each of these entries is compared at one table point with a deck of
+       its own. The same holds for dp_m2nand4_1 and dp_m2nor4_1, whose
+       ``legal`` has the same form.
+     - ``tests/test_second_simulation.py`` (setup of A on both polarities,
+       high and low pulses of dp_msnor4f_1 and dp_msnand4_1, the NAND4's
+       precharge delay and energy, the energy of A to Y of dp_msnor4f_1).
+   * - The supply energy of A to Y of dp_msnor4f_1 at tt grew from 5.4 fJ
+       to 7.7 fJ and 8.2 fJ as the run went on 0.3, 2 and 5 ns past the
+       edge, because the keeper stack's inner nodes discharge slowly. The
+       second simulation, read over 2 ns, first disagreed by 28 %.
+     - minor
+     - Every energy is read from the start of the timed edge to 2 ns after
+       its end, less the standing current there.
+     - ``tests/test_second_simulation.py`` (within 20 %), and signoff
+       ``arcs`` on the clock-related energies.
+   * - A data input that rises with CLK's falling edge (the NAND4's
+       precharge pair) also met the ``when`` of its data arc, so A to Y got a
+       fall table that repeated the precharge arc.
+     - minor
+     - A data arc takes only moves in which CLK stands still, and a move
+       with the clock belongs to the clock arc.
+     - ``tests/test_characterise.py`` (the clock moves leave the data arc)
+       and signoff ``liberty`` (no arc against the function).
+   * - One ngspice session per cell and corner slowed from 0.13 s to 0.6 s a
+       transient over some hundred runs, because every plot was kept.
+     - moderate
+     - Each run's plot is destroyed after its waveform is written, and the
+       models are read as the section's plain includes in under a second
+       instead of 8 to 10 s.
+     - The characterisation times in the README's CI table.

@@ -1,26 +1,15 @@
 Parts not built yet
 ===================
 
-Only dp_msnor4f_1 is built so far. The cells below, the encoder block and
-the fast hot corner follow the library plan, and each carries rules that the
-locked specification rows do not state. A rule binds from the day its part is
+dp_msnor4f_1, dp_msnor4f_2 and dp_msnand4_1 are built and characterised, and
+the README describes them. The cells below, the encoder block and the fast
+hot corner follow the library plan, and each carries rules that the locked
+specification rows do not state. A rule binds from the day its part is
 started, and until then the part stands in ``signoff/pending``. None of the
 added rules below has been simulated yet.
 
 Lookahead and decision gates
 ----------------------------
-
-dp_msnor4f_2
-   The drive-2 footed NOR4 that gives L0 of group 0, which carries the
-   largest load. Its critical network and footer are twice those of
-   dp_msnor4f_1, and it is drawn by the same generator in the same family
-   folder.
-
-dp_msnand4_1
-   The unfooted high-skew NAND4 on L0 to L3 that gives COUT in the TSPC
-   variant. Its Liberty states ``legal = "CLK | (A & B & C & D)"``, and its
-   precharge arcs carry a ``when`` with every input high. Both lines are
-   tried with ``signoff validate`` before the cell is characterised.
 
 dp_m2nand4_1
    The M2CMOS NAND block of *High Speed Performance and Energy Efficient
