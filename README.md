@@ -39,7 +39,7 @@ Every cell is marked `dont_use` in Liberty, so synthesis never maps logic onto a
 
 ### Sign-off status
 
-`make test` ends in `SIGNOFF OPEN`. On the run named in the CI timing table below, drc (KLayout and Magic), abutment, lvs, pex, lef, original and rebuilt passed for dp_msnor4f_1, and so did the spec row pin_access_cell (1 on-grid access point on every pin, at least 1 required). The checks that need Liberty (logic, liberty and arcs), the routed block and every other spec row stand in `signoff/pending` with their reasons, together with the cells, faults and block of the plan that are not built yet. The lock check passed in the work tree, where the locked files lie beside the project. The timed clone lay in a scratch folder without them, so lock was not applicable there. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track. Since that run the keeper bench was added, and `signoff run signoff/dense_pulse.toml --only spec` passed the rows keeper_min_dp_msnor4f_1 and keeper_end_dp_msnor4f_1 at tt and ss on the extracted layout.
+`make test` ends in `SIGNOFF OPEN`. In the `signoff run` at commit f0711ad every check passed for dp_msnor4f_1, dp_msnor4f_2 and dp_msnand4_1 except what `signoff/pending` lists: drc (KLayout and Magic), abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock and faults. The spec rows met are the six keeper rows of the three cells and pin_access_cell (1 on-grid access point on every pin, at least 1 required). The routed block, the spec rows of the cells and block not built yet, and the planned cells, faults and cases stand in `signoff/pending` with their reasons. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track. signoff's `arcs` check does not simulate a few kinds of entry of these cells (see Characterisation), and our own tests compare each of them with a second simulation. The lock check passes in the work tree, where the locked files lie beside the project, and is not applicable in a scratch clone without them.
 
 ## Setting up and testing
 
@@ -173,14 +173,15 @@ The level of a node held high is V/VDD, and that of a node held low is (VDD - V)
 
 On the three cells of today the lowest level comes from coupling when the inputs return, at 520.2 ns, and not from the steady pull of the inputs. In the footed NOR4 at tt one 0.63 um input at 0.45 V conducts about 12 nA, while the keeper stack, whose gates also sit at 0.45 V, sources about 7 uA at a droop of 0.18 V. So Y settles about 1 mV below VDD, and a DC operating point with CLK = 1 and the inputs at their noise level gives the same held_noise_pct within 1 % of the droop (`tests/test_keeper.py` runs this comparison for dp_msnor4f_1 and dp_msnand4_1).
 
-| cell | netlist | tt min / end / noise (%) | ss min / end / noise (%) |
-|---|---|---|---|
-| dp_msnor4f_1 | extracted | 94.90 / 100.00 / 99.94 | 94.89 / 100.00 / 99.90 |
-| dp_msnor4f_1 | schematic | 94.59 / 100.00 / 99.94 | 94.49 / 100.00 / 99.90 |
-| dp_msnor4f_2 | schematic | 93.96 / 100.00 / 99.89 | 93.83 / 100.00 / 99.80 |
-| dp_msnand4_1 | schematic | 97.64 / 100.00 / 99.99 | 97.25 / 100.00 / 99.95 |
+The figures of `signoff run` at commit f0711ad, on the extracted netlists:
 
-With the four keeper pMOS (eight fingers) and the stack's wiring capacitance deleted from a scratch copy of the extracted dp_msnor4f_1, Y drains through the inputs and the bench gives 34.4 % (tt) and 28.4 % (ss) for both held_min_pct and held_end_pct, so both rows fail.
+| cell | tt held_min_pct / held_end_pct | ss held_min_pct / held_end_pct |
+|---|---|---|
+| dp_msnor4f_1 | 94.90 / 100.00 | 94.89 / 100.00 |
+| dp_msnor4f_2 | 94.37 / 100.00 | 94.35 / 100.00 |
+| dp_msnand4_1 | 97.21 / 100.00 | 96.86 / 100.00 |
+
+The fault `tests/faults/keeper_removed_dp_msnor4f_1.patch` takes the four keeper pMOS (eight fingers) out of the size table, the schematic and the layout of dp_msnor4f_1. Y then drains through the inputs, and in the same run the bench gave 35.1 % at tt and 29.1 % at ss for both figures, so both keeper rows fail and signoff's `faults` check passes.
 
 ## CI budget
 
