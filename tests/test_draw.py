@@ -1,5 +1,6 @@
 import pytest
 
+from dense_pulse import draw
 from dense_pulse.draw import Cell, nm
 
 
@@ -36,3 +37,21 @@ def test_frame_rails_span_the_cell(tmp_path):
     assert sorted(rails) == [[0.0, -0.24, 1.38, 0.24], [0.0, 2.48, 1.38, 2.96]]
     mcons = [p for p in top.polygons if (p.layer, p.datatype) == (67, 44)]
     assert len(mcons) == 6
+
+
+def test_strip_places_contacts_and_gates_by_the_rules():
+    lay = draw.Cell("dp_strip_1", 4)
+    strip = draw.Strip(lay, 0.135, [("c", "s"), ("g", "A"), ("c", "m"), ("g", "B"), ("s", 0.1),
+                                    ("g", "C"), ("c", "d")])
+    # by hand: an end contact is 0.06 + 0.17 + 0.055 = 0.285, an inner one 0.055 + 0.17 + 0.055
+    assert strip.gate["A"] == pytest.approx(0.135 + 0.285)
+    assert strip.contact["s"] == pytest.approx(0.135 + 0.06)
+    assert strip.contact["m"] == pytest.approx(0.42 + 0.15 + 0.055)
+    assert strip.gate["B"] == pytest.approx(0.42 + 0.15 + 0.28)
+    assert strip.gate["C"] == pytest.approx(strip.gate["B"] + 0.15 + 0.1)
+    assert strip.x1 == pytest.approx(strip.gate["C"] + 0.15 + 0.285)
+
+
+def test_snap_rounds_to_the_grid():
+    assert draw.snap(0.1234) == 0.125
+    assert draw.snap(0.1224) == 0.12

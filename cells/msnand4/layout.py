@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from dense_pulse.draw import Cell  # noqa: E402
+from dense_pulse.draw import Cell, Strip, snap  # noqa: E402
 from dense_pulse.schematic import parse_table  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -21,48 +21,12 @@ def devices(cell):
     return {d["name"]: d for d in table["device"]}
 
 
-def snap(value):
-    return round(round(value * 200) / 200, 3)
-
-
 def snap_up(value):
     return round(-(-round(value * 1000) // 5) * 5 / 1000, 3)
 
 
 def snap_down(value):
     return round(round(value * 1000) // 5 * 5 / 1000, 3)
-
-
-class Strip:
-    """Gates and contacts along one diffusion strip, from its left end.
-
-    Items are ("c", name), ("c", name, width), ("g", name) or ("s", width), the last
-    an uncontacted stretch of diffusion between two gates.
-    """
-
-    def __init__(self, lay, x_start, items):
-        lc, gc = lay.v("licon_size"), lay.v("licon_gate_space")
-        end = lay.v("diff_enc_licon_end")
-        self.x0 = x_start
-        self.contact = {}
-        self.gate = {}
-        x = x_start
-        for position, (kind, *rest) in enumerate(items):
-            if kind == "c":
-                first, last = position == 0, position == len(items) - 1
-                name = rest[0]
-                width = rest[1] if len(rest) > 1 else (end if first else gc) + lc + (end if last else gc)
-                right = x + width
-                # the licon sits against the next gate, or against the end
-                self.contact[name] = snap(right - (end if last else gc) - lc)
-                x = right
-            elif kind == "s":
-                x += rest[0]
-            else:
-                self.gate[rest[0]] = snap(x)
-                x += lay.v("gate_min_l")
-            x = snap(x)
-        self.x1 = snap(x)
 
 
 def draw(cell_name, out_path):

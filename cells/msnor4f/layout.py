@@ -16,7 +16,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from dense_pulse.draw import Cell  # noqa: E402
+from dense_pulse.draw import Cell, Strip  # noqa: E402
 from dense_pulse.schematic import parse_table  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -27,30 +27,6 @@ def devices(cell):
     path = HERE / f"{cell}.sizes.toml"
     table = parse_table(path.read_text(), str(path))
     return {d["name"]: d for d in table["device"]}
-
-
-class Strip:
-    """Contacts and gates along one diffusion strip, from its left end."""
-
-    def __init__(self, lay, x_start, items):
-        lc, gc = lay.v("licon_size"), lay.v("licon_gate_space")
-        end = lay.v("diff_enc_licon_end")
-        self.x0 = x_start
-        self.contact = {}
-        self.gate = {}
-        x = x_start
-        for position, (kind, name, *extra) in enumerate(items):
-            if kind == "c":
-                first, last = position == 0, position == len(items) - 1
-                width = extra[0] if extra else (end if first else gc) + lc + (end if last else gc)
-                right = x + width
-                # the licon sits against the next gate, or against the end
-                self.contact[name] = round(right - (end if last else gc) - lc, 3)
-                x = right
-            else:
-                self.gate[name] = round(x, 3)
-                x += lay.v("gate_min_l")
-        self.x1 = round(x, 3)
 
 
 class Rows:
