@@ -123,16 +123,21 @@ def table_index(block, group, what):
 
 
 def kit_index(text, counterpart, source):
-    """Slews (s) and loads (F) of the counterpart's delay tables, and the constraint slews of dfxtp_1."""
+    """Slews (s) and loads (F) of the counterpart's delay tables, its input slew limit, and the
+    constraint slews of dfxtp_1."""
     block = cell_block(text, counterpart, source)
     slews, loads = table_index(block, "cell_fall", f"{source} {counterpart}")
     if loads is None:
         raise CharacteriseError(f"{source} {counterpart}: cell_fall has no load index")
+    limit = re.search(r"\bmax_transition\s*:\s*([\d.eE+-]+)\s*;", block)
+    if limit is None:
+        raise CharacteriseError(f"{source} {counterpart}: no max_transition")
     register = cell_block(text, CONSTRAINT_CELL, source)
     setup, _ = table_index(register, "fall_constraint", f"{source} {CONSTRAINT_CELL}")
     index = {"slews": [v * 1e-9 for v in numbers(slews, "slew index")],
              "loads": [v * 1e-12 for v in numbers(loads, "load index")],
-             "constraint_slews": [v * 1e-9 for v in numbers(setup, "constraint index")]}
+             "constraint_slews": [v * 1e-9 for v in numbers(setup, "constraint index")],
+             "max_transition": float(limit.group(1)) * 1e-9}
     if len(index["slews"]) != 7 or len(index["loads"]) != 7 or len(index["constraint_slews"]) != 3:
         raise CharacteriseError(f"{source} {counterpart}: expected 7 slews, 7 loads and 3 "
                                 f"constraint slews")

@@ -52,7 +52,7 @@ def lef_area(path, cell):
     return float(match.group(1)) * float(match.group(2))
 
 
-def header(name, corner):
+def header(name, corner, max_transition):
     return [
         f'library ("{name}") {{',
         '    technology ("cmos");',
@@ -87,7 +87,7 @@ def header(name, corner):
         "    slew_upper_threshold_pct_rise : 80;",
         "    slew_upper_threshold_pct_fall : 80;",
         "    slew_derate_from_library : 1;",
-        "    default_max_transition : 1.5;",
+        f"    default_max_transition : {number(max_transition / NS)};",
         "    default_cell_leakage_power : 0;",
         "    default_input_pin_cap : 0;",
         "    default_output_pin_cap : 0;",
@@ -156,7 +156,7 @@ def cell_group(result, area, outputs, clock, functions):
                   f"            capacitance : {number(mean / PF)};",
                   f"            rise_capacitance : {number(capacitances.get('rise', mean) / PF)};",
                   f"            fall_capacitance : {number(capacitances.get('fall', mean) / PF)};",
-                  f"            max_transition : {number(slews[-1] / NS)};",
+                  f"            max_transition : {number(index['max_transition'] / NS)};",
                   "            internal_power () {"]
         for edge in ("fall", "rise"):
             energy = found[edge]["energy"] if edge in found else [0.0] * len(slews)
@@ -220,7 +220,10 @@ def library_text(corner, results, root=PROJECT_ROOT):
     name = Path(corner.lib).stem
     lines = [f"/* Written by `{COMMAND}` from the characterisation of the extracted netlists; "
              f"do not edit. */"]
-    lines += header(name, corner)
+    limits = {result["index"]["max_transition"] for result in results}
+    if len(limits) != 1:
+        raise LibertyError(f"the cells' slew limits at {corner.name} differ: {sorted(limits)}")
+    lines += header(name, corner, limits.pop())
     for result in results:
         cell = result["cell"]
         family = cellinfo.family_of(cell)
@@ -245,6 +248,9 @@ def read_result(path, cell, corner):
     for key in ("cell", "corner", "index", "arcs", "setup", "pulse", "pins", "leakage"):
         if key not in result:
             raise LibertyError(f"{path}: key {key!r} missing")
+    for key in ("slews", "loads", "constraint_slews", "max_transition"):
+        if key not in result["index"]:
+            raise LibertyError(f"{path}: index key {key!r} missing")
     if (result["cell"], result["corner"]) != (cell, corner):
         raise LibertyError(f"{path} holds {result['cell']} at {result['corner']}")
     return result

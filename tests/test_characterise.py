@@ -56,12 +56,14 @@ def test_kit_index_of_a_small_library():
     assert index["slews"][0] == pytest.approx(0.01e-9)
     assert index["loads"][-1] == pytest.approx(0.037e-12)
     assert index["constraint_slews"] == pytest.approx([0.01e-9, 0.5e-9, 1.5e-9])
+    assert index["max_transition"] == pytest.approx(1.5e-9)
 
 
 @pytest.mark.parametrize("name, cell, message", [
     ("kit_index_falling.lib", "sky130_fd_sc_hd__nor4_1", "does not rise"),
     ("kit_index_garbled.lib", "sky130_fd_sc_hd__nor4_1", "not a list of numbers"),
     ("kit_index_small.lib", "nokit_nor4_1", "has no cell nokit_nor4_1"),
+    ("kit_index_no_limit.lib", "sky130_fd_sc_hd__nor4_1", "no max_transition"),
 ])
 def test_bad_kit_index_is_refused(name, cell, message):
     with pytest.raises(characterise.CharacteriseError, match=message):
@@ -74,6 +76,7 @@ def test_kit_index_of_the_kit_counterparts():
         index = characterise.kit_index(text, "sky130_fd_sc_hd__nand4_1", corner.name)
         assert index["slews"][0] == pytest.approx(0.01e-9)
         assert index["loads"][0] == pytest.approx(0.5e-15)
+        assert index["max_transition"] == pytest.approx(1.5e-9)
 
 
 def test_corners_come_from_the_locked_limits():

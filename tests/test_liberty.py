@@ -37,7 +37,8 @@ def result(cell="dp_msnor4f_1"):
             for pin in ("CLK", "A", "B", "C", "D")}
     setup = {pin: {"edge": "fall", "values": [[30e-12, 40e-12, 50e-12]] * 3} for pin in "ABCD"}
     return {"cell": cell, "corner": "tt", "index": {"slews": slews, "loads": loads,
-                                                    "constraint_slews": [0.01e-9, 0.5e-9, 1.5e-9]},
+                                                    "constraint_slews": [0.01e-9, 0.5e-9, 1.5e-9],
+                                                    "max_transition": 1.5e-9},
             "arcs": arcs, "setup": setup, "pulse": {"high": [0.2e-9, 0.9e-9, 2.5e-9], "low": [0.6e-9, 1.3e-9, 2.6e-9]},
             "pins": pins, "leakage": [{"when": "!CLK & !A & !B & !C & !D", "watts": 1e-12},
                                       {"when": "CLK & A & !B & !C & !D", "watts": 3e-12}]}
@@ -59,6 +60,19 @@ def test_written_library_reads_back_with_units():
     a = cell.first("pin", "A")
     assert float(a.attributes["capacitance"]) == pytest.approx(0.0025)
     assert a.first("timing").attributes["timing_type"] == "non_seq_setup_rising"
+
+
+def test_slew_limit_is_the_kit_counterparts():
+    library = liberty.read(written())
+    assert float(library.attributes["default_max_transition"]) == 1.5
+    assert float(library.first("cell", "dp_msnor4f_1").first("pin", "CLK").attributes["max_transition"]) == 1.5
+
+
+def test_unequal_slew_limits_are_refused():
+    other = result("dp_msnor4f_2")
+    other["index"]["max_transition"] = 5e-9
+    with pytest.raises(liberty.LibertyError, match="slew limits"):
+        liberty.library_text(tt(), [result(), other], ROOT)
 
 
 def test_area_comes_from_the_committed_lef():

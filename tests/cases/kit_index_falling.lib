@@ -1,5 +1,8 @@
 library ("nokit_tt") {
     cell ("sky130_fd_sc_hd__nor4_1") {
+        pin ("A") {
+            max_transition : 1.5;
+        }
         pin ("Y") {
             timing () {
                 cell_fall ("del_1_7_7") {
