@@ -592,9 +592,18 @@ def pulse_widths(bench, timing, slews, load):
         row = []
         for slew in slews:
             full = max(bench.change(path, output, edge, slew, load)["full"] for path, output, edge in scenarios)
-            row.append(max(full + ramp(slew) / 2, ramp(slew)))
+            row.append(pulse_width(full, slew))
         widths[phase] = row
     return widths
+
+
+def pulse_width(full, slew):
+    """The time to the output's 10 % band plus half the clock ramp, and at least the whole ramp."""
+    return max(full + ramp(slew) / 2, ramp(slew))
+
+
+def within_glitch(share):
+    return share <= GLITCH
 
 
 def gate_moved(gate, before, after):
@@ -608,7 +617,7 @@ def search_setup(bench, pin, idle, clock_slew, data_slew, load):
     low = -(clock_ramp / 2 + data_ramp / 2 + 0.3e-9)
     high = clock_ramp / 2 + data_ramp / 2 + 1e-9
     window = (low, high)
-    return bisect(lambda setup: bench.glitch(pin, idle, clock_slew, data_slew, setup, load, window) <= GLITCH,
+    return bisect(lambda setup: within_glitch(bench.glitch(pin, idle, clock_slew, data_slew, setup, load, window)),
                   low, high, SEARCH_STEPS, f"{bench.cell} setup of {pin}")
 
 

@@ -15,7 +15,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 MODEL_LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()#-]*)\s*=\s*(.*?)\s*$")
-ERROR_LINE = re.compile(r"\berror\b|\bfatal\b", re.IGNORECASE)
+ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|is not available or has zero length", re.IGNORECASE)
 
 
 class SpiceError(Exception):

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dense_pulse import characterise, logic
@@ -161,3 +162,73 @@ def test_gates_of_the_families_agree_with_logic():
         expected = 0 if levels["CLK"] and any(levels[p] for p in "ABCD") else 1
         assert nor.gate.levels(vector)["Y"] == expected
     assert isinstance(nor.gate, logic.Gate)
+
+
+# limits of the measurements
+
+def test_pulse_width_just_either_side_of_the_ramp():
+    # a 60 ps slew is a 100 ps ramp: the output's time plus half the ramp wins above 50 ps
+    assert characterise.pulse_width(51e-12, 60e-12) == pytest.approx(101e-12)
+    assert characterise.pulse_width(49e-12, 60e-12) == pytest.approx(100e-12)
+
+
+def test_glitch_limit_just_either_side():
+    assert characterise.within_glitch(0.1)
+    assert not characterise.within_glitch(0.1001)
+
+
+class FakeWave:
+    def __init__(self, time, volts):
+        self.time = np.asarray(time)
+        self._volts = np.asarray(volts)
+
+    def volts(self, node):
+        return self._volts
+
+    def amperes(self, source):
+        return np.zeros_like(self.time)
+
+
+class FakeBench(characterise.Bench):
+    """A bench whose transients return a given waveform, with no ngspice behind it."""
+
+    def __init__(self, shape):
+        self.cell, self.vdd, self.count = "dp_fake_1", 1.8, 0
+        self.inputs, self.outputs = ["CLK", "A"], ["Y"]
+        self.supplies = {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
+        self.timing = None
+        self.relearn()
+        self.shape = shape
+
+    def transient(self, start, edges, loads, end):
+        self.count += 1
+        time = np.linspace(0, end, 400)
+        return FakeWave(time, self.shape(time, edges))
+
+
+def falling_output(time, edges):
+    middle = edges[-1][1]
+    return np.where(time < middle, 1.8, np.maximum(0.0, 1.8 - (time - middle) / 50e-12 * 1.8))
+
+
+def test_change_measures_a_clean_fall():
+    bench = FakeBench(falling_output)
+    found = bench.change([(0, 0), (1, 0)], "Y", 0, 10e-12, 1e-15)
+    # by hand: a 50 ps linear fall from the input's 50 % point crosses 50 % after 25 ps
+    assert found["delay"] == pytest.approx(25e-12, abs=0.5e-12)
+    assert bench.count == 1
+
+
+def test_change_that_never_settles_fails_after_its_retries():
+    bench = FakeBench(lambda time, edges: np.full_like(time, 1.0))
+    with pytest.raises(characterise.CharacteriseError, match="did not settle"):
+        bench.change([(0, 0), (1, 0)], "Y", 0, 10e-12, 1e-15)
+    assert bench.count == characterise.RETRIES
+
+
+def test_output_not_ready_before_the_move_doubles_the_settling():
+    # the output is at 0 before the timed move, so it never starts from its precharged 1
+    bench = FakeBench(lambda time, edges: np.zeros_like(time))
+    with pytest.raises(characterise.CharacteriseError):
+        bench.change([(0, 0), (1, 0)], "Y", 0, 10e-12, 1e-15)
+    assert bench.settle_scale == 2 ** characterise.RETRIES and bench.tail_scale == 1

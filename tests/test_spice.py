@@ -49,7 +49,8 @@ def test_ngspice_error_exit_raises():
 def test_missing_vector_raises():
     deck = ("missing vector\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nlet in_n = v(a)\n"
             "print in_n\nprint v(zz)\n.endc\n.end\n")
-    with pytest.raises(spice.SpiceError, match="lacks hi, ip_hi"):
+    # ngspice only warns of the missing vector, and the warning fails the run before any value is read
+    with pytest.raises(spice.SpiceError, match="vector zz is not available"):
         spice.run(deck, NAMES, BUILD / "missing_vector")
 
 
@@ -75,3 +76,33 @@ def test_models_need_pdk_root(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(spice.SpiceError, match="kit models not found"):
         spice.model_library()
+
+
+SESSION_DECK = "session test\nv1 a 0 1\nr1 a 0 1k\n.end\n"
+
+
+def test_session_reads_values_and_fails_on_error_or_missing_value():
+    with spice.Session(SESSION_DECK, BUILD / "session") as session:
+        values = session.values("op\nprint v(a)", ["v(a)"])
+        assert values["v(a)"] == pytest.approx(1.0)
+        with pytest.raises(spice.SpiceError, match="lacks v\\(b\\)"):
+            session.values("print v(a)", ["v(b)"])
+        # ngspice only warns of a vector it does not have, which must fail all the same
+        with pytest.raises(spice.SpiceError, match="nonode is not available"):
+            session.command("print v(nonode)")
+        with pytest.raises(spice.SpiceError, match="error"):
+            session.command("tran 1n 1n\nmeas tran x find v(nonode) at=1n")
+
+
+def test_session_with_a_garbled_deck_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.Session("garbled\nv1 a 0\nx1 a nosub\n.end\n", BUILD / "garbled")
+
+
+def test_model_section_is_plain_includes_of_the_kit(tmp_path):
+    line = spice.model_section("tt", tmp_path / "tt.spice")
+    text = (tmp_path / "tt.spice").read_text()
+    assert line.startswith(".include ") and ".lib" not in text
+    assert "parameters_fet_tt.spice" in text
+    with pytest.raises(spice.SpiceError, match="no section nokit"):
+        spice.model_section("nokit", tmp_path / "nokit.spice")
