@@ -244,3 +244,12 @@ it, and the case stands in ``signoff/pending`` until then.
        models are read as the section's plain includes in under a second
        instead of 8 to 10 s.
      - The characterisation times in the README's CI table.
+   * - Characterisation takes most of the CI budget. Three four-input gates
+       at two corners took 10.4 of the 13.2 minutes of ``.ci/run`` on two
+       cores, 140 to 227 s per cell and corner, so the plan's 11 cells would
+       take 40 to 55 minutes against the 15 it allows.
+     - serious
+     - None yet. The setup searches, about half of every job, are the first
+       place to cut. The cells of the next issues wait for it.
+     - The CI timing table in the README. Pending row
+       plan:budget:characterisation.

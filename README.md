@@ -185,40 +185,39 @@ The fault `tests/faults/keeper_removed_dp_msnor4f_1.patch` takes the four keeper
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine, and we plan for 50. The table gives each step of `make test` as timed on 2026-12-20 in a fresh clone of main at commit d7afd03, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME. `signoff run` runs its checks in parallel, so its per-check times (from its `report.json`) add up to more than its wall time.
+CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole of `.ci/run` took 13 min 9 s (783 s after its apt step) on 2026-12-20 in a fresh clone of main at commit f0711ad, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME. The table gives its steps. The characterisation times come from that run's log, the times of the short steps and of `signoff run` from running them again in the same clone on the same two cores, and the per-check times from signoff's `report.json`. `signoff run` runs its checks in parallel, so those add up to more than its wall time.
 
 | step | command | 2 cores |
 |---|---|---|
-| apt lists and packages | `apt-get update`, `apt-get install make patch rsync python3-venv` (already installed) | 4 s |
-| Python set-up | `make setup` (pip from an empty cache) | 42 s |
-| template check | `make template` | 6 s |
-| sizing check | `make sizing` | 0.2 s |
-| layout | `make layout` | 0.3 s |
-| LEF | `make lef` | 0.8 s |
-| extraction | `signoff extract signoff/dense_pulse.toml dp_msnor4f_1` | 2 s |
-| our tests | `make pytest` (147 tests) | 39 s |
-| `signoff run`, wall | | 13 s |
-| of which drc (KLayout and Magic) | | 8.1 s |
-| abutment (15 junctions in 7 rows) | | 11.5 s |
-| lvs, pex, lef, original | | 1.4, 1.5, 2.1, 1.3 s |
-| spec (pin-access bench at two corners) | | 8.3 s |
-| logic, liberty, arcs, rebuilt | open or trivial without Liberty | under 1 s |
-| total | | about 1.8 minutes |
+| apt lists and packages, Python set-up | `apt-get install make patch rsync python3-venv` (already installed), `make setup` (pip from an empty cache) | about 50 s |
+| template and sizing checks | `make template`, `make sizing` | 7 s |
+| layout and LEF | `make layout lef` | 2 s |
+| extraction | `make extract` (three cells) | 3 s |
+| characterisation | `make characterise`, six cell-corner jobs on 2 workers | 10.4 min |
+| of which dp_msnor4f_1 | tt, ss (916 and 918 transients) | 140 s, 185 s |
+| of which dp_msnor4f_2 | tt, ss (966 and 919 transients) | 177 s, 214 s |
+| of which dp_msnand4_1 | tt, ss (760 and 761 transients) | 186 s, 227 s |
+| Liberty and Verilog | `make liberty verilog` after characterisation | 1 s |
+| our tests | `make pytest` (289 tests) | 51 s |
+| `signoff run`, wall | | 39 s |
+| of which arcs, logic, spec, abutment | | 32, 22, 23, 22 s |
+| of which drc, lvs, pex, lef, original, liberty, faults | | 9, 4, 4, 4, 3, 3, 5 s |
+| total | | 13.2 minutes |
 
-The whole of `.ci/run` on all 8 cores of the same machine took 86 s after its apt step.
+In each cell-corner job the delay tables take about 40 % and the setup searches about half: 36 bisections of 10 transients each for the four data pins of a gate. On all 8 cores with 6 workers the six jobs took 4 min 7 s of wall time in an earlier run of the same code.
 
 ### Estimate for the whole library
 
-The plan has 11 cells and one routed block. From the run above and the plan's own figures, on 2 cores:
+The plan has 11 cells and one routed block. On 2 cores:
 
 | step | estimate | basis |
 |---|---|---|
-| set-up | 2 min | measured 46 s, plus margin for a cold apt |
-| layouts, LEF, extraction | 1 min | 3 s per cell measured |
-| characterisation, 11 cells at 2 corners | 20 to 25 min | not measured yet; 22 ngspice processes of 8 to 10 s model load, about 400 transients of 0.1 to 0.5 s per cell and corner, and capped bisections, on 2 workers |
+| set-up | 2 min | about 50 s measured, plus margin for a cold apt |
+| layouts, LEF, extraction | 1 min | 5 s for three cells measured |
+| characterisation, 11 cells at 2 corners | 40 to 55 min | 140 to 227 s measured per four-input gate and corner on one worker. The M2CMOS blocks and dp_pe4di_1 have four outputs, and the registers and latches add setup and hold searches, so their jobs run about 1.5 to 2 times longer |
 | block place and route | 6 min | the plan's budget, not measured yet |
-| our tests and block benches | 4 min | 39 s measured, plus Icarus on 2,137 vectors and the extracted worst case at 2 corners |
-| `signoff run` | 8 to 10 min | drc about 8 s per cell, abutment growing with about 400 junctions, logic, liberty and arcs at both corners, the routed block's DRC and LVS, and 6 planted faults |
-| total | 41 to 48 min | against 60 |
+| our tests and block benches | 4 min | 51 s measured, plus Icarus on 2,137 vectors and the extracted worst case at 2 corners |
+| `signoff run` | 5 to 8 min | 39 s measured for three cells and two faults, growing with the abutment array, the routed block's DRC and LVS and 6 more faults |
+| total | 58 to 76 min | against 60 |
 
-Characterisation dominates, then `signoff run`, whose cost grows with the abutment array and the faults, each of which rebuilds and checks a copy. Sign-off of the drawn views is cheap: one cell's drc, lvs, pex, lef and original took under 10 s of wall time. The characterisation work times dp_pe4di_1 at both corners and sets this estimate again from that run.
+So characterisation alone would take the whole budget once the plan's cells exist, against 15 minutes in the plan. The characteriser must be made cheaper before dp_m2nand4_1 and dp_pe4di_1 are added, and `signoff/pending` keeps this as the row plan:budget:characterisation. The setup searches are the first place to look, since every bisection step is a whole transient.
