@@ -395,7 +395,7 @@ class Bench:
             self.tail_scale *= 2
         raise CharacteriseError(f"{self.cell}: outputs moved or did not settle when {pin} moved alone")
 
-    def glitch(self, pin, idle, clock_slew, data_slew, setup, load, window):
+    def glitch(self, pin, idle, clock_slew, data_slew, setup, load):
         """Share of vdd by which the output leaves its precharged rail, from the clock's rising 50 %
         point on, when `pin` reaches its idle level `setup` before that point."""
         gate = self.timing.gate
@@ -404,10 +404,13 @@ class Bench:
         start = {p: level * self.vdd for p, level in start.items()}
         clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
         self.load = load
-        clock_time = window[1] + data_ramp / 2 + 0.1e-9
-        edges = [(pin, clock_time - setup, idle * self.vdd, data_ramp),
+
+        # the run starts from the operating point just before the earlier edge
+        clock_time = max(setup + data_ramp / 2, clock_ramp / 2) + 0.1e-9
+        data_time = clock_time - setup
+        edges = [(pin, data_time, idle * self.vdd, data_ramp),
                  (gate.clock, clock_time, self.vdd, clock_ramp)]
-        end = clock_time + max(clock_ramp / 2, data_ramp / 2 - window[0]) + SETTLE_FLOOR
+        end = max(clock_time + clock_ramp / 2, data_time + data_ramp / 2) + SETTLE_FLOOR
         wave = self.transient(start, edges, {p: load for p in self.outputs}, end)
         worst = 0.0
         for output, level in gate.precharged.items():
@@ -616,8 +619,7 @@ def search_setup(bench, pin, idle, clock_slew, data_slew, load):
     clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
     low = -(clock_ramp / 2 + data_ramp / 2 + 0.3e-9)
     high = clock_ramp / 2 + data_ramp / 2 + 1e-9
-    window = (low, high)
-    return bisect(lambda setup: within_glitch(bench.glitch(pin, idle, clock_slew, data_slew, setup, load, window)),
+    return bisect(lambda setup: within_glitch(bench.glitch(pin, idle, clock_slew, data_slew, setup, load)),
                   low, high, SEARCH_STEPS, f"{bench.cell} setup of {pin}")
 
 
