@@ -47,10 +47,10 @@ Two commands set up a fresh machine and test it:
 
 ```
 make setup      # Python venv with the pinned packages of requirements.txt
-make test       # rebuilds every cell and view, runs our tests, then `signoff run`
+make test       # rebuilds every cell and view, characterises, runs our tests, then `signoff run`
 ```
 
-`make` alone builds the layouts and LEF views into `build/`.
+`make` alone builds the layouts, the LEF views, the extracted netlists, the Liberty files and the Verilog models into `build/`. It characterises every cell at both corners, which takes about 10 minutes on two cores, and `JOBS=N` sets the number of workers (the default is the number of cores). After a change to a cell, `make lef-commit` and `make views-commit` copy the rebuilt LEF, Liberty and Verilog views over the committed ones, and signoff's `rebuilt` check holds the two equal.
 
 The project needs the machine's `signoff` command, which is the library's sign-off. Only its last line, `SIGNOFF PASS`, means the library is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
@@ -61,8 +61,8 @@ The project needs these tools of the machine, and `.ci/run` installs the Debian 
 | tool | used for |
 |---|---|
 | `signoff` | the library's sign-off (`signoff run signoff/dense_pulse.toml`); only its last line `SIGNOFF PASS` is signed off |
-| ngspice | the unit pMOS run and the schematic load test |
-| Icarus Verilog (`iverilog`, `vvp`) | the Verilog model's test |
+| ngspice | the unit pMOS run, the characteriser, the keeper bench and the second simulations of our tests |
+| Icarus Verilog (`iverilog`, `vvp`) | the Verilog models' test |
 | the sky130A kit under `$PDK_ROOT` | hd GDS, LEF and the kit's DRC rules for the template, device models |
 | the sky130hd platform under `$FLOW_HOME` | the routing track file for the template |
 
