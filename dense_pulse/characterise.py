@@ -114,8 +114,8 @@ def numbers(text, what):
     return values
 
 
-def table_index(block, group, what):
-    match = re.search(rf'{group}\s*\(\s*"?\w+"?\s*\)\s*\{{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;'
+def table_index(block, group, what, template=r"\w+"):
+    match = re.search(rf'{group}\s*\(\s*"?{template}"?\s*\)\s*\{{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;'
                       rf'(?:\s*index_2\s*\(\s*"([^"]*)"\s*\)\s*;)?', block)
     if match is None:
         raise CharacteriseError(f"{what}: no {group} table with an index")
@@ -133,7 +133,7 @@ def kit_index(text, counterpart, source):
     if limit is None:
         raise CharacteriseError(f"{source} {counterpart}: no max_transition")
     register = cell_block(text, CONSTRAINT_CELL, source)
-    setup, _ = table_index(register, "fall_constraint", f"{source} {CONSTRAINT_CELL}")
+    setup, _ = table_index(register, "fall_constraint", f"{source} {CONSTRAINT_CELL}", "vio_3_3_1")
     index = {"slews": [v * 1e-9 for v in numbers(slews, "slew index")],
              "loads": [v * 1e-12 for v in numbers(loads, "load index")],
              "constraint_slews": [v * 1e-9 for v in numbers(setup, "constraint index")],

@@ -136,7 +136,7 @@ The characteriser (`python -m dense_pulse.characterise CELL ... --jobs N`) measu
 
 The family file `cells/<family>/timing.toml` gives the function, the legal inputs, the idle level of each data input, the arcs with their sense and `when`, and three leakage states. From the function `dense_pulse/logic.py` lists every allowed input move, by the rules that signoff's logic check follows. The gate evaluates while CLK is 1, and a data input may then move only if no output returns to its precharged level. On the NAND4 a data input may not be 0 while CLK is 0, so the last low input rises together with CLK's falling edge, and that pair is the precharge arc. Each move is reached by the shortest walk from a precharge state, made with 50 ps edges spaced so that the output settles, and then the timed move is made with the table's slew. If the output has not settled within 2 % of its rail before the timed move or at the end of the run, the spacing doubles and the run is repeated, at most six times.
 
-The tables are 7 slews by 7 loads, taken from the delay tables of the kit counterpart at the same corner, so that our tables can be set beside the kit's. The constraint tables take the three slews of dfxtp_1's setup tables (0.01, 0.5 and 1.5 ns at tt). Thresholds are those of the hd Liberty (50 % for delay, 20 % and 80 % for slew) with a straight input ramp.
+The tables are 7 slews by 7 loads, taken from the delay tables of the kit counterpart at the same corner, so that our tables can be set beside the kit's. The constraint tables take the three slews of dfxtp_1's setup tables (0.01, 0.5 and 1.5 ns at tt, 0.01, 2.5 and 5 ns at ss). Thresholds are those of the hd Liberty (50 % for delay, 20 % and 80 % for slew) with a straight input ramp.
 
 | entry | measurement |
 |---|---|
