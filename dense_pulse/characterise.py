@@ -496,7 +496,8 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=progress):
             entry = {"related": arc.related, "output": arc.output, "sense": arc.sense,
                      "when": arc.when, "edges": {}}
             for edge in (0, 1):
-                candidates = sense_filter(gate.candidates(arc.related, arc.output, edge, arc.when), arc, edge, gate.clock)
+                candidates = sense_filter(gate.candidates(arc.related, arc.output, edge, arc.when),
+                                          arc, edge, gate.clock)
                 if not candidates:
                     continue
                 bench.relearn()
@@ -580,7 +581,8 @@ def pulse_widths(bench, timing, slews, load):
                 leaving = gate.precharged[arc.output] != edge
                 if leaving != (phase == "high"):
                     continue
-                for change in sense_filter(gate.candidates(arc.related, arc.output, edge, arc.when), arc, edge, gate.clock):
+                changes = gate.candidates(arc.related, arc.output, edge, arc.when)
+                for change in sense_filter(changes, arc, edge, gate.clock):
                     path = change.path
                     if clock not in change.moved:
                         # evaluation from data: the data moves at the clock edge itself
