@@ -235,9 +235,9 @@ def read_wrdata(path):
 class Bench:
     """An ngspice session on one extracted cell, with a PWL source of `edges` steps on each input."""
 
-    def __init__(self, cell, corner, netlist, timing, run_dir, edges):
+    def __init__(self, cell, corner, netlist, timing, run_dir, edges, root=PROJECT_ROOT):
         self.cell, self.corner, self.timing = cell, corner, timing
-        info = cellinfo.read_sizes(cellinfo.sizes_path(cell))
+        info = cellinfo.read_sizes(cellinfo.sizes_path(cell, root))
         self.ports = list(info.ports)
         self.outputs = list(info.outputs)
         self.inputs = list(timing.gate.inputs)
@@ -486,7 +486,7 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=progress):
         raise CharacteriseError(f"{netlist} is missing; run signoff extract first")
 
     longest = max(len(change.path) - 1 for change in gate.changes())
-    bench = Bench(cell, corner, netlist, timing, root / OUT / corner.name / cell, max(longest, 2))
+    bench = Bench(cell, corner, netlist, timing, root / OUT / corner.name / cell, max(longest, 2), root)
     began = time.monotonic()
     result = {"cell": cell, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
               "index": index, "arcs": [], "setup": {}, "pulse": {}, "pins": {}, "leakage": []}
