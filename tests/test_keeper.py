@@ -188,22 +188,10 @@ def test_undriven_port_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def header():
-    """The kit's tt section with absolute include paths.
-
-    ngspice takes about 8 s to pick one section out of the combined `.lib` file and
-    0.5 s to read the same includes directly.
-    """
-    library = Path(spice.model_library("tt").split()[1])
-    text = library.read_text()
-    start, end = text.index("\n.lib tt\n"), text.index("\n.endl tt\n")
-    lines = []
-    for line in text[start:end].splitlines()[2:]:
-        if line.startswith(".include "):
-            line = f".include {library.parent / line.split()[1]}"
-        lines.append(line)
-    BUILD.mkdir(parents=True, exist_ok=True)
+    """The kit's tt section as plain includes, with the temperature and supply of tt."""
+    models = spice.model_section("tt", BUILD / "models_tt.spice")
     path = BUILD / "header_tt.spice"
-    path.write_text("\n".join(lines) + f"\n.temp 25\n.param vdd={VDD}\n")
+    path.write_text(f"{models}\n.temp 25\n.param vdd={VDD}\n")
     return path
 
 
