@@ -35,6 +35,9 @@ ENERGY_WINDOW = 2e-9
 RETRIES = 6
 LEAKAGE_GMIN = 1e-15
 
+# where the PWL points of unused edges wait, past the end of every run
+PARKED = 1e-3
+
 # searches and limits
 SEARCH_STEPS = 8
 GLITCH = 0.1
@@ -250,6 +253,7 @@ class Bench:
         self.relearn()
         self.load = 1e-15
         self.count = 0
+        self.sent = {}
         self.supplies = {"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0}
         self.models = spice.model_section(corner.process, Path(run_dir) / "models.spice")
         self.session = spice.Session(self.deck(netlist), run_dir)
@@ -295,25 +299,33 @@ class Bench:
         return {pin: level * self.vdd for pin, level in zip(self.inputs, vector)}
 
     def parameters(self, start, edges, loads, end):
-        """alterparam lines: each pin starts at `start`, then makes its own edges in time order."""
-        lines = [f"alterparam load_{p.lower()}={loads[p]:.6g}" for p in self.outputs]
+        """alterparam lines: each pin starts at `start`, then makes its own edges in time order.
+
+        Only the parameters that differ from the last run are sent, since each alterparam
+        costs as much as a short stretch of transient. Unused edges wait at fixed times far
+        past any run, so they never change.
+        """
+        wanted = {f"load_{p.lower()}": f"{loads[p]:.6g}" for p in self.outputs}
         for pin in self.inputs:
             node, level = pin.lower(), start[pin]
             own = sorted((edge for edge in edges if edge[0] == pin), key=lambda edge: edge[1])
             if len(own) > self.edges:
                 raise CharacteriseError(f"{pin} has {len(own)} edges, the bench takes {self.edges}")
-            lines.append(f"alterparam lv_{node}_0={level:.6g}")
-            later = end
+            if own and own[-1][1] + own[-1][3] / 2 >= PARKED:
+                raise CharacteriseError(f"an edge of {pin} ends past {PARKED * 1e6:g} us")
+            wanted[f"lv_{node}_0"] = f"{level:.6g}"
             for k in range(1, self.edges + 1):
                 if k <= len(own):
                     _, middle, level, length = own[k - 1]
                     first, last = middle - length / 2, middle + length / 2
                 else:
-                    later += 1e-9
-                    first, last = later, later + 0.5e-9
-                    later += 0.5e-9
-                lines += [f"alterparam ta_{node}_{k}={first:.12g}", f"alterparam tb_{node}_{k}={last:.12g}",
-                          f"alterparam lv_{node}_{k}={level:.6g}"]
+                    first, last = PARKED + k * 1e-6, PARKED + (k + 0.5) * 1e-6
+                wanted[f"ta_{node}_{k}"] = f"{first:.12g}"
+                wanted[f"tb_{node}_{k}"] = f"{last:.12g}"
+                wanted[f"lv_{node}_{k}"] = f"{level:.6g}"
+        lines = [f"alterparam {name}={value}" for name, value in wanted.items()
+                 if self.sent.get(name) != value]
+        self.sent.update(wanted)
         return lines
 
     def transient(self, start, edges, loads, end):
