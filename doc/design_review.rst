@@ -245,11 +245,13 @@ it, and the case stands in ``signoff/pending`` until then.
        instead of 8 to 10 s.
      - The characterisation times in the README's CI table.
    * - Characterisation takes most of the CI budget. Three four-input gates
-       at two corners took 10.4 of the 13.2 minutes of ``.ci/run`` on two
-       cores, 140 to 227 s per cell and corner, so the plan's 11 cells would
-       take 40 to 55 minutes against the 15 it allows.
+       at two corners took 7.2 of the 9.9 minutes of ``.ci/run`` on two
+       cores, 106 to 177 s per cell and corner, so the plan's 11 cells would
+       take 33 to 41 minutes against the 15 it allows.
      - serious
-     - None yet. The setup searches, about half of every job, are the first
-       place to cut. The cells of the next issues wait for it.
+     - Sending only the changed parameters to ngspice took a first 30 % off
+       (10.4 minutes before). The setup searches, about half of every job,
+       and the ``reset`` of every run, which re-reads 2 MB of models, are the
+       next places to cut. The cells of the next issues wait for it.
      - The CI timing table in the README. Pending row
        plan:budget:characterisation.

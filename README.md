@@ -185,7 +185,7 @@ The fault `tests/faults/keeper_removed_dp_msnor4f_1.patch` takes the four keeper
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole of `.ci/run` took 13 min 9 s (783 s after its apt step) on 2026-12-20 in a fresh clone of main at commit f0711ad, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME. The table gives its steps. The characterisation times come from that run's log, the times of the short steps and of `signoff run` from running them again in the same clone on the same two cores, and the per-check times from signoff's `report.json`. `signoff run` runs its checks in parallel, so those add up to more than its wall time.
+CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole of `.ci/run` took 9 min 57 s (593 s after its apt step) on 2026-12-20 in a fresh clone of main at commit 24797cc, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME. The table gives its steps. The characterisation times come from that run's log, the times of `make pytest` and `signoff run` from running them again in the same clone on the same two cores, the short steps from an earlier run of the same steps (commit f0711ad), and the per-check times from signoff's `report.json`. `signoff run` runs its checks in parallel, so those add up to more than its wall time.
 
 | step | command | 2 cores |
 |---|---|---|
@@ -193,18 +193,18 @@ CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole
 | template and sizing checks | `make template`, `make sizing` | 7 s |
 | layout and LEF | `make layout lef` | 2 s |
 | extraction | `make extract` (three cells) | 3 s |
-| characterisation | `make characterise`, six cell-corner jobs on 2 workers | 10.4 min |
-| of which dp_msnor4f_1 | tt, ss (916 and 918 transients) | 140 s, 185 s |
-| of which dp_msnor4f_2 | tt, ss (966 and 919 transients) | 177 s, 214 s |
-| of which dp_msnand4_1 | tt, ss (760 and 761 transients) | 186 s, 227 s |
+| characterisation | `make characterise`, six cell-corner jobs on 2 workers | 7.2 min |
+| of which dp_msnor4f_1 | tt, ss (916 and 918 transients) | 108 s, 130 s |
+| of which dp_msnor4f_2 | tt, ss (966 and 919 transients) | 149 s, 177 s |
+| of which dp_msnand4_1 | tt, ss (760 and 761 transients) | 106 s, 122 s |
 | Liberty and Verilog | `make liberty verilog` after characterisation | 1 s |
-| our tests | `make pytest` (289 tests) | 51 s |
-| `signoff run`, wall | | 39 s |
-| of which arcs, logic, spec, abutment | | 32, 22, 23, 22 s |
-| of which drc, lvs, pex, lef, original, liberty, faults | | 9, 4, 4, 4, 3, 3, 5 s |
-| total | | 13.2 minutes |
+| our tests | `make pytest` (302 tests) | 59 s |
+| `signoff run`, wall | | 40 s |
+| of which arcs, spec, logic, abutment | | 39, 31, 28, 24 s |
+| of which drc, lvs, pex, lef, original, liberty, faults | | 12, 5, 5, 5, 4, 3, 7 s |
+| total | | 9.9 minutes |
 
-In each cell-corner job the delay tables take about 40 % and the setup searches about half: 36 bisections of 10 transients each for the four data pins of a gate. On all 8 cores with 6 workers the six jobs took 4 min 7 s of wall time in an earlier run of the same code.
+In each cell-corner job the delay tables take about 40 % and the setup searches about half: 36 bisections of 10 transients each for the four data pins of a gate. Each transient costs its simulation plus about 40 ms for the `reset` that re-reads the deck with its 2 MB of transistor models, and the characteriser sends only the parameters that changed since the previous run, since each `alterparam` costs about 0.7 ms. An earlier run that sent every parameter (commit f0711ad) took 10.4 minutes of characterisation and 13.2 minutes in all.
 
 ### Estimate for the whole library
 
@@ -214,10 +214,10 @@ The plan has 11 cells and one routed block. On 2 cores:
 |---|---|---|
 | set-up | 2 min | about 50 s measured, plus margin for a cold apt |
 | layouts, LEF, extraction | 1 min | 5 s for three cells measured |
-| characterisation, 11 cells at 2 corners | 40 to 55 min | 140 to 227 s measured per four-input gate and corner on one worker. The M2CMOS blocks and dp_pe4di_1 have four outputs, and the registers and latches add setup and hold searches, so their jobs run about 1.5 to 2 times longer |
+| characterisation, 11 cells at 2 corners | 33 to 41 min | 106 to 177 s measured per four-input gate and corner on one worker. The M2CMOS blocks and dp_pe4di_1 have four outputs, and the registers and latches add setup and hold searches, so their jobs run about 1.5 to 2 times longer |
 | block place and route | 6 min | the plan's budget, not measured yet |
-| our tests and block benches | 4 min | 51 s measured, plus Icarus on 2,137 vectors and the extracted worst case at 2 corners |
-| `signoff run` | 5 to 8 min | 39 s measured for three cells and two faults, growing with the abutment array, the routed block's DRC and LVS and 6 more faults |
-| total | 58 to 76 min | against 60 |
+| our tests and block benches | 4 min | 59 s measured, plus Icarus on 2,137 vectors and the extracted worst case at 2 corners |
+| `signoff run` | 5 to 8 min | 40 s measured for three cells and two faults, growing with the abutment array, the routed block's DRC and LVS and 6 more faults |
+| total | 51 to 62 min | against 60 |
 
-So characterisation alone would take the whole budget once the plan's cells exist, against 15 minutes in the plan. The characteriser must be made cheaper before dp_m2nand4_1 and dp_pe4di_1 are added, and `signoff/pending` keeps this as the row plan:budget:characterisation. The setup searches are the first place to look, since every bisection step is a whole transient.
+So characterisation would take most of the budget once the plan's cells exist, against 15 minutes in the plan, and the whole run would reach the 60-minute limit. The characteriser must be made cheaper before dp_m2nand4_1 and dp_pe4di_1 are added, and `signoff/pending` keeps this as the row plan:budget:characterisation. The setup searches are the first place to look, since every bisection step is a whole transient, and then the `reset` of every run.
