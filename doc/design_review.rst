@@ -251,7 +251,7 @@ it, and the case stands in ``signoff/pending`` until then.
      - serious
      - Sending only the changed parameters to ngspice took a first 30 % off
        (10.4 minutes before). The setup searches, about half of every job,
-       and the ``reset`` of every run, which re-reads 2 MB of models, are the
-       next places to cut. The cells of the next issues wait for it.
+       and the ``reset`` of every run, about 40 ms, are the next places to
+       cut. The cells of the next issues wait for it.
      - The CI timing table in the README. Pending row
        plan:budget:characterisation.

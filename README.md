@@ -204,7 +204,7 @@ CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole
 | of which drc, lvs, pex, lef, original, liberty, faults | | 12, 5, 5, 5, 4, 3, 7 s |
 | total | | 9.9 minutes |
 
-In each cell-corner job the delay tables take about 40 % and the setup searches about half: 36 bisections of 10 transients each for the four data pins of a gate. Each transient costs its simulation plus about 40 ms for the `reset` that re-reads the deck with its 2 MB of transistor models, and the characteriser sends only the parameters that changed since the previous run, since each `alterparam` costs about 0.7 ms. An earlier run that sent every parameter (commit f0711ad) took 10.4 minutes of characterisation and 13.2 minutes in all.
+In each cell-corner job the delay tables take about 40 % and the setup searches about half: 36 bisections of 10 transients each for the four data pins of a gate. Each transient costs its simulation plus about 40 ms for the `reset`, in which ngspice re-loads the circuit, and the characteriser sends only the parameters that changed since the previous run, since each `alterparam` costs about 0.7 ms. An earlier run that sent every parameter (commit f0711ad) took 10.4 minutes of characterisation and 13.2 minutes in all.
 
 ### Estimate for the whole library
 
