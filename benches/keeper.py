@@ -173,7 +173,7 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.4f}n {v:.6g}" for t, v in points) + ")"
 
 
-def deck(cell, ports, inputs, outputs, held, vdd, clock, header, netlist):
+def deck(cell, ports, inputs, outputs, held, vdd, clock, header, netlist, probes=None):
     """The transient deck of one keeper run, which writes wave.txt and prints `points`."""
     rise, fall = evaluate_window()
     noise_start, noise_end = noise_window()
@@ -194,7 +194,7 @@ def deck(cell, ports, inputs, outputs, held, vdd, clock, header, netlist):
     for port in outputs:
         lines.append(f"Cload_{port} {port} 0 {LOAD_FARAD:.3g}")
 
-    vectors = " ".join(f"v({port})" for port in outputs)
+    vectors = " ".join(f"v({name})" for name in (probes or outputs))
     lines += [
         "",
         ".control",
@@ -230,8 +230,12 @@ def check_ports(info, ports, inputs, outputs, clock):
         raise KeeperError(f"no drive for {' '.join(loose)} of {info.cell}")
 
 
-def measure(cell, held, inputs, vdd, header, netlist, run_dir, clock="CLK", sizes=None):
-    """Run the bench once and return each figure with the output that set it."""
+def measure(cell, held, inputs, vdd, header, netlist, run_dir, clock="CLK", sizes=None, nodes=()):
+    """Run the bench once and return each figure with the output, or the inner node, that set it.
+
+    With `nodes`, the bench reads those inner nets of the cell, which a domino keeper holds,
+    instead of the outputs.
+    """
     info = cellinfo.read_sizes(sizes or cellinfo.sizes_path(cell))
     if info.cell != cell:
         raise KeeperError(f"size table {info.path} is for {info.cell}, not {cell}")
@@ -243,12 +247,16 @@ def measure(cell, held, inputs, vdd, header, netlist, run_dir, clock="CLK", size
     outputs = list(info.outputs)
     check_ports(info, ports, inputs, outputs, clock)
 
+    probes = [f"xdut.{node}" for node in nodes] or outputs
+    if nodes and set(nodes) & set(info.ports):
+        raise KeeperError(f"{' '.join(sorted(set(nodes) & set(info.ports)))} is a port, not an inner node")
+
     run_dir = Path(run_dir)
-    text = deck(cell, ports, inputs, outputs, held, vdd, clock, header, netlist)
+    text = deck(cell, ports, inputs, outputs, held, vdd, clock, header, netlist, probes)
     points = spice.run(text, ("points",), run_dir)["points"]
     if points != int(points) or points < 2:
         raise KeeperError(f"ngspice counted {points} points")
-    waveforms = read_wrdata(run_dir / "wave.txt", outputs, int(points))
+    waveforms = read_wrdata(run_dir / "wave.txt", probes, int(points))
     start, end = evaluate_window()
     steady = noise_window()[1] - EDGE_NS
     return worst_levels(waveforms, vdd, held, start, end, steady)
@@ -269,6 +277,8 @@ def main(argv=None):
                         help="level the output holds while no input evaluates")
     parser.add_argument("--inputs", required=True, nargs="+", help="data inputs")
     parser.add_argument("--clock", default="CLK")
+    parser.add_argument("--nodes", nargs="+", default=(),
+                        help="inner nodes to read instead of the outputs")
     args = parser.parse_args(argv)
 
     try:
@@ -281,7 +291,7 @@ def main(argv=None):
         netlist = environment("SIGNOFF_NETLIST")
         run_dir = Path(environment("SIGNOFF_DIR")) / "keeper"
         figures = measure(args.cell, args.held, args.inputs, vdd, header, netlist, run_dir,
-                          args.clock)
+                          args.clock, nodes=args.nodes)
     except (KeeperError, cellinfo.CellInfoError, spice.SpiceError) as error:
         print(f"keeper bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 # Characterisation of the clocked gates on the netlists that `signoff extract` writes
 import argparse
+import itertools
 import json
 import os
 import re
@@ -157,6 +158,14 @@ class Arc:
     when: str = None
 
 
+@dataclass(frozen=True)
+class Setup:
+    """A constraint search: `pin` makes `edge` before the evaluate edge, the other data pins at `when`."""
+    pin: str
+    edge: str
+    when: str
+
+
 @dataclass
 class Timing:
     gate: logic.Gate
@@ -164,6 +173,8 @@ class Timing:
     idle: dict
     leakage: list
     functions: dict
+    nodes: dict = None
+    setups: list = None
 
 
 def read_timing(path):
@@ -191,7 +202,46 @@ def read_timing(path):
             raise CharacteriseError(f"{path}: arc {entry.get('related')} to {entry.get('output')} "
                                     f"names no input or output")
         found.append(Arc(entry["related"], entry["output"], entry["sense"], entry.get("when")))
-    return Timing(gate, found, dict(idle), list(states), dict(functions))
+    nodes = table.get("nodes", {})
+    for node, text in nodes.items():
+        try:
+            unknown = logic.names(logic.parse(text)) - set(inputs)
+        except logic.LogicError as error:
+            raise CharacteriseError(f"{path}: node {node}: {error}") from None
+        if unknown or node in inputs or node in functions:
+            raise CharacteriseError(f"{path}: node {node} clashes with a pin or names no input")
+    setups = [setup_entry(entry, inputs, clock, path) for entry in table.get("setup", [])]
+    if not setups:
+        setups = [Setup(pin, "rise" if level else "fall",
+                        " & ".join(f"{'' if idle[other] else '!'}{other}" for other in sorted(idle)
+                                   if other != pin) or "1")
+                  for pin, level in sorted(idle.items())]
+    return Timing(gate, found, dict(idle), list(states), dict(functions), dict(nodes), setups)
+
+
+def setup_entry(entry, inputs, clock, path):
+    pin, edge, when = entry.get("pin"), entry.get("edge"), entry.get("when", "1")
+    if pin not in inputs or pin == clock or edge not in ("rise", "fall"):
+        raise CharacteriseError(f"{path}: a [[setup]] needs a data pin and an edge rise or fall")
+    try:
+        named = logic.names(logic.parse(when))
+    except logic.LogicError as error:
+        raise CharacteriseError(f"{path}: setup of {pin}: {error}") from None
+    if named - set(inputs) or pin in named or clock in named:
+        raise CharacteriseError(f"{path}: setup of {pin} has a when on {sorted(named)}, which must "
+                                f"name only the other data pins")
+    return Setup(pin, edge, when)
+
+
+def side_state(gate, setup):
+    """The one level of every data pin but the constrained one that a setup's when allows."""
+    others = [p for p in gate.inputs if p not in (gate.clock, setup.pin)]
+    found = [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))
+             if logic.holds(setup.when, dict(zip(others, levels)))]
+    if len(found) != 1:
+        raise CharacteriseError(f"setup of {setup.pin}: when {setup.when!r} allows {len(found)} "
+                                f"side states, not one")
+    return found[0]
 
 
 def state_vector(gate, when):
@@ -258,8 +308,11 @@ class Bench:
         self.models = spice.model_section(corner.process, Path(run_dir) / "models.spice")
         self.session = spice.Session(self.deck(netlist), run_dir)
         self.session.command("set wr_singlescale\nset wr_vecnames")
+        self.nodes = sorted(timing.nodes or {})
         self.probes = " ".join([f"v({p.lower()})" for p in self.outputs + self.inputs]
+                               + [f"v(xdut.{node})" for node in self.nodes]
                                + [f"i(v{p.lower()})" for p in self.inputs + list(self.supplies)])
+        self.measured = {}
 
     def deck(self, netlist):
         lines = [f"dense-pulse characterisation of {self.cell} at {self.corner.name}",
@@ -305,6 +358,14 @@ class Bench:
         costs as much as a short stretch of transient. Unused edges wait at fixed times far
         past any run, so they never change.
         """
+        wanted = self.wanted(start, edges, loads)
+        lines = [f"alterparam {name}={value}" for name, value in wanted.items()
+                 if self.sent.get(name) != value]
+        self.sent.update(wanted)
+        return lines
+
+    def wanted(self, start, edges, loads):
+        """Every parameter's value for one run."""
         wanted = {f"load_{p.lower()}": f"{loads[p]:.6g}" for p in self.outputs}
         for pin in self.inputs:
             node, level = pin.lower(), start[pin]
@@ -323,10 +384,7 @@ class Bench:
                 wanted[f"ta_{node}_{k}"] = f"{first:.12g}"
                 wanted[f"tb_{node}_{k}"] = f"{last:.12g}"
                 wanted[f"lv_{node}_{k}"] = f"{level:.6g}"
-        lines = [f"alterparam {name}={value}" for name, value in wanted.items()
-                 if self.sent.get(name) != value]
-        self.sent.update(wanted)
-        return lines
+        return wanted
 
     def transient(self, start, edges, loads, end):
         """Run one transient. edges are (pin, time of its 50 % point, level after, ramp)."""
@@ -359,7 +417,12 @@ class Bench:
         return charge * self.vdd
 
     def change(self, path, output, edge, slew, load, others=None):
-        """Delay, slew, time to 90 % and supply energy of `output` going to `edge` at the end of `path`."""
+        """Delay, slew, time to 90 % and supply energy of `output` going to `edge` at the end of `path`.
+
+        One transient serves every output that the move takes from rail to rail, so the arcs of
+        a multiple-output cell that share a move share its runs. The energy is that of the whole
+        move, less the CV2 of every load that it charges.
+        """
         loads = {p: (load if p == output else (others if others is not None else load))
                  for p in self.outputs}
         self.load = max(loads.values())
@@ -368,6 +431,9 @@ class Bench:
             edges, reference, length = self.path_edges(path, slew)
             first = reference - length / 2
             end = reference + length / 2 + self.tail
+            key = (tuple(sorted(self.wanted(start, edges, loads).items())), f"{end:.12g}", output, edge)
+            if key in self.measured:
+                return self.measured[key]
             wave = self.transient(start, edges, loads, end)
             volts = wave.volts(output.lower())
             before = measure.level_at(wave.time, volts, first)
@@ -377,12 +443,31 @@ class Bench:
             if not measure.settled(volts[-1], edge * self.vdd, self.vdd):
                 self.tail_scale *= 2
                 continue
-            found = measure.output_edge(wave.time, volts, self.vdd, edge == 1, first, reference)
-            found["energy"] = self.supply_energy(wave, first - ramp(QUICK_SLEW))
-            return found
+            moved = self.moved_outputs(wave, first)
+            charged = sum(loads[p] for p, rising in moved.items() if rising) * self.vdd ** 2
+            energy = self.supply_energy(wave, first - ramp(QUICK_SLEW)) - charged
+            for name, rising in moved.items():
+                found = measure.output_edge(wave.time, wave.volts(name.lower()), self.vdd, rising,
+                                            first, reference)
+                found["energy"] = energy
+                self.measured[key[:2] + (name, int(rising))] = found
+            return self.measured[key]
         raise CharacteriseError(f"{self.cell} {output} did not settle in {RETRIES} tries "
                                 f"(settle {self.settle * 1e9:.3g} ns, tail {self.tail * 1e9:.3g} ns "
                                 f"at {self.load * 1e15:.3g} fF)")
+
+    def moved_outputs(self, wave, first):
+        """{output: rising} of every output that settled at one rail before `first` and at the
+        other by the end of the run."""
+        moved = {}
+        for name in self.outputs:
+            volts = wave.volts(name.lower())
+            before = measure.level_at(wave.time, volts, first)
+            for rising in (True, False):
+                if measure.settled(before, (0 if rising else 1) * self.vdd, self.vdd) and \
+                        measure.settled(volts[-1], (1 if rising else 0) * self.vdd, self.vdd):
+                    moved[name] = rising
+        return moved
 
     def quiet(self, path, pin, slew, load):
         """Supply energy and the pin's own charge when `pin` moves last and no output moves."""
@@ -407,27 +492,43 @@ class Bench:
             self.tail_scale *= 2
         raise CharacteriseError(f"{self.cell}: outputs moved or did not settle when {pin} moved alone")
 
-    def glitch(self, pin, idle, clock_slew, data_slew, setup, load):
-        """Share of vdd by which the output leaves its precharged rail, from the clock's rising 50 %
-        point on, when `pin` reaches its idle level `setup` before that point."""
+    def pin_charge(self, path, pin, slew, load):
+        """Capacitance of `pin` from its own charge over the swing, in a move that may take
+        outputs with it."""
+        self.load = load
+        edges, reference, length = self.path_edges(path, slew)
+        first = reference - length / 2
+        end = reference + length / 2 + self.tail
+        wave = self.transient(self.levels(path[0]), edges, {p: load for p in self.outputs}, end)
+        own = measure.charge(wave.time, wave.amperes(f"v{pin.lower()}"), first - ramp(QUICK_SLEW))
+        return abs(own) / self.vdd
+
+    def glitch(self, constraint, clock_slew, data_slew, setup, load):
+        """Share of vdd by which the worst output or dynamic node that must hold leaves its
+        precharged rail, from the clock's rising 50 % point on, when the constrained pin makes its
+        edge `setup` before that point."""
         gate = self.timing.gate
-        start = {p: (self.timing.idle[p] if p in self.timing.idle else 0) for p in self.inputs}
-        start[pin] = 1 - idle
-        start = {p: level * self.vdd for p, level in start.items()}
+        level = 1 if constraint.edge == "rise" else 0
+        start = dict(side_state(gate, constraint))
+        start[gate.clock] = 0
+        start[constraint.pin] = 1 - level
+        final = dict(start, **{gate.clock: 1, constraint.pin: level})
         clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
         self.load = load
 
         # the run starts from the operating point just before the earlier edge
         clock_time = max(setup + data_ramp / 2, clock_ramp / 2) + 0.1e-9
         data_time = clock_time - setup
-        edges = [(pin, data_time, idle * self.vdd, data_ramp),
+        edges = [(constraint.pin, data_time, level * self.vdd, data_ramp),
                  (gate.clock, clock_time, self.vdd, clock_ramp)]
         end = max(clock_time + clock_ramp / 2, data_time + data_ramp / 2) + SETTLE_FLOOR
-        wave = self.transient(start, edges, {p: load for p in self.outputs}, end)
+        wave = self.transient({p: v * self.vdd for p, v in start.items()}, edges,
+                              {p: load for p in self.outputs}, end)
         worst = 0.0
-        for output, level in gate.precharged.items():
-            worst = max(worst, measure.worst_departure(wave.time, wave.volts(output.lower()),
-                                                       level * self.vdd, self.vdd, clock_time))
+        for name, rail in holding(self.timing, final).items():
+            volts = wave.volts(name.lower() if name in gate.precharged else f"xdut.{name}")
+            worst = max(worst, measure.worst_departure(wave.time, volts, rail * self.vdd,
+                                                       self.vdd, clock_time))
         return worst
 
     def leakage(self, vector):
@@ -448,6 +549,21 @@ class Bench:
 
     def close(self):
         self.session.close()
+
+
+def holding(timing, final):
+    """{output or dynamic node: precharged level} of those that the final levels keep at it."""
+    gate = timing.gate
+    levels = gate.levels(tuple(final[p] for p in gate.inputs))
+    held = {pin: level for pin, level in gate.precharged.items() if levels[pin] == level}
+    precharge = dict(final, **{gate.clock: 0})
+    for node, text in (timing.nodes or {}).items():
+        rail = 1 if logic.holds(text, precharge) else 0
+        if logic.holds(text, final) == bool(rail):
+            held[node] = rail
+    if not held:
+        raise CharacteriseError("no output or node holds its precharged level at the end of the search")
+    return held
 
 
 def pick_slowest(delays):
@@ -526,8 +642,7 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=progress):
                                     key=lambda f: f["delay"])
                         rows["delay"].append(found["delay"])
                         rows["slew"].append(found["slew"])
-                        energy = found["energy"] - (load * corner.vdd ** 2 if edge else 0.0)
-                        rows["energy"].append(energy)
+                        rows["energy"].append(found["energy"])
                     for key in tables:
                         tables[key].append(rows[key])
                 tables["states"] = [vector_text(gate, c.path[-2]) for c in chosen]
@@ -544,10 +659,11 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=progress):
         result["pulse"] = pulse_widths(bench, timing, constraint_slews, loads[PULSE_LOAD])
 
         # non_seq setup of each data pin to the evaluate edge
-        for pin, idle in sorted(timing.idle.items()):
-            table = [[search_setup(bench, pin, idle, related, constrained, loads[0])
+        for constraint in timing.setups:
+            table = [[search_setup(bench, constraint, related, constrained, loads[0])
                       for constrained in constraint_slews] for related in constraint_slews]
-            result["setup"][pin] = {"edge": "rise" if idle else "fall", "values": table}
+            result["setup"].setdefault(constraint.pin, []).append(
+                {"edge": constraint.edge, "when": constraint.when, "values": table})
         log(f"{cell} {corner.name}: setup and pulse done, {bench.count} transients, "
             f"{time.monotonic() - began:.0f} s")
 
@@ -565,7 +681,17 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=progress):
                     "energy": [r["energy"] for r in runs], "capacitance": runs[0]["capacitance"],
                     "state": vector_text(gate, path[-2])}
             if not found:
-                raise CharacteriseError(f"{cell}: {pin} never moves alone without moving an output")
+                # a pin that always moves an output (L0 of the M2CMOS NAND block): its charge is
+                # read in such a move, and its switching energy belongs to the output arcs
+                for edge in (0, 1):
+                    alone = [c for c in gate.changes() if c.moved == (pin,) and c.after[pin] == edge]
+                    if alone:
+                        charge = bench.pin_charge(alone[0].path, pin, slews[0], loads[0])
+                        found["rise" if edge else "fall"] = {
+                            "energy": [0.0] * len(slews), "capacitance": charge,
+                            "state": vector_text(gate, alone[0].path[-2]), "outputs_move": True}
+            if not found:
+                raise CharacteriseError(f"{cell}: {pin} never moves alone")
             result["pins"][pin] = found
 
         # leakage
@@ -627,14 +753,16 @@ def gate_moved(gate, before, after):
     return tuple(pin for pin, old, new in zip(gate.inputs, before, after) if old != new)
 
 
-def search_setup(bench, pin, idle, clock_slew, data_slew, load):
+def search_setup(bench, constraint, clock_slew, data_slew, load):
     """Least time from the data pin's 50 % point to the clock's rising 50 % point that keeps every
-    output within GLITCH of its precharged rail, by bisection over SEARCH_STEPS steps."""
+    output and dynamic node that must hold within GLITCH of its precharged rail, by bisection
+    over SEARCH_STEPS steps."""
     clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
     low = -(clock_ramp / 2 + data_ramp / 2 + 0.3e-9)
     high = clock_ramp / 2 + data_ramp / 2 + 1e-9
-    return bisect(lambda setup: within_glitch(bench.glitch(pin, idle, clock_slew, data_slew, setup, load)),
-                  low, high, SEARCH_STEPS, f"{bench.cell} setup of {pin}")
+    return bisect(lambda setup: within_glitch(bench.glitch(constraint, clock_slew, data_slew, setup, load)),
+                  low, high, SEARCH_STEPS,
+                  f"{bench.cell} {constraint.edge} setup of {constraint.pin}")
 
 
 def bisect(passes, low, high, steps, what):

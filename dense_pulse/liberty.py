@@ -170,11 +170,17 @@ def cell_group(result, area, outputs, clock, functions):
             lines += table("fall_constraint", "constraint_3_0_1", [(constraint, NS)], pulse["low"], NS, 16)
             lines.append("            }")
         elif pin in result["setup"]:
-            setup = result["setup"][pin]
-            lines += ["            timing () {", f'                related_pin : "{clock}";',
+            searches = sorted(result["setup"][pin], key=lambda search: search["edge"])
+            if len({search["edge"] for search in searches}) != len(searches):
+                raise LibertyError(f"{result['cell']} {pin}: two setups of one edge")
+            lines += ["            timing () {"]
+            lines += [f"                /* {search['edge']}: the other data pins at {search['when']} */"
+                      for search in searches if search.get("when")]
+            lines += [f'                related_pin : "{clock}";',
                       '                timing_type : "non_seq_setup_rising";']
-            lines += table(f"{setup['edge']}_constraint", "vio_3_3_1",
-                           [(constraint, NS), (constraint, NS)], setup["values"], NS, 16)
+            for search in searches:
+                lines += table(f"{search['edge']}_constraint", "vio_3_3_1",
+                               [(constraint, NS), (constraint, NS)], search["values"], NS, 16)
             lines.append("            }")
         lines.append("        }")
 

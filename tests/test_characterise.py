@@ -104,6 +104,11 @@ def test_family_descriptions_read():
     ("timing_no_sense.toml", "needs a sense"),
     ("timing_unknown_pin.toml", "no inputs"),
     ("timing_no_leakage.toml", "are all needed"),
+    ("timing_setup_on_clock.toml", "needs a data pin"),
+    ("timing_setup_bad_edge.toml", "needs a data pin"),
+    ("timing_setup_names_itself.toml", "must name only the other data pins"),
+    ("timing_setup_garbled.toml", "setup of A"),
+    ("timing_node_is_a_pin.toml", "clashes with a pin"),
     ("missing.toml", "cannot read"),
 ])
 def test_bad_timing_description_is_refused(name, message):
@@ -164,6 +169,41 @@ def test_gates_of_the_families_agree_with_logic():
     assert isinstance(nor.gate, logic.Gate)
 
 
+# constraint searches and the nodes they watch
+
+def test_default_setups_move_each_idle_pin_to_its_idle_level():
+    nor = characterise.read_timing(ROOT / "cells" / "msnor4f" / "timing.toml")
+    assert characterise.Setup("A", "fall", "!B & !C & !D") in nor.setups
+    assert len(nor.setups) == 4
+
+
+def test_side_state_must_be_one_vector():
+    priority = characterise.read_timing(ROOT / "cells" / "pe4di" / "timing.toml")
+    gate = priority.gate
+    assert characterise.side_state(gate, characterise.Setup("D0", "rise", "D1 & D2 & D3 & !N")) == \
+        {"D1": 1, "D2": 1, "D3": 1, "N": 0}
+    with pytest.raises(characterise.CharacteriseError, match="allows 2 side states"):
+        characterise.side_state(gate, characterise.Setup("D0", "rise", "D1 & D2 & D3"))
+    with pytest.raises(characterise.CharacteriseError, match="allows 0 side states"):
+        characterise.side_state(gate, characterise.Setup("D0", "rise", "D1 & !D1 & D2 & D3 & !N"))
+
+
+def test_holding_leaves_out_what_the_final_levels_move():
+    priority = characterise.read_timing(ROOT / "cells" / "pe4di" / "timing.toml")
+    final = {"CLK": 1, "D0": 1, "D1": 1, "D2": 1, "D3": 1, "N": 0}
+    assert characterise.holding(priority, final) == {
+        "EP1": 0, "EP2": 0, "EP3": 0, "x1": 1, "x2": 1, "x3": 1}
+    final = {"CLK": 1, "D0": 0, "D1": 0, "D2": 0, "D3": 0, "N": 0}
+    assert characterise.holding(priority, final) == {
+        "EP0": 0, "EP1": 0, "EP2": 0, "EP3": 0, "x0": 1, "x1": 1, "x2": 1, "x3": 1}
+
+
+def test_holding_with_nothing_held_fails():
+    nand = characterise.read_timing(ROOT / "cells" / "msnand4" / "timing.toml")
+    with pytest.raises(characterise.CharacteriseError, match="no output or node"):
+        characterise.holding(nand, {"CLK": 1, "A": 0, "B": 1, "C": 1, "D": 1})
+
+
 # limits of the measurements
 
 def test_pulse_width_just_either_side_of_the_ramp():
@@ -197,6 +237,7 @@ class FakeBench(characterise.Bench):
         self.inputs, self.outputs = ["CLK", "A"], ["Y"]
         self.supplies = {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
         self.timing = None
+        self.edges, self.measured = 2, {}
         self.relearn()
         self.shape = shape
 
@@ -232,3 +273,22 @@ def test_output_not_ready_before_the_move_doubles_the_settling():
     with pytest.raises(characterise.CharacteriseError):
         bench.change([(0, 0), (1, 0)], "Y", 0, 10e-12, 1e-15)
     assert bench.settle_scale == 2 ** characterise.RETRIES and bench.tail_scale == 1
+
+
+def test_outputs_that_move_together_share_one_transient():
+    bench = FakeBench(falling_output)
+    bench.outputs = ["Y", "Z"]
+    first = bench.change([(0, 0), (1, 0)], "Y", 0, 10e-12, 1e-15)
+    second = bench.change([(0, 0), (1, 0)], "Z", 0, 10e-12, 1e-15)
+    assert bench.count == 1 and second == first
+    bench.change([(0, 0), (1, 0)], "Z", 0, 20e-12, 1e-15)
+    assert bench.count == 2
+
+
+def test_energy_of_a_move_leaves_out_every_load_it_charges():
+    rising = lambda time, edges: 1.8 - falling_output(time, edges)  # noqa: E731
+    bench = FakeBench(rising)
+    bench.outputs = ["Y", "Z"]
+    found = bench.change([(0, 0), (1, 0)], "Y", 1, 10e-12, 2e-15, others=3e-15)
+    # no supply current flows in the fake, so only the two loads' CV2 is taken off
+    assert found["energy"] == pytest.approx(-(2e-15 + 3e-15) * 1.8 ** 2)

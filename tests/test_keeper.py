@@ -184,6 +184,21 @@ def test_undriven_port_fails(tmp_path):
                        tmp_path / "run")
 
 
+def test_inner_node_that_is_a_port_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt dp_msnor4f_1 {SCHEMATIC_PORTS}\n.ends\n")
+    with pytest.raises(keeper.KeeperError, match="Y is a port"):
+        keeper.measure("dp_msnor4f_1", "high", ["A", "B", "C", "D"], VDD, "h.spice", netlist,
+                       tmp_path / "run", nodes=("foot", "Y"))
+
+
+def test_deck_reads_inner_nodes_in_place_of_the_outputs():
+    text = keeper.deck("dp_pe4di_1", ["D0", "CLK", "EP0"], ["D0"], ["EP0"], "high", VDD, "CLK",
+                       "h.spice", "n.spice", ["xdut.x0", "xdut.x1"])
+    assert "wrdata wave.txt v(xdut.x0) v(xdut.x1)\n" in text
+    assert "Cload_EP0 EP0 0" in text
+
+
 # ngspice runs on the schematics at tt
 
 @pytest.fixture(scope="module")

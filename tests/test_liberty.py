@@ -35,7 +35,7 @@ def result(cell="dp_msnor4f_1"):
     pins = {pin: {"rise": {"energy": [1e-15] * 7, "capacitance": 2e-15, "state": "x"},
                   "fall": {"energy": [2e-15] * 7, "capacitance": 3e-15, "state": "x"}}
             for pin in ("CLK", "A", "B", "C", "D")}
-    setup = {pin: {"edge": "fall", "values": [[30e-12, 40e-12, 50e-12]] * 3} for pin in "ABCD"}
+    setup = {pin: [{"edge": "fall", "when": "1", "values": [[30e-12, 40e-12, 50e-12]] * 3}] for pin in "ABCD"}
     return {"cell": cell, "corner": "tt", "index": {"slews": slews, "loads": loads,
                                                     "constraint_slews": [0.01e-9, 0.5e-9, 1.5e-9],
                                                     "max_transition": 1.5e-9},
