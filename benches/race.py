@@ -11,8 +11,9 @@ NS = 1e-9
 CELL = "dp_pe4di_1"
 PORTS = ("D0", "D1", "D2", "D3", "N", "CLK", "VGND", "VNB", "VPB", "VPWR", "EP0", "EP1", "EP2", "EP3")
 HELD = ("x1", "x2", "x3")
-WINNER = "x0"
 VICTIMS = ("EP1", "EP2", "EP3")
+NODES = ("x0", "x1", "x2", "x3")
+OUTPUTS = ("EP0", "EP1", "EP2", "EP3")
 
 # stimulus, in ns
 EARLY_NS = 0.5
@@ -66,19 +67,30 @@ def lightest_load(cell_group, output):
     raise RaceError(f"{output} has no delay table to take a load from")
 
 
-def stimulus(setups, vdd, clock_slew, data_slew):
-    """PWL points in (ns, V) of CLK and every D; a D without a rise setup rises early."""
+def stimulus(setups, vdd, clock_slew, data_slew, pattern="1111", early=()):
+    """PWL points in (ns, V) of CLK and every D that `pattern` sets (D0 first); a D rises at
+    its rise setup, or early when it has none or is listed in `early`."""
     clock_ramp = characterise.ramp(clock_slew) / NS
     data_ramp = characterise.ramp(data_slew) / NS
     fall = CLOCK_NS + EVALUATE_NS
     waves = {"CLK": [(0, 0), (CLOCK_NS - clock_ramp / 2, 0), (CLOCK_NS + clock_ramp / 2, vdd),
                      (fall - clock_ramp / 2, vdd), (fall + clock_ramp / 2, 0)]}
-    for pin in ("D0", "D1", "D2", "D3"):
-        middle = CLOCK_NS - setups[pin] / NS if pin in setups else EARLY_NS + data_ramp / 2
+    for k, pin in enumerate(("D0", "D1", "D2", "D3")):
+        if pattern[k] == "0":
+            waves[pin] = [(0, 0)]
+            continue
+        timed = pin in setups and pin not in early
+        middle = CLOCK_NS - setups[pin] / NS if timed else EARLY_NS + data_ramp / 2
         if middle - data_ramp / 2 <= 0:
             raise RaceError(f"{pin} would start before the run, {middle:.4g} ns")
         waves[pin] = [(0, 0), (middle - data_ramp / 2, 0), (middle + data_ramp / 2, vdd)]
     return waves
+
+
+def patterns():
+    """Every D pattern with two or more ones, D0 first."""
+    found = [f"{n:04b}"[::-1] for n in range(16)]
+    return [p for p in found if p.count("1") >= 2]
 
 
 def pwl(points):
@@ -86,14 +98,13 @@ def pwl(points):
 
 
 def deck(waves, vdd, load, header, netlist):
-    probes = [f"v(xdut.{node})" for node in (WINNER,) + HELD] + \
-        [f"v({pin.lower()})" for pin in ("EP0",) + VICTIMS]
+    probes = [f"v(xdut.{node})" for node in NODES] + [f"v({pin.lower()})" for pin in OUTPUTS]
     lines = [f"priority race of {CELL}", f".include {header}", f".include {netlist}", "",
              f"Xdut {' '.join(p.lower() for p in PORTS)} {CELL}",
              f"Vvpwr vpwr 0 {vdd:.6g}", f"Vvpb vpb 0 {vdd:.6g}", "Vvgnd vgnd 0 0", "Vvnb vnb 0 0",
              "Vn n 0 0"]
     lines += [f"V{pin.lower()} {pin.lower()} 0 {pwl(points)}" for pin, points in waves.items()]
-    lines += [f"Cload_{pin.lower()} {pin.lower()} 0 {load:.4g}" for pin in ("EP0",) + VICTIMS]
+    lines += [f"Cload_{pin.lower()} {pin.lower()} 0 {load:.4g}" for pin in OUTPUTS]
     stop = CLOCK_NS + EVALUATE_NS + AFTER_NS
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:.4f}n 0 {MAX_STEP_NS}n", f"wrdata wave.txt {' '.join(probes)}",
@@ -110,8 +121,7 @@ def read_wave(path, points):
     if not lines:
         raise RaceError(f"{path}: empty waveform file")
     names = [name.lower() for name in lines[0].split()]
-    wanted = ["time"] + [f"v(xdut.{n})" for n in (WINNER,) + HELD] + \
-        [f"v({p.lower()})" for p in ("EP0",) + VICTIMS]
+    wanted = ["time"] + [f"v(xdut.{n})" for n in NODES] + [f"v({p.lower()})" for p in OUTPUTS]
     if names != wanted:
         raise RaceError(f"{path}: columns {' '.join(names)}, expected {' '.join(wanted)}")
     rows = []
@@ -139,26 +149,30 @@ def first_crossing(times, volts, level, start):
     return None
 
 
-def figures(columns, vdd, rise, fall):
-    """x_min_pct over x1 to x3 from the evaluate edge until x0 has fallen, and ep_peak_pct over
-    EP1 to EP3 while CLK is high, each with the node that set it; rise and fall are the 50 %
-    points of CLK in ns."""
+def figures(columns, vdd, rise, fall, winner=0):
+    """x_min_pct over the nodes above the winner's, from the evaluate edge until the winner's
+    node has fallen, and ep_peak_pct over every other EP while CLK is high, each with the node
+    that set it; rise and fall are the 50 % points of CLK in ns."""
     if not vdd > 0:
         raise RaceError(f"VDD must be positive, not {vdd}")
     times = columns["time"]
     if times[0] > rise or times[-1] < fall:
         raise RaceError(f"waveform spans {times[0]} to {times[-1]} ns, not the evaluation")
-    fallen = first_crossing(times, columns[f"v(xdut.{WINNER})"], FALLEN * vdd, rise)
+    held = [f"x{k}" for k in range(winner + 1, 4)]
+    victims = [f"EP{k}" for k in range(4) if k != winner]
+    if not held:
+        raise RaceError(f"D{winner} wins, so no node above it races")
+    fallen = first_crossing(times, columns[f"v(xdut.x{winner})"], FALLEN * vdd, rise)
     if fallen is None or fallen > fall:
-        raise RaceError(f"{WINNER} did not fall below {FALLEN:.0%} of VDD during the evaluation")
-    winner = max(v for t, v in zip(times, columns["v(ep0)"]) if rise <= t <= fall)
-    if winner < RISEN * vdd:
-        raise RaceError(f"EP0 reached only {winner / vdd:.0%} of VDD, so the cell did not evaluate")
+        raise RaceError(f"x{winner} did not fall below {FALLEN:.0%} of VDD during the evaluation")
+    top = max(v for t, v in zip(times, columns[f"v(ep{winner})"]) if rise <= t <= fall)
+    if top < RISEN * vdd:
+        raise RaceError(f"EP{winner} reached only {top / vdd:.0%} of VDD, so the cell did not evaluate")
 
     least = {node: min(v for t, v in zip(times, columns[f"v(xdut.{node})"]) if rise <= t <= fallen)
-             for node in HELD}
+             for node in held}
     peak = {pin: max(v for t, v in zip(times, columns[f"v({pin.lower()})"]) if rise <= t <= fall)
-            for pin in VICTIMS}
+            for pin in victims}
     low = min(least, key=least.get)
     high = max(peak, key=peak.get)
     return {"x_min_pct": (100 * least[low] / vdd, low), "ep_peak_pct": (100 * peak[high] / vdd, high),
@@ -172,7 +186,8 @@ def library_of(corner_name, root):
     raise RaceError(f"no corner {corner_name} in the specification")
 
 
-def measure(corner_name, vdd, header, netlist, run_dir, root=characterise.PROJECT_ROOT):
+def measure(corner_name, vdd, header, netlist, run_dir, root=characterise.PROJECT_ROOT,
+            pattern="1111", early=()):
     path = library_of(corner_name, root)
     try:
         text = path.read_text()
@@ -181,15 +196,29 @@ def measure(corner_name, vdd, header, netlist, run_dir, root=characterise.PROJEC
     cell = liberty.read(text, str(path)).first("cell", CELL)
     setups, (clock_slew, data_slew) = rise_setups(cell)
     load = lightest_load(cell, VICTIMS[0])
-    waves = stimulus(setups, vdd, clock_slew, data_slew)
+    waves = stimulus(setups, vdd, clock_slew, data_slew, pattern, early)
     run_dir = Path(run_dir)
     points = spice.run(deck(waves, vdd, load, header, netlist), ("points",), run_dir)["points"]
     if points != int(points) or points < 2:
         raise RaceError(f"ngspice counted {points} points")
     columns = read_wave(run_dir / "wave.txt", int(points))
-    found = figures(columns, vdd, CLOCK_NS, CLOCK_NS + EVALUATE_NS)
+    found = figures(columns, vdd, CLOCK_NS, CLOCK_NS + EVALUATE_NS, pattern.index("1"))
     found["setups_ps"] = {pin: value * 1e12 for pin, value in sorted(setups.items())}
     return found
+
+
+def every_pattern(corner_name, vdd, header, netlist, run_dir, root=characterise.PROJECT_ROOT):
+    """Each pattern of two or more ones, the winner at its setup and the others both at theirs
+    and early: [(pattern, early pins, figures)]."""
+    runs = []
+    for pattern in patterns():
+        winner = pattern.index("1")
+        others = tuple(f"D{k}" for k in range(winner + 1, 4) if pattern[k] == "1")
+        for early in ((), others):
+            name = f"{pattern}_{'early' if early else 'setup'}"
+            runs.append((pattern, early, measure(corner_name, vdd, header, netlist,
+                                                 Path(run_dir) / name, root, pattern, early)))
+    return runs
 
 
 def environment(name):

@@ -333,6 +333,10 @@ class Bench:
         lines.insert(5, ".param " + " ".join(parameters))
         lines += [f"v{name.lower()} {name.lower()} 0 {volts:g}" for name, volts in self.supplies.items()]
         lines.append(f"xdut {' '.join(p.lower() for p in self.ports)} {self.cell}")
+        # a dynamic node has two operating points while the clock is high; the leakage state
+        # wants the one that evaluation reaches from precharge
+        lines += [f".nodeset v(xdut.{node})={level * self.vdd:g}"
+                  for node, level in sorted(node_precharge(self.timing).items())]
         lines += [f"cload_{p.lower()} {p.lower()} 0 {{load_{p.lower()}}}" for p in self.outputs]
         return "\n".join(lines + [".end", ""])
 
@@ -549,6 +553,13 @@ class Bench:
 
     def close(self):
         self.session.close()
+
+
+def node_precharge(timing):
+    """{dynamic node: its level while the clock is low}."""
+    gate = timing.gate
+    low = dict.fromkeys(gate.inputs, 0)
+    return {node: int(logic.holds(text, low)) for node, text in (timing.nodes or {}).items()}
 
 
 def holding(timing, final):

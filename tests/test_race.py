@@ -152,3 +152,31 @@ def test_stimulus_puts_each_d_at_its_setup_and_d3_early():
 def test_stimulus_refuses_a_setup_longer_than_the_run():
     with pytest.raises(race.RaceError, match="before the run"):
         race.stimulus({"D0": 5e-9, "D1": 0, "D2": 0}, VDD, 60e-12, 60e-12)
+
+
+def test_patterns_are_the_eleven_with_two_or_more_ones():
+    found = race.patterns()
+    assert len(found) == 11 and "1111" in found and "1100" in found and "0011" in found
+    assert "1000" not in found and "0000" not in found
+
+
+def test_a_later_winner_races_only_the_nodes_above_it():
+    found = columns(dips={"x1": 1.0, "x2": 1.7, "x3": 1.75})
+    found["v(xdut.x1)"], found["v(xdut.x0)"] = found["v(xdut.x0)"], [VDD] * len(found["time"])
+    found["v(ep1)"], found["v(ep0)"] = found["v(ep0)"], [0.4] * len(found["time"])
+    result = race.figures(found, VDD, RISE, FALL, winner=1)
+    assert result["x_min_pct"] == (pytest.approx(100 * 1.7 / 1.8), "x2")
+    assert result["ep_peak_pct"] == (pytest.approx(100 * 0.4 / 1.8), "EP0")
+
+
+def test_the_last_input_as_winner_has_no_race():
+    with pytest.raises(race.RaceError, match="no node above it"):
+        race.figures(columns(), VDD, RISE, FALL, winner=3)
+
+
+def test_stimulus_of_a_pattern_leaves_its_zeros_low_and_its_early_pins_early():
+    waves = race.stimulus({"D0": 50e-12, "D1": 60e-12, "D2": 70e-12}, VDD, 60e-12, 60e-12,
+                          "0110", early=("D2",))
+    assert waves["D0"] == [(0, 0)] and waves["D3"] == [(0, 0)]
+    assert waves["D1"][1][0] == pytest.approx(race.CLOCK_NS - 0.06 - 0.05)
+    assert waves["D2"][1][0] == pytest.approx(race.EARLY_NS)
