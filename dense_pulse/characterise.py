@@ -190,8 +190,12 @@ def read_timing(path):
         raise CharacteriseError(f"{path}: function, clock, idle, arc and leakage.states are "
                                 f"all needed") from None
     inputs = [clock] + sorted(idle)
+    kills = table.get("kills", [])
+    if not isinstance(kills, list) or any(pin not in idle for pin in kills):
+        raise CharacteriseError(f"{path}: kills must list data pins with an idle level")
     try:
-        gate = logic.Gate(inputs, functions, table.get("legal", "1"), clock)
+        gate = logic.Gate(inputs, functions, table.get("legal", "1"), clock,
+                          {pin: idle[pin] for pin in kills})
     except logic.LogicError as error:
         raise CharacteriseError(f"{path}: {error}") from None
     found = []

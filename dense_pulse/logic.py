@@ -128,16 +128,21 @@ class Gate:
     """A clocked gate: evaluates while the clock is 1, precharges while it is 0.
 
     While it evaluates, a data pin may move only if no output goes back to its precharged
-    level (the inputs are monotonic). A data pin that must stand at its precharge level
-    while the clock is 0 (`legal`) moves together with the clock's falling edge, which
-    is how an unfooted gate is precharged.
+    level (the inputs are monotonic). A kill pin, such as N of the priority cell, is the
+    exception: it may move once, away from its idle level, and pull outputs back. A data
+    pin that must stand at its precharge level while the clock is 0 (`legal`) moves together
+    with the clock's falling edge, which is how an unfooted gate is precharged.
     """
 
-    def __init__(self, inputs, functions, legal="1", clock="CLK"):
+    def __init__(self, inputs, functions, legal="1", clock="CLK", kills=None):
         self.inputs = tuple(inputs)
         self.clock = clock
+        self.kills = dict(kills or {})
         if clock not in self.inputs:
             raise LogicError(f"the clock {clock} is not an input")
+        unknown = set(self.kills) - set(self.inputs) | ({clock} & set(self.kills))
+        if unknown or any(level not in (0, 1) for level in self.kills.values()):
+            raise LogicError(f"kill pins {sorted(self.kills)} must be data inputs with an idle level 0 or 1")
         self.trees = {pin: parse(text) for pin, text in functions.items()}
         self.legal_tree = parse(legal)
         for pin, tree in [*self.trees.items(), ("legal", self.legal_tree)]:
@@ -191,10 +196,14 @@ class Gate:
         if vector[self.inputs.index(self.clock)] == 1:
             before = self.levels(vector)
             found = {moved: after for moved, after in found.items()
-                     if self.clock in moved or all(
-                         self.levels(after)[pin] == before[pin] or before[pin] == level
-                         for pin, level in self.precharged.items())}
+                     if self.clock in moved or self._monotonic(moved, before, after)}
         return found
+
+    def _monotonic(self, moved, before, after):
+        if len(moved) == 1 and moved[0] in self.kills:
+            return before[moved[0]] == self.kills[moved[0]]
+        return all(self.levels(after)[pin] == before[pin] or before[pin] == level
+                   for pin, level in self.precharged.items())
 
     def changes(self):
         """Every allowed move of every reachable vector, each with a shortest path from precharge."""

@@ -105,3 +105,34 @@ def test_quiet_moves_leave_outputs_alone():
     for change in gate.quiet("CLK", 1) + gate.quiet("A", 1):
         assert change.before["Y"] == change.after["Y"]
     assert gate.quiet("CLK", 1)[0].path == ((0, 0, 0, 0, 0), (1, 0, 0, 0, 0))
+
+
+# the kill of the priority cell
+
+def priority_gate():
+    functions = {"EP0": "CLK & D0 & !N", "EP1": "CLK & D1 & !D0 & !N"}
+    return logic.Gate(("CLK", "D0", "D1", "N"), functions, kills={"N": 0})
+
+
+def test_kill_rises_in_evaluation_and_pulls_the_output_back():
+    gate = priority_gate()
+    moves = gate.moves((1, 1, 0, 0))
+    assert moves[("N",)] == (1, 1, 0, 1)
+
+
+def test_kill_never_falls_in_evaluation():
+    gate = priority_gate()
+    assert ("N",) not in gate.moves((1, 0, 1, 1))
+
+
+def test_data_pin_still_may_not_pull_an_output_back():
+    gate = priority_gate()
+    # D0 rising after EP1 has risen would return EP1 to 0
+    assert ("D0",) not in gate.moves((1, 0, 1, 0))
+
+
+def test_kill_must_be_a_data_input():
+    with pytest.raises(logic.LogicError, match="kill pins"):
+        logic.Gate(("CLK", "A"), {"Y": "CLK & A"}, kills={"CLK": 0})
+    with pytest.raises(logic.LogicError, match="kill pins"):
+        logic.Gate(("CLK", "A"), {"Y": "CLK & A"}, kills={"B": 0})
