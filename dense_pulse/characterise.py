@@ -795,6 +795,13 @@ def bisect(passes, low, high, steps, what):
     return high
 
 
+def job_size(cell, root):
+    """A rough measure of a cell's run time: a constraint search, nine bisections, costs about
+    three delay sweeps."""
+    timing = read_timing(Path(root) / "cells" / cellinfo.family_of(cell) / "timing.toml")
+    return len(timing.arcs) + 3 * len(timing.setups)
+
+
 def run_one(job):
     cell, corner_name, root = job
     corner = next(c for c in corners(root) if c.name == corner_name)
@@ -817,7 +824,9 @@ def main(argv=None):
         unknown = sorted(set(wanted) - set(names))
         if unknown:
             raise CharacteriseError(f"unknown corners {unknown}; the specification has {names}")
-        jobs = [(cell, corner, arguments.root) for cell in arguments.cells for corner in wanted]
+        # the longest jobs first, so no long job starts last on an idle machine
+        jobs = sorted(((cell, corner, arguments.root) for cell in arguments.cells for corner in wanted),
+                      key=lambda job: -job_size(job[0], job[2]))
         with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             for cell, corner, count, seconds in pool.map(run_one, jobs):
                 print(f"characterised {cell} at {corner}: {count} transients, {seconds} s")

@@ -292,3 +292,9 @@ def test_energy_of_a_move_leaves_out_every_load_it_charges():
     found = bench.change([(0, 0), (1, 0)], "Y", 1, 10e-12, 2e-15, others=3e-15)
     # no supply current flows in the fake, so only the two loads' CV2 is taken off
     assert found["energy"] == pytest.approx(-(2e-15 + 3e-15) * 1.8 ** 2)
+
+
+def test_job_size_puts_the_priority_cell_before_a_nor4():
+    assert characterise.job_size("dp_pe4di_1", ROOT) > characterise.job_size("dp_msnor4f_1", ROOT)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.job_size("dp_nokit_1", ROOT)
