@@ -101,8 +101,9 @@ CELLS = (
                     "EP2", "EP3"),
              outputs=("EP0", "EP1", "EP2", "EP3"), counterpart="sky130_fd_sc_hd__nor4_1", drive=1,
              sizer=size_pe4di,
-             p_strips=(("MPX0", "MPN0", "MPN1", "MPX1"), ("MPK0", "MPP0", "MPP1", "MPK1"),
-                       ("MPX2", "MPN2", "MPN3", "MPX3"), ("MPK2", "MPP2", "MPP3", "MPK3")),
-             n_strips=(("MND3", "MNZ3", "MND2"), ("MND1", "MNZ2"), ("MNZ1", "MNF", "MNF", "MND0"),
-                       ("MNX0", "MNN0", "MNN1", "MNX1"), ("MNX2", "MNN2", "MNN3", "MNX3"))),
+             p_strips=(("MPP3", "MPK3"), ("MPX3", "MPN3", "MPN2", "MPX2"),
+                       ("MPK2", "MPP2", "MPP1", "MPK1"), ("MPX1", "MPN1", "MPN0", "MPX0"),
+                       ("MPK0", "MPP0")),
+             n_strips=(("MNZ3", "MND3"), ("MNX3", "MNN3", "MNN2", "MNX2"), ("MND2", "MNZ2", "MND1"),
+                       ("MNX1", "MNN1", "MNN0", "MNX0"), ("MNZ1", "MNF", "MNF", "MND0"))),
 )
