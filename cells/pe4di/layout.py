@@ -18,7 +18,7 @@ from dense_pulse.draw import Cell, Strip, snap  # noqa: E402
 from dense_pulse.schematic import parse_table  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
-SITES = {"dp_pe4di_1": 29}
+SITES = {"dp_pe4di_1": 28}
 # Magic keeps poly licons this far from p diffusion (licon.9 + psdm.5a); the template lacks it
 PC_PDIFF_SPACE = 0.235
 
@@ -136,7 +136,7 @@ class Plan:
 
     def u_x_pad(self, gap):
         x0, x1 = self.u_x(gap)
-        return snap(x0 - self.pee), snap(x1 + self.pee)
+        return snap(x0 - self.pe), snap(x1 + self.pe)
 
 
 class Drawer:
@@ -251,10 +251,10 @@ def positions(lay, plan):
     assert z2_licon - pe - (d2_gate + gl) >= ps - 1e-9
     assert z2_licon - d2_pin[1] >= ls - 1e-9
     d1_gate = snap(z2_gate + pitch)
-    d1_pin = (snap(z2_licon + lc + ls), snap(z2_licon + lc + ls + pin_w))
-    d1_licon = snap(d1_pin[1] - pee - lc)
+    d1_licon = snap(z2_licon + lc + pe + ps + pee)
     d1_pad = (min(d1_gate, snap(d1_licon - pee)), max(snap(d1_gate + gl), snap(d1_licon + lc + pee)))
-    assert d1_pad[0] - (z2_licon + lc + pe) >= ps - 1e-9
+    d1_pin = (snap(z2_licon + lc + ls), snap(z2_licon + lc + ls + pin_w))
+    assert d1_pin[0] <= d1_pad[0] + 1e-9 and d1_pad[1] <= d1_pin[1] + 1e-9
     q2_end = snap(max(d1_pad[1] + ps - uxp[0] - space, d1_pin[1] + ls + x_off + lc))
     p2 = snap(q2_end + space)
     stretch_q2 = snap(q2_end - q2 - narrow_half - 2 * pitch)
@@ -317,7 +317,7 @@ def boundary(d, plan, p_strip, q_strip, q_x, q_k_gate, side):
     # MPX/MNX column: pad under the drop, arm at the foot of the pin band
     d.licon(xd[0], plan.band[0])
     xp = at(*plan.u_x_pad(gap))
-    d.poly(xp[0], plan.band_pad[0], xp[1], plan.band_pad[1])
+    d.poly(xp[0], plan.band[0] - plan.pee, xp[1], plan.band[1] + plan.pee)
     g0, g1 = at(*plan.u_gate)
     d.poly(min(xp[0], g0), plan.arm[0], max(xp[1], g1), plan.arm[1])
     return xd, pin
