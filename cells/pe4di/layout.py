@@ -5,8 +5,9 @@ The p row holds the NOR pull-ups of two bits in each wide strip (EP, MPX, k, MPN
 k, MPX, EP) with the keeper and precharge strips beside them, so each keeper node k is a
 short li1 strap over the EP contact next to it. The n row puts the NOR pull-downs of the
 same bits right under the wide strips, so the x and N gates run straight through, and the
-domino stack fills the gaps between them. Each x node leaves its narrow strip at the strip
-gap and reaches its MPX/MNX column through a poly arm under the EP pin.
+domino stack fills the gaps between them. Each x node drops in li1 from its narrow strip's
+contact to the n-row drains, and its MPX/MNX column reaches that drop through a poly pad and
+an arm just below the pin band. The keeper gates meet their EP straps in the strip gaps.
 """
 
 import pathlib
