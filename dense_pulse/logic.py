@@ -128,8 +128,8 @@ class Gate:
     """A clocked gate: evaluates while the clock is 1, precharges while it is 0.
 
     While it evaluates, a data pin may move only if no output goes back to its precharged
-    level (the inputs are monotonic). A kill pin, such as N of the priority cell, is the
-    exception: it may move once, away from its idle level, and pull outputs back. A data
+    level (the inputs are monotonic). A kill pin, such as N of the priority cell, may also
+    move away from its idle level when that pulls outputs back. A data
     pin that must stand at its precharge level while the clock is 0 (`legal`) moves together
     with the clock's falling edge, which is how an unfooted gate is precharged.
     """
@@ -200,8 +200,8 @@ class Gate:
         return found
 
     def _monotonic(self, moved, before, after):
-        if len(moved) == 1 and moved[0] in self.kills:
-            return before[moved[0]] == self.kills[moved[0]]
+        if len(moved) == 1 and moved[0] in self.kills and before[moved[0]] == self.kills[moved[0]]:
+            return True
         return all(self.levels(after)[pin] == before[pin] or before[pin] == level
                    for pin, level in self.precharged.items())
 

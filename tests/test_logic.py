@@ -120,9 +120,16 @@ def test_kill_rises_in_evaluation_and_pulls_the_output_back():
     assert moves[("N",)] == (1, 1, 0, 1)
 
 
-def test_kill_never_falls_in_evaluation():
+def test_kill_falls_in_evaluation_as_any_input_may():
+    # N falling lets EP1 rise, which no output's precharged level forbids
     gate = priority_gate()
-    assert ("N",) not in gate.moves((1, 0, 1, 1))
+    assert gate.moves((1, 0, 1, 1))[("N",)] == (1, 0, 1, 0)
+
+
+def test_kill_that_is_already_away_from_idle_pulls_nothing_back():
+    # with N at 1 every output is at 0, so the kill has nothing left to pull back
+    gate = priority_gate()
+    assert gate.moves((1, 1, 0, 1))[("D1",)] == (1, 1, 1, 1)
 
 
 def test_data_pin_still_may_not_pull_an_output_back():
