@@ -101,7 +101,7 @@ MACRO dp_m2nand4_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.600 1.095 3.110 1.285 ;
+        RECT 2.590 1.095 3.100 1.285 ;
     END
   END Y1
   PIN Y2
@@ -132,7 +132,7 @@ MACRO dp_m2nand4_1
         RECT 6.690 0.425 6.860 1.795 ;
         RECT 7.550 0.425 7.720 0.755 ;
         RECT 8.410 0.425 8.580 0.755 ;
-        RECT 9.270 0.425 9.440 1.965 ;
+        RECT 9.270 0.425 9.440 1.795 ;
         RECT 0.830 0.595 1.000 1.455 ;
         RECT 1.390 0.595 1.560 1.095 ;
         RECT 2.250 0.595 2.420 1.095 ;
@@ -141,21 +141,23 @@ MACRO dp_m2nand4_1
         RECT 4.110 0.595 4.280 0.925 ;
         RECT 4.540 0.595 4.710 1.455 ;
         RECT 6.260 0.595 6.430 1.455 ;
-        RECT 7.120 0.595 7.290 2.465 ;
-        RECT 8.840 0.595 9.010 1.795 ;
+        RECT 7.120 0.595 7.290 1.455 ;
+        RECT 8.840 0.595 9.010 1.455 ;
         RECT 1.390 1.285 1.560 1.795 ;
         RECT 2.250 1.285 2.420 1.795 ;
         RECT 2.820 1.285 2.990 2.465 ;
         RECT 3.680 1.285 3.850 1.455 ;
         RECT 0.195 1.455 1.000 1.625 ;
         RECT 3.680 1.455 6.430 1.625 ;
+        RECT 7.120 1.455 9.010 1.625 ;
         RECT 0.195 1.625 0.365 2.465 ;
         RECT 3.680 1.625 3.850 2.465 ;
+        RECT 7.120 1.625 7.290 2.465 ;
         RECT 1.100 1.795 1.560 1.965 ;
         RECT 1.960 1.795 2.420 1.965 ;
         RECT 4.540 1.795 4.710 2.465 ;
         RECT 6.260 1.795 6.860 1.965 ;
-        RECT 7.980 1.795 9.010 1.965 ;
+        RECT 7.980 1.795 9.440 1.965 ;
         RECT 1.100 1.965 1.270 2.465 ;
         RECT 1.960 1.965 2.130 2.465 ;
         RECT 6.260 1.965 6.430 2.465 ;
@@ -180,12 +182,10 @@ MACRO dp_m2nand4_1
         RECT 1.900 1.765 2.190 1.810 ;
         RECT 4.480 1.765 4.770 1.810 ;
         RECT 7.060 1.765 7.350 1.810 ;
-        RECT 9.210 1.765 9.500 1.810 ;
-        RECT 1.900 1.810 9.500 1.950 ;
+        RECT 1.900 1.810 7.350 1.950 ;
         RECT 1.900 1.950 2.190 1.995 ;
         RECT 4.480 1.950 4.770 1.995 ;
         RECT 7.060 1.950 7.350 1.995 ;
-        RECT 9.210 1.950 9.500 1.995 ;
         RECT 1.040 2.105 1.330 2.150 ;
         RECT 5.340 2.105 5.630 2.150 ;
         RECT 7.920 2.105 8.210 2.150 ;
