@@ -52,11 +52,13 @@ def size_m2nand4(cell, unit_pmos, drive, log):
 
 
 def p_fold():
-    """One strip: the clock inverter, then each output's devices, two fingers around its drain."""
+    """One strip as drawn: the clock inverter, then each input's devices side by side (one poly
+    comb per input), each device's two fingers around its drain. In the L0 block the drains run
+    Y3 Y2 Y1 Y0, over the precharge drains in the same order."""
+    order = ((3, 0), (2, 0), (1, 0), (0, 0), (2, 1), (3, 1), (1, 1), (2, 2), (3, 2), (3, 3))
     strip = ["MPI"]
-    for k in range(INPUTS):
-        for j in range(k + 1):
-            strip += [f"MP{k}{j}", f"MP{k}{j}"]
+    for k, j in order:
+        strip += [f"MP{k}{j}", f"MP{k}{j}"]
     return (tuple(strip),)
 
 
@@ -69,6 +71,6 @@ CELLS = (
                     "Y3"),
              outputs=("Y0", "Y1", "Y2", "Y3"), counterpart="sky130_fd_sc_hd__nand4_1", drive=1,
              sizer=size_m2nand4, p_strips=p_fold(),
-             n_strips=(("MNI", "MN0", "MN1", "MN2", "MN3", "MN3", "MN2", "MN1", "MN0", "MNP0"),
-                       ("MNP1", "MNP2"), ("MNP3",))),
+             n_strips=(("MNI",), ("MNP3", "MNP2"), ("MNP1", "MNP0", "MN0", "MN0"),
+                       ("MN1", "MN1", "MN2", "MN2"), ("MN3", "MN3"))),
 )
