@@ -257,9 +257,10 @@ def draw(cell_name, out_path):
     # MP11 reaches MN1's second Y1 contact on the upper track
     p_down(i11, high_track[0])
     join(yc[i11], sc.contact["Y1b"], high_track)
-    # Y2 of MP33's neighbour: MN3's middle drain rises to the lower track and meets MP22's drop
+    # Y2: MN3's middle drain rises to the lower track and meets MP22's drop
     join(yc[i22], sd.contact["Y2"], low_track)
-    # Y3: MP32 and MP33 on the upper track, down through MN3's second Y3 contact
+    # Y3: MP32 and MP33 on the upper track, down through MN3's second Y3 contact to the track
+    # under the row, which joins MN3's first Y3 contact
     i32, i31, i21 = at[(3, 2)], at[(3, 1)], at[(2, 1)]
     p_down(i32, high_track[0])
     p_down(i33, high_track[0])
