@@ -43,6 +43,8 @@ PARKED = 1e-3
 SEARCH_STEPS = 8
 GLITCH = 0.1
 PROBES = (0, 3, 6)
+CLOSE = 0.01
+CLOSE_S = 1e-12
 PULSE_LOAD = 3
 
 
@@ -582,11 +584,24 @@ def holding(timing, final):
 
 
 def pick_slowest(delays):
-    """Indices of the candidates that are slowest at any probe; delays[candidate][probe]."""
+    """Indices of the candidates to sweep; delays[candidate][probe] in s.
+
+    The slowest at the middle probe is always swept. Another candidate is swept as well only
+    where it is slower than that one at some probe by more than CLOSE (a share) and CLOSE_S,
+    since signoff allows 5 % or 2 ps and nearly equal side states would double the work.
+    """
     if not delays or not all(delays):
         raise CharacteriseError("no candidate was measured")
     probes = len(delays[0])
-    return sorted({max(range(len(delays)), key=lambda c: delays[c][p]) for p in range(probes)})
+    middle = probes // 2
+    first = max(range(len(delays)), key=lambda c: delays[c][middle])
+    chosen = {first}
+    for p in range(probes):
+        slowest = max(range(len(delays)), key=lambda c: delays[c][p])
+        reference = delays[first][p]
+        if delays[slowest][p] - reference > max(CLOSE * reference, CLOSE_S):
+            chosen.add(slowest)
+    return sorted(chosen)
 
 
 def vector_text(gate, vector):

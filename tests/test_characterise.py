@@ -39,9 +39,21 @@ def test_pick_slowest_in_both_orders():
     assert characterise.pick_slowest([[2, 2, 2], [1, 1, 1]]) == [0]
 
 
-def test_pick_slowest_keeps_each_probe_winner():
-    assert characterise.pick_slowest([[3, 1, 1], [1, 1, 3], [2, 2, 2]]) == [0, 1, 2]
-    assert characterise.pick_slowest([[3, 1, 1], [1, 3, 3]]) == [0, 1]
+def test_pick_slowest_keeps_a_probe_winner_past_the_margin():
+    ps = 1e-12
+    # the middle winner is 100 ps; a state 1.5 ps slower at the first probe is kept
+    assert characterise.pick_slowest([[100 * ps, 100 * ps, 100 * ps],
+                                      [101.5 * ps, 99 * ps, 99 * ps]]) == [0, 1]
+    # one only 0.9 ps slower is within the margin and left out
+    assert characterise.pick_slowest([[100 * ps, 100 * ps, 100 * ps],
+                                      [100.9 * ps, 99 * ps, 99 * ps]]) == [0]
+
+
+def test_pick_slowest_margin_is_a_share_on_long_delays():
+    ps = 1e-12
+    # at 1 ns, 1 % is 10 ps: 9 ps slower is close, 11 ps slower is not
+    assert characterise.pick_slowest([[1000 * ps] * 3, [999 * ps, 999 * ps, 1009 * ps]]) == [0]
+    assert characterise.pick_slowest([[1000 * ps] * 3, [999 * ps, 999 * ps, 1011 * ps]]) == [0, 1]
 
 
 def test_pick_slowest_needs_measurements():

@@ -163,7 +163,7 @@ def test_msnand4_critical_pmos_follows_unit_pmos():
 
 def test_every_cell_is_listed_once():
     names = [spec.name for spec in sizing.cell_specs()]
-    assert sorted(names) == ["dp_msnand4_1", "dp_msnor4f_1", "dp_msnor4f_2"]
+    assert sorted(names) == ["dp_m2nand4_1", "dp_msnand4_1", "dp_msnor4f_1", "dp_msnor4f_2", "dp_pe4di_1"]
 
 
 def test_committed_table_matches_brief_nets():

@@ -73,7 +73,7 @@ def draw(cell_name, out_path):
 
     lay.frame()
 
-    # ---- vertical plan, bottom up ----------------------------------------------------------
+    # vertical plan, bottom up
     rail_li_top = v("rail_li1_width") / 2
     rail_li_low = lay.height - rail_li_top
     # li1 track under the n row
@@ -128,7 +128,7 @@ def draw(cell_name, out_path):
     assert y3_band[0] - (y2_mcon + mc + m1_enc) >= v("met1_space") - 1e-9
     assert (y3_mcon - m1_enc) - y2_band[1] >= v("met1_space") - 1e-9
 
-    # ---- p strip ----------------------------------------------------------------------------
+    # p strip
     step_contact = v("poly_diff_space") + v("diff_past_poly")
     p_items = [("c", "CLKB"), ("g", "I"), ("c", "S", step_contact)]
     for i in range(len(P_ORDER)):
@@ -143,7 +143,7 @@ def draw(cell_name, out_path):
     l0 = [at[(k, 0)] for k in (3, 2, 1, 0)]
     assert l0 == [0, 1, 2, 3], "the L0 block must be first, drains Y3 Y2 Y1 Y0"
 
-    # ---- left end: CLK pin and pad, CLKB riser and pad ----------------------------------------
+    # left end: CLK pin and pad, CLKB riser and pad
     clk_pin = (li_edge, li_edge + pin_width)
     clk_licon = min(clk_pin[1] - enc - lc, x_clk + gl + poly_enc - lc)
     assert clk_licon >= clk_pin[0] + enc - 1e-9
@@ -152,7 +152,7 @@ def draw(cell_name, out_path):
     riser = (clkb_licon, snap(clkb_licon + lc))
     assert riser[0] - clk_pin[1] >= li_space - 1e-9
 
-    # ---- n strips -----------------------------------------------------------------------------
+    # n strips
     # clock inverter, its CLKB contact stretched so that the licon sits under the riser
     clkb_width = snap(riser[0] + lc + end - (x_clk + gl))
     si = Strip(lay, snap(x_clk - gap - lc - end), [("c", "V"), ("g", "I"), ("c", "CLKB", clkb_width)])
@@ -185,13 +185,13 @@ def draw(cell_name, out_path):
     assert sc.contact["Y0"] == yc[i11] and sc.contact["Y2"] == yc[i22]
     assert sd.contact["Y2"] == yc[i33]
 
-    # ---- diffusion ----------------------------------------------------------------------------
+    # diffusion
     lay.rect("diff", ps.x0, narrow_low, step, v("pdiff_y_high"))
     lay.rect("diff", step, p_diff_low, ps.x1, v("pdiff_y_high"))
     for strip in (si, sa, sb, sc, sd):
         lay.rect("diff", strip.x0, n_diff[0], strip.x1, n_diff[1])
 
-    # ---- n contacts ----------------------------------------------------------------------------
+    # n contacts
     def n_contact(x, kind, top=None):
         """vgnd: li1 to the rail; down: to the track under the row; up; through: both ways;
         stub: a VGND contact over that track, taken to the rail in met1."""
@@ -227,7 +227,7 @@ def draw(cell_name, out_path):
     lay.rect("li1", sb.contact["Y1"], under[0], sc.contact["Y1c"] + lc, under[1])
     lay.rect("li1", sd.contact["Y3a"], under[0], sd.contact["Y3b"] + lc, under[1])
 
-    # ---- p contacts and li1 between the rows -----------------------------------------------------
+    # p contacts and li1 between the rows
     for name in ["CLKB", "S"] + [f"Y{i}" for i in range(len(P_ORDER))] + [f"V{i}" for i in range(len(P_ORDER))]:
         lay.licon(ps.contact[name], p_licon)
     for name in ["S"] + [f"V{i}" for i in range(len(P_ORDER))]:
@@ -270,7 +270,7 @@ def draw(cell_name, out_path):
     p_down(i21, high_track[0])
     p_down(i31, p_li[0])
 
-    # ---- met1 straps ----------------------------------------------------------------------------
+    # met1 straps
     def strap(xs, y_mcon, band):
         for x in xs:
             lay.mcon(x + half, y_mcon + half)
@@ -280,7 +280,7 @@ def draw(cell_name, out_path):
     strap([yc[l0[0]], yc[i31], yc[i32]], y3_mcon, y3_band)        # Y3: MP30, MP31, MP32
     strap([yc[l0[1]], yc[i21], yc[i22]], y2_mcon, y2_band)        # Y2: MP20, MP21, MP22
 
-    # ---- poly ------------------------------------------------------------------------------------
+    # poly
     # clock: one column through both rows, its pad under the CLK pin
     lay.rect("poly", x_clk, n_poly_low, x_clk + gl, p_poly_high)
     lay.rect("poly", clk_pad[0], pad_y[0], clk_pad[1], pad_y[1])
@@ -310,7 +310,7 @@ def draw(cell_name, out_path):
         lay.rect("poly", ps.gate[g], n_poly_low, ps.gate[g] + gl, comb[1])
     lay.rect("poly", sb.gate["N0b"], n_poly_low, sb.gate["N0b"] + gl, pad_y[1])
 
-    # ---- pin row: li1 crossing it, left to right, and the pins placed between --------------
+    # pin row: li1 crossing it, left to right, and the pins placed between
     # a pin either covers the given li1 (the drop of its own output) or is placed freely
     row = [("pin", "CLK", None), ("wire", riser),
            ("pin", "Y3", (sa.contact["Y3"], sa.contact["Y3"] + lc)),
@@ -360,7 +360,7 @@ def draw(cell_name, out_path):
     npc_enc = v("npc_enc_licon")
     lay.rect("npc", 0, poly_licon_y - npc_enc, lay.width, poly_licon_y + lc + npc_enc)
 
-    # ---- signal pins: label and pin shape, one call each -----------------------------------
+    # signal pins: label and pin shape, one call each
     lay.pin("CLK", place["CLK"][0], pin_row[0], place["CLK"][1], pin_row[1])
     lay.pin("Y3", place["Y3"][0], pin_row[0], place["Y3"][1], pin_row[1])
     lay.pin("Y2", place["Y2"][0], pin_row[0], place["Y2"][1], pin_row[1])

@@ -32,13 +32,13 @@ M2CMOS NAND decision block. While CLK is high, Yk is the NAND of L0 to Lk; while
 | MNI | nfet_01v8 | CLKB | CLK | VGND | 0.42 | 1 x 0.42 | clock inverter: minimum device, it drives only MNP0 to MNP3 |
 | MPI | pfet_01v8_hvt | CLKB | CLK | VPWR | 0.42 | 1 x 0.42 | clock inverter: minimum device, it drives only MNP0 to MNP3 |
 
-The p row is folded as [CLKB] MPI [VPWR] MP00 [Y0] MP00 [VPWR] MP10 [Y1] MP10 [VPWR] MP11 [Y1] MP11 [VPWR] MP20 [Y2] MP20 [VPWR] MP21 [Y2] MP21 [VPWR] MP22 [Y2] MP22 [VPWR] MP30 [Y3] MP30 [VPWR] MP31 [Y3] MP31 [VPWR] MP32 [Y3] MP32 [VPWR] MP33 [Y3] MP33 [VPWR], the n row as [CLKB] MNI [VGND] MN0 [Y0] MN1 [Y1] MN2 [Y2] MN3 [Y3] MN3 [Y2] MN2 [Y1] MN1 [Y0] MN0 [VGND] MNP0 [Y0] | [Y1] MNP1 [VGND] MNP2 [Y2] | [Y3] MNP3 [VGND]. The p row is the busier one.
+The p row is folded as [CLKB] MPI [VPWR] MP30 [Y3] MP30 [VPWR] MP20 [Y2] MP20 [VPWR] MP10 [Y1] MP10 [VPWR] MP00 [Y0] MP00 [VPWR] MP21 [Y2] MP21 [VPWR] MP31 [Y3] MP31 [VPWR] MP11 [Y1] MP11 [VPWR] MP22 [Y2] MP22 [VPWR] MP32 [Y3] MP32 [VPWR] MP33 [Y3] MP33 [VPWR], the n row as [CLKB] MNI [VGND] | [Y3] MNP3 [VGND] MNP2 [Y2] | [Y1] MNP1 [VGND] MNP0 [Y0] MN0 [VGND] MN0 [Y0] | [Y1] MN1 [Y0] MN1 [Y1] MN2 [Y2] MN2 [Y1] | [Y3] MN3 [Y2] MN3 [Y3]. The p row is the busier one.
 
 | width | sites | um |
 |---|---|---|
 | estimated from the p row | 21 | 9.59 |
 | sky130_fd_sc_hd__nand4_1 | 5 | 2.30 |
-| drawn layout | not drawn yet | |
+| drawn layout (LEF) | 21 | 9.66 |
 
 ## dp_msnand4_1
 
@@ -155,10 +155,10 @@ Four-bit priority cell in multiple-output domino with dynamic inversion. While C
 | MPK2 | pfet_01v8_hvt | x2 | EP2 | k2 | 0.42 | 1 x 0.42 | keeper: 10 % of the fought MND2 0.63, at least 0.42 |
 | MPK3 | pfet_01v8_hvt | x3 | EP3 | k3 | 0.42 | 1 x 0.42 | keeper: 10 % of the fought MND3 0.63, at least 0.42 |
 
-The p row is folded as [EP0] MPX0 [k0] MPN0 [VPWR] MPN1 [k1] MPX1 [EP1] | [k0] MPK0 [x0] MPP0 [VPWR] MPP1 [x1] MPK1 [k1] | [EP2] MPX2 [k2] MPN2 [VPWR] MPN3 [k3] MPX3 [EP3] | [k2] MPK2 [x2] MPP2 [VPWR] MPP3 [x3] MPK3 [k3], the n row as [x3] MND3 [s3] MNZ3 [s2] MND2 [x2] | [x1] MND1 [s1] MNZ2 [s2] | [s1] MNZ1 [foot] MNF [VGND] MNF [foot] MND0 [x0] | [VGND] MNX0 [EP0] MNN0 [VGND] MNN1 [EP1] MNX1 [VGND] | [VGND] MNX2 [EP2] MNN2 [VGND] MNN3 [EP3] MNX3 [VGND]. The n row is the busier one.
+The p row is folded as [VPWR] MPP3 [x3] MPK3 [k3] | [EP3] MPX3 [k3] MPN3 [VPWR] MPN2 [k2] MPX2 [EP2] | [k2] MPK2 [x2] MPP2 [VPWR] MPP1 [x1] MPK1 [k1] | [EP1] MPX1 [k1] MPN1 [VPWR] MPN0 [k0] MPX0 [EP0] | [k0] MPK0 [x0] MPP0 [VPWR], the n row as [s2] MNZ3 [s3] MND3 [x3] | [VGND] MNX3 [EP3] MNN3 [VGND] MNN2 [EP2] MNX2 [VGND] | [x2] MND2 [s2] MNZ2 [s1] MND1 [x1] | [VGND] MNX1 [EP1] MNN1 [VGND] MNN0 [EP0] MNX0 [VGND] | [s1] MNZ1 [foot] MNF [VGND] MNF [foot] MND0 [x0]. The n row is the busier one.
 
 | width | sites | um |
 |---|---|---|
 | estimated from the n row | 22 | 10.11 |
 | sky130_fd_sc_hd__nor4_1 | 5 | 2.30 |
-| drawn layout | not drawn yet | |
+| drawn layout (LEF) | 28 | 12.88 |
