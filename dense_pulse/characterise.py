@@ -46,6 +46,7 @@ PROBES = (0, 3, 6)
 CLOSE = 0.01
 CLOSE_S = 1e-12
 PULSE_LOAD = 3
+PIN_STATES = 8
 
 
 class CharacteriseError(Exception):
@@ -177,6 +178,7 @@ class Timing:
     functions: dict
     nodes: dict = None
     setups: list = None
+    pin_power: dict = None
 
 
 def read_timing(path):
@@ -222,7 +224,20 @@ def read_timing(path):
                         " & ".join(f"{'' if idle[other] else '!'}{other}" for other in sorted(idle)
                                    if other != pin) or "1")
                   for pin, level in sorted(idle.items())]
-    return Timing(gate, found, dict(idle), list(states), dict(functions), dict(nodes), setups)
+    pin_power = table.get("pin_power", {})
+    for pin, whens in pin_power.items():
+        if pin not in inputs or not isinstance(whens, list) or not whens:
+            raise CharacteriseError(f"{path}: pin_power of {pin} must list the whens of an input")
+        for when in whens:
+            try:
+                unknown = logic.names(logic.parse(when)) - set(inputs)
+            except logic.LogicError as error:
+                raise CharacteriseError(f"{path}: pin_power of {pin}: {error}") from None
+            if unknown or pin in logic.names(logic.parse(when)):
+                raise CharacteriseError(f"{path}: pin_power of {pin} has a when on pins other "
+                                        f"than the other inputs: {when}")
+    return Timing(gate, found, dict(idle), list(states), dict(functions), dict(nodes), setups,
+                  dict(pin_power))
 
 
 def setup_entry(entry, inputs, clock, path):
@@ -516,21 +531,31 @@ class Bench:
     def glitch(self, constraint, clock_slew, data_slew, setup, load):
         """Share of vdd by which the worst output or dynamic node that must hold leaves its
         precharged rail, from the clock's rising 50 % point on, when the constrained pin makes its
-        edge `setup` before that point."""
+        edge `setup` before that point.
+
+        The other data pins start idle and reach their side levels with quick edges SETTLE_FLOOR
+        before either timed edge starts, as the encoder's inputs arrive early in precharge. A DC
+        start would charge the inner nodes of a stack to the rail, which no precharge does, and
+        hide the charge they share.
+        """
         gate = self.timing.gate
         level = 1 if constraint.edge == "rise" else 0
-        start = dict(side_state(gate, constraint))
+        side = side_state(gate, constraint)
+        start = {p: (self.timing.idle[p] if p in self.timing.idle else 0) for p in self.inputs}
         start[gate.clock] = 0
         start[constraint.pin] = 1 - level
-        final = dict(start, **{gate.clock: 1, constraint.pin: level})
-        clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
+        final = dict(side, **{gate.clock: 1, constraint.pin: level})
+        clock_ramp, data_ramp, quick = ramp(clock_slew), ramp(data_slew), ramp(QUICK_SLEW)
         self.load = load
 
-        # the run starts from the operating point just before the earlier edge
-        clock_time = max(setup + data_ramp / 2, clock_ramp / 2) + 0.1e-9
+        # the run starts from the operating point before the side edges
+        moving = [p for p, v in side.items() if v != start[p]]
+        first = 0.1e-9 + (quick + SETTLE_FLOOR if moving else 0)
+        clock_time = max(setup + data_ramp / 2, clock_ramp / 2) + first
         data_time = clock_time - setup
-        edges = [(constraint.pin, data_time, level * self.vdd, data_ramp),
-                 (gate.clock, clock_time, self.vdd, clock_ramp)]
+        edges = [(p, 0.1e-9 + quick / 2, side[p] * self.vdd, quick) for p in moving]
+        edges += [(constraint.pin, data_time, level * self.vdd, data_ramp),
+                  (gate.clock, clock_time, self.vdd, clock_ramp)]
         end = max(clock_time + clock_ramp / 2, data_time + data_ramp / 2) + SETTLE_FLOOR
         wave = self.transient({p: v * self.vdd for p, v in start.items()}, edges,
                               {p: load for p in self.outputs}, end)
@@ -697,32 +722,11 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=progress):
         log(f"{cell} {corner.name}: setup and pulse done, {bench.count} transients, "
             f"{time.monotonic() - began:.0f} s")
 
-        # input capacitance and energy
+        # input capacitance and energy, one entry for each state class of the pin
         bench.relearn()
         for pin in gate.inputs:
-            found = {}
-            for edge in (0, 1):
-                quiet = gate.quiet(pin, edge)
-                if not quiet:
-                    continue
-                path = quiet[0].path
-                runs = [bench.quiet(path, pin, slew, loads[0]) for slew in slews]
-                found["rise" if edge else "fall"] = {
-                    "energy": [r["energy"] for r in runs], "capacitance": runs[0]["capacitance"],
-                    "state": vector_text(gate, path[-2])}
-            if not found:
-                # a pin that always moves an output (L0 of the M2CMOS NAND block): its charge is
-                # read in such a move, and its switching energy belongs to the output arcs
-                for edge in (0, 1):
-                    alone = [c for c in gate.changes() if c.moved == (pin,) and c.after[pin] == edge]
-                    if alone:
-                        charge = bench.pin_charge(alone[0].path, pin, slews[0], loads[0])
-                        found["rise" if edge else "fall"] = {
-                            "energy": [0.0] * len(slews), "capacitance": charge,
-                            "state": vector_text(gate, alone[0].path[-2]), "outputs_move": True}
-            if not found:
-                raise CharacteriseError(f"{cell}: {pin} never moves alone")
-            result["pins"][pin] = found
+            result["pins"][pin] = [pin_entry(bench, gate, pin, when, slews, loads[0])
+                                   for when in timing.pin_power.get(pin, [None])]
 
         # leakage
         for when in timing.leakage:
@@ -734,6 +738,54 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=progress):
     result["seconds"] = round(time.monotonic() - began, 1)
     log(f"{cell} {corner.name}: {bench.count} transients in {result['seconds']} s")
     return result
+
+
+def pin_entry(bench, gate, pin, when, slews, load):
+    """Energy per slew and capacitance of `pin` moving alone with the outputs still, from a
+    state that meets `when` (any state when None)."""
+    found = {"when": when}
+    for edge in (0, 1):
+        quiet = [c for c in gate.quiet(pin, edge) if when is None or logic.holds(when, c.before)]
+        if not quiet:
+            continue
+        path = quiet[0].path
+        if when is not None and len(quiet) > 1:
+            # the states of one class still differ (a kill hides how many nodes race), so the
+            # state of median energy stands for the class
+            sample = [quiet[round(k * (len(quiet) - 1) / (PIN_STATES - 1))]
+                      for k in range(PIN_STATES)] if len(quiet) > PIN_STATES else quiet
+            energies = [bench.quiet(c.path, pin, slews[0], load)["energy"] for c in sample]
+            path = sample[median_index(energies)].path
+        runs = [bench.quiet(path, pin, slew, load) for slew in slews]
+        found["rise" if edge else "fall"] = {
+            "energy": [r["energy"] for r in runs], "capacitance": runs[0]["capacitance"],
+            "state": vector_text(gate, path[-2])}
+    if len(found) > 1:
+        return found
+    if when is not None:
+        raise CharacteriseError(f"{bench.cell}: {pin} never moves alone with the outputs still "
+                                f"when {when}")
+
+    # a pin that always moves an output (L0 of the M2CMOS NAND block): its charge is read in
+    # such a move, and its switching energy belongs to the output arcs
+    for edge in (0, 1):
+        alone = [c for c in gate.changes() if c.moved == (pin,) and c.after[pin] == edge]
+        if alone:
+            charge = bench.pin_charge(alone[0].path, pin, slews[0], load)
+            found["rise" if edge else "fall"] = {
+                "energy": [0.0] * len(slews), "capacitance": charge,
+                "state": vector_text(gate, alone[0].path[-2]), "outputs_move": True}
+    if len(found) == 1:
+        raise CharacteriseError(f"{bench.cell}: {pin} never moves alone")
+    return found
+
+
+def median_index(values):
+    """Index of the median of `values`, the lower one of an even count."""
+    if not values:
+        raise CharacteriseError("no value to take a median of")
+    order = sorted(range(len(values)), key=lambda k: values[k])
+    return order[(len(values) - 1) // 2]
 
 
 def pulse_widths(bench, timing, slews, load):

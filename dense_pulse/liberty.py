@@ -145,7 +145,8 @@ def cell_group(result, area, outputs, clock, functions):
                   f'            pg_type : "{kind}";', "        }"]
 
     # inputs
-    for pin, found in result["pins"].items():
+    for pin, entries in result["pins"].items():
+        found = {edge: entries[0][edge] for edge in ("rise", "fall") if edge in entries[0]}
         capacitances = {edge: entry["capacitance"] for edge, entry in found.items()}
         mean = sum(capacitances.values()) / len(capacitances)
         lines += [f'        pin ("{pin}") {{',
@@ -156,12 +157,15 @@ def cell_group(result, area, outputs, clock, functions):
                   f"            capacitance : {number(mean / PF)};",
                   f"            rise_capacitance : {number(capacitances.get('rise', mean) / PF)};",
                   f"            fall_capacitance : {number(capacitances.get('fall', mean) / PF)};",
-                  f"            max_transition : {number(index['max_transition'] / NS)};",
-                  "            internal_power () {"]
-        for edge in ("fall", "rise"):
-            energy = found[edge]["energy"] if edge in found else [0.0] * len(slews)
-            lines += table(f"{edge}_power", "power_inputs_1", [(slews, NS)], energy, PJ, 16)
-        lines.append("            }")
+                  f"            max_transition : {number(index['max_transition'] / NS)};"]
+        for entry in entries:
+            lines.append("            internal_power () {")
+            if entry.get("when"):
+                lines.append(f'                when : "{entry["when"]}";')
+            for edge in ("fall", "rise"):
+                energy = entry[edge]["energy"] if edge in entry else [0.0] * len(slews)
+                lines += table(f"{edge}_power", "power_inputs_1", [(slews, NS)], energy, PJ, 16)
+            lines.append("            }")
         if pin == clock:
             pulse = result["pulse"]
             lines += ["            timing () {", f'                related_pin : "{clock}";',

@@ -121,6 +121,9 @@ def test_family_descriptions_read():
     ("timing_setup_names_itself.toml", "must name only the other data pins"),
     ("timing_setup_garbled.toml", "setup of A"),
     ("timing_node_is_a_pin.toml", "clashes with a pin"),
+    ("timing_pin_power_self.toml", "pins other than the other inputs"),
+    ("timing_pin_power_unknown.toml", "must list the whens of an input"),
+    ("timing_pin_power_garbled.toml", "pin_power of A"),
     ("missing.toml", "cannot read"),
 ])
 def test_bad_timing_description_is_refused(name, message):
@@ -310,3 +313,11 @@ def test_job_size_puts_the_priority_cell_before_a_nor4():
     assert characterise.job_size("dp_pe4di_1", ROOT) > characterise.job_size("dp_msnor4f_1", ROOT)
     with pytest.raises(characterise.CharacteriseError):
         characterise.job_size("dp_nokit_1", ROOT)
+
+
+def test_median_index_in_any_order():
+    assert characterise.median_index([3.0, 1.0, 2.0]) == 2
+    assert characterise.median_index([1.0, 2.0, 3.0]) == 1
+    assert characterise.median_index([4.0, 1.0, 3.0, 2.0]) == 3
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.median_index([])

@@ -32,9 +32,11 @@ def result(cell="dp_msnor4f_1"):
                      "when": "CLK & " + " & ".join(f"!{o}" for o in others),
                      "edges": {"fall": {"delay": grid(60e-12), "slew": grid(40e-12), "energy": grid(1e-15),
                                         "states": ["x"], "candidates": 1}}})
-    pins = {pin: {"rise": {"energy": [1e-15] * 7, "capacitance": 2e-15, "state": "x"},
-                  "fall": {"energy": [2e-15] * 7, "capacitance": 3e-15, "state": "x"}}
+    pins = {pin: [{"when": None,
+                   "rise": {"energy": [1e-15] * 7, "capacitance": 2e-15, "state": "x"},
+                   "fall": {"energy": [2e-15] * 7, "capacitance": 3e-15, "state": "x"}}]
             for pin in ("CLK", "A", "B", "C", "D")}
+    pins["A"].append({"when": "CLK & B", "rise": {"energy": [5e-15] * 7, "capacitance": 2e-15, "state": "y"}})
     setup = {pin: [{"edge": "fall", "when": "1", "values": [[30e-12, 40e-12, 50e-12]] * 3}] for pin in "ABCD"}
     return {"cell": cell, "corner": "tt", "index": {"slews": slews, "loads": loads,
                                                     "constraint_slews": [0.01e-9, 0.5e-9, 1.5e-9],
@@ -145,3 +147,11 @@ def test_committed_models_name_their_generator():
     for path in ROOT.glob("cells/*/dp_*.v"):
         first = path.read_text().splitlines()[0]
         assert re.search(r"written by `python -m dense_pulse.verilog`", first), path
+
+
+def test_an_input_gets_one_internal_power_group_for_each_state_class():
+    cell = liberty.read(written()).first("cell", "dp_msnor4f_1")
+    groups = cell.first("pin", "A").all("internal_power")
+    assert [g.attributes.get("when") for g in groups] == [None, "CLK & B"]
+    assert groups[1].first("rise_power").numbers("values") == [[0.005] * 7]
+    assert groups[1].first("fall_power").numbers("values") == [[0.0] * 7]
