@@ -71,9 +71,13 @@ def test_rising_setup_of_d0_against_a_second_simulation(models, cell):
     load = race.lightest_load(cell, "EP1")
     copies = []
     for lead in (setup, setup - 40e-12, setup - 400e-12):
+        # D1 to D3 rise with 50 ps edges 0.3 ns before the first timed edge starts, as in the
+        # characteriser's search, since the charge left on the stack nodes sets the dip
+        first = min(clock - lead - data_ramp / 2, clock - clock_ramp / 2)
+        quick = 50e-12 / 0.6
         sources = {"CLK": rise(clock, clock_ramp), "N": [(0, 0)],
                    "D0": rise(clock - lead, data_ramp)}
-        sources.update({pin: rise(0.5 * NS, data_ramp) for pin in ("D1", "D2", "D3")})
+        sources.update({pin: rise(first - 0.3 * NS - quick / 2, quick) for pin in ("D1", "D2", "D3")})
         copies.append((sources, load))
     stop = clock + 3 * NS
     measures = [(f"x{node}_{k}", f"min v(x{k}.{node}) from={clock:.6g} to={stop:.6g}")
@@ -100,10 +104,10 @@ def test_race_figures_against_a_second_simulation(models, cell, tmp_path):
     found = run(models, [(sources, load)], stop, measures, "race_when")
     until = found["fallen"]
     measures = [(f"low_{node}", f"min v(x0.{node}) from={rise_ns}n to={until:.6g}") for node in race.HELD]
-    measures += [(f"high_{pin}", f"max v({pin.lower()}0) {window}") for pin in race.VICTIMS]
+    measures += [(f"high_{pin.lower()}", f"max v({pin.lower()}0) {window}") for pin in race.VICTIMS]
     found = run(models, [(sources, load)], stop, measures, "race")
     x_min = 100 * min(found[f"low_{node}"] for node in race.HELD) / VDD
-    ep_peak = 100 * max(found[f"high_{pin}"] for pin in race.VICTIMS) / VDD
+    ep_peak = 100 * max(found[f"high_{pin.lower()}"] for pin in race.VICTIMS) / VDD
 
     header = tmp_path / "header.spice"
     header.write_text(f"{models}\n.temp 25\n")
@@ -111,3 +115,23 @@ def test_race_figures_against_a_second_simulation(models, cell, tmp_path):
     assert bench["x_min_pct"][0] == pytest.approx(x_min, abs=0.5)
     assert bench["ep_peak_pct"][0] == pytest.approx(ep_peak, abs=0.5)
     assert bench["fallen_ns"] == pytest.approx(until / NS, abs=0.01)
+
+
+def test_kill_arc_against_a_second_simulation(models, cell):
+    # signoff's input sequences never raise N once an EP has risen, so the kill is not
+    # simulated there; N rises at the middle table entry with every D high
+    ep0 = cell.first("pin", "EP0")
+    arc = next(t for t in ep0.all("timing") if t.attributes["related_pin"] == "N")
+    table = arc.first("cell_fall")
+    slew = table.numbers("index_1")[0][3] * NS
+    load = table.numbers("index_2")[0][3] * 1e-12
+    expected = table.numbers("values")[3][3] * NS
+    clock, kill = 2 * NS, 4 * NS
+    n_ramp = slew / 0.6
+    sources = {"CLK": rise(clock, 50e-12 / 0.6), "N": rise(kill, n_ramp)}
+    sources.update({pin: rise(0.5 * NS, 50e-12 / 0.6) for pin in ("D0", "D1", "D2", "D3")})
+    measures = [("start", f"when v(ep00)={0.9 * VDD} rise=1"),
+                ("delay", f"trig v(n0) val={VDD / 2} rise=1 targ v(ep00) val={VDD / 2} fall=1")]
+    found = run(models, [(sources, load)], kill + 3 * NS, measures, "kill")
+    assert found["start"] < kill - n_ramp / 2
+    assert found["delay"] == pytest.approx(expected, rel=0.05, abs=2e-12)

@@ -59,8 +59,8 @@ module dp_pe4di_1 (
 
     specify
         (CLK => EP0) = (0.2619, 0.2539);
-        (CLK => EP1) = (0.3132, 0.3013);
-        (CLK => EP2) = (0.3940, 0.3563);
+        (CLK => EP1) = (0.3132, 0.3012);
+        (CLK => EP2) = (0.3940, 0.3561);
         (CLK => EP3) = (0.4322, 0.3471);
         (D0 => EP0) = (0.2705, 0.2705);
         (D1 => EP1) = (0.3035, 0.3035);
@@ -70,11 +70,11 @@ module dp_pe4di_1 (
         (N => EP1) = (0.2334, 0.0880);
         (N => EP2) = (0.2354, 0.0880);
         (N => EP3) = (0.2389, 0.0875);
-        $setup(posedge D0, posedge CLK, 0.2689);
+        $setup(posedge D0, posedge CLK, 0.3036);
         $setup(negedge D0, posedge CLK, -0.1367);
-        $setup(posedge D1, posedge CLK, 0.2341);
+        $setup(posedge D1, posedge CLK, 0.2805);
         $setup(negedge D1, posedge CLK, -0.1715);
-        $setup(posedge D2, posedge CLK, 0.2225);
+        $setup(posedge D2, posedge CLK, 0.2921);
         $setup(negedge D2, posedge CLK, -0.1715);
         $setup(negedge D3, posedge CLK, -0.2178);
     endspecify
