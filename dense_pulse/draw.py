@@ -3,6 +3,7 @@
 import gdstk
 
 from dense_pulse import template
+from dense_pulse.schematic import parse_table
 
 GRID_NM = 5
 
@@ -18,6 +19,12 @@ def nm(value):
 def snap(value):
     """A length in um rounded to the 5 nm grid."""
     return round(round(value * 1000 / GRID_NM) * GRID_NM / 1000, 3)
+
+
+def size_table_devices(path):
+    """{device name: its size-table entry} of the size table at `path`."""
+    table = parse_table(path.read_text(), str(path))
+    return {d["name"]: d for d in table["device"]}
 
 
 class Strip:

@@ -1,7 +1,12 @@
+from pathlib import Path
+
 import pytest
 
 from dense_pulse import draw
 from dense_pulse.draw import Cell, nm
+from dense_pulse.schematic import SchematicError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_grid():
@@ -55,3 +60,17 @@ def test_strip_places_contacts_and_gates_by_the_rules():
 def test_snap_rounds_to_the_grid():
     assert draw.snap(0.1234) == 0.125
     assert draw.snap(0.1224) == 0.12
+
+
+def test_size_table_devices_by_name(tmp_path):
+    devices = draw.size_table_devices(ROOT / "cells" / "pe4di" / "dp_pe4di_1.sizes.toml")
+    assert devices["MNF"]["fingers"] == 2 and devices["MND0"]["gate"] == "D0"
+
+
+def test_size_table_devices_of_a_garbled_or_missing_table(tmp_path):
+    garbled = tmp_path / "dp_x_1.sizes.toml"
+    garbled.write_text('cell = "dp_x_1"\n[[device]\n')
+    with pytest.raises(SchematicError):
+        draw.size_table_devices(garbled)
+    with pytest.raises(FileNotFoundError):
+        draw.size_table_devices(tmp_path / "none.sizes.toml")

@@ -22,8 +22,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from dense_pulse.draw import Cell, Strip, snap  # noqa: E402
-from dense_pulse.schematic import parse_table  # noqa: E402
+from dense_pulse.draw import Cell, Strip, size_table_devices, snap  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 SITES = {"dp_m2nand4_1": 21}
@@ -33,9 +32,7 @@ P_ORDER = ((3, 0), (2, 0), (1, 0), (0, 0), (2, 1), (3, 1), (1, 1), (2, 2), (3, 2
 
 
 def devices(cell):
-    path = HERE / f"{cell}.sizes.toml"
-    table = parse_table(path.read_text(), str(path))
-    return {d["name"]: d for d in table["device"]}
+    return size_table_devices(HERE / f"{cell}.sizes.toml")
 
 
 def draw(cell_name, out_path):

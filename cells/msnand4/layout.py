@@ -7,8 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from dense_pulse.draw import Cell, Strip, snap  # noqa: E402
-from dense_pulse.schematic import parse_table  # noqa: E402
+from dense_pulse.draw import Cell, Strip, size_table_devices, snap  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 SITES = {"dp_msnand4_1": 10}
@@ -16,9 +15,7 @@ INPUTS = "ABCD"
 
 
 def devices(cell):
-    path = HERE / f"{cell}.sizes.toml"
-    table = parse_table(path.read_text(), str(path))
-    return {d["name"]: d for d in table["device"]}
+    return size_table_devices(HERE / f"{cell}.sizes.toml")
 
 
 def snap_up(value):

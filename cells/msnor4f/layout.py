@@ -16,17 +16,14 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from dense_pulse.draw import Cell, Strip  # noqa: E402
-from dense_pulse.schematic import parse_table  # noqa: E402
+from dense_pulse.draw import Cell, Strip, size_table_devices  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 SITES = {"dp_msnor4f_1": 13, "dp_msnor4f_2": 14}
 
 
 def devices(cell):
-    path = HERE / f"{cell}.sizes.toml"
-    table = parse_table(path.read_text(), str(path))
-    return {d["name"]: d for d in table["device"]}
+    return size_table_devices(HERE / f"{cell}.sizes.toml")
 
 
 class Rows:

@@ -15,8 +15,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-from dense_pulse.draw import Cell, Strip, snap  # noqa: E402
-from dense_pulse.schematic import parse_table  # noqa: E402
+from dense_pulse.draw import Cell, Strip, size_table_devices, snap  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 SITES = {"dp_pe4di_1": 28}
@@ -25,9 +24,7 @@ PC_PDIFF_SPACE = 0.235
 
 
 def devices(cell):
-    path = HERE / f"{cell}.sizes.toml"
-    table = parse_table(path.read_text(), str(path))
-    return {d["name"]: d for d in table["device"]}
+    return size_table_devices(HERE / f"{cell}.sizes.toml")
 
 
 class Plan:
