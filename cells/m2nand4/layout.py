@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Layout of the M2CMOS NAND decision block, dp_m2nand4_1.
-
-The p row is one strip: the clock inverter's pMOS, then each input's devices side by side,
-so that every input is one poly comb under the p diffusion (L0, L1, L2, L3 from the left).
-In the L0 block the drains come in the order Y3 Y2 Y1 Y0; under that block lie the four
-precharge devices, their drains in the same order, so that each of those p contacts drops
-straight to a precharge drain. The shared chain sits under the input fingers: MN0 under the
-last L0 finger, MN1 and MN2 under the fingers of MP11 and MP22, MN3 under those of MP33.
-
-The four outputs cannot all be closed in li1. In one p row their drains interleave (any order
-of the ten devices leaves at least three crossings), and the precharge drains, which must sit
-together because one poly line gives them CLKB, meet all four outputs in one place. The n
-diffusion is raised to free a li1 track under the n row: Y1 runs there from its precharge
-drain to MN1 and MN2, and Y3 joins the two fingers of MN3. Y0 takes the lower li1 track
-between the rows; Y2 and Y3 each join their p contacts with one met1 strap over the p row. The
-two VGND contacts over the Y1 track reach the rail through short met1 stubs.
-"""
+"""Layout of the M2CMOS NAND decision block, dp_m2nand4_1."""
 
 import pathlib
 import sys
@@ -114,6 +98,8 @@ def draw(cell_name, out_path):
     p_poly_high = snap(v("pdiff_y_high") + v("poly_past_diff"))
     assert 0 <= under_bar[0] <= n_poly_low
 
+    # The ten p drains interleave the four outputs in any order, and the precharge drains meet
+    # all four in one place, so li1 alone cannot close them: Y2 and Y3 take met1 straps.
     # met1: the Y2 strap on the upper track's mcons, the Y3 strap on the p contacts' mcons
     y2_mcon, y3_mcon = high_track[0], p_li[0]
     stub_mcon = n_up_low

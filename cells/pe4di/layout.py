@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Layout of the four-bit dynamic-inversion priority cell dp_pe4di_1.
-
-The p row holds the NOR pull-ups of two bits in each wide strip (EP, MPX, k, MPN, VPWR, MPN,
-k, MPX, EP) with the keeper and precharge strips beside them, so each keeper node k is a
-short li1 strap over the EP contact next to it. The n row puts the NOR pull-downs of the
-same bits right under the wide strips, so the x and N gates run straight through, and the
-domino stack fills the gaps between them. Each x node drops in li1 from its narrow strip's
-contact to the n-row drains, and its MPX/MNX column reaches that drop through a poly pad and
-an arm just below the pin band. The keeper gates meet their EP straps in the strip gaps.
-"""
+"""Layout of the four-bit dynamic-inversion priority cell, dp_pe4di_1."""
 
 import pathlib
 import sys
