@@ -58,7 +58,8 @@ it, and the case stands in ``signoff/pending`` until then.
        every precharge arc carries a ``when`` with that level. Each line is
        tried with ``signoff validate`` first.
      - signoff ``logic``, ``liberty`` and ``arcs`` on those three cells,
-       added by each cell's own work. They pass on dp_msnand4_1.
+       added by each cell's own work. They pass on dp_msnand4_1 and
+       dp_m2nand4_1.
    * - A set-dominant latch on an EP output keeps the false 1. With
        D0 = D15 = 1, EP15 reaches the rail at 232 ps (tt) before it is pulled
        down, and 96 of the 120 two-hot vectors do the same.
@@ -101,8 +102,9 @@ it, and the case stands in ``signoff/pending`` until then.
        limits on the X nodes and on EP1 to EP3. Note that the 23 % dip at ff
        is already past the 20 % allowed, so this row is expected to bind
        once the ff corner is added.
-     - spec rows race_x_dp_pe4di_1 and race_ep_dp_pe4di_1, added by
-       dp_pe4di_1's work.
+     - spec rows race_x_dp_pe4di_1 and race_ep_dp_pe4di_1, met at tt and
+       ss (x1 at 97.6 % and 96.6 % of VDD in the run at commit 8a27f98),
+       and pending at ff until its Liberty exists.
    * - ss 100 C is not the leakiest corner. Off-current is 453 pA at ff
        (1.95 V, 100 C) against 40 pA at ss.
      - moderate
@@ -156,8 +158,10 @@ it, and the case stands in ``signoff/pending`` until then.
        that STA flags this same-edge connection. The part is not built yet,
        and the Liberty form of the check depends on what the flow's OpenSTA
        times (see the page on parts not built yet).
-     - The STA test of dp_pe4di_1, added by dp_pe4di_1's work on the
-       characteriser. Pending row plan:case:pe4di_d_nochange.
+     - The STA test of dp_pe4di_1, which needs pe16_pair and the STA of its
+       flow. dp_pe4di_1 now carries a rise and a fall non_seq setup on
+       every D, and the no-change constraint is not written yet. Pending
+       row plan:case:pe4di_d_nochange.
    * - The race row only races against X0 (D0 to D3 = 1), so X1 and X2 never
        fall and their Z devices never block. With D0 = D1 = 0 and
        D2 = D3 = 1, X2 falls through a longer stack while X3 discharges, a
@@ -168,9 +172,9 @@ it, and the case stands in ``signoff/pending`` until then.
        both early and at setup. The bench reports the worst held node and the
        worst EP against the race limits. The part is not built yet and the
        case is not simulated yet.
-     - The race bench of dp_pe4di_1 behind spec rows race_x_dp_pe4di_1 and
-       race_ep_dp_pe4di_1, added by dp_pe4di_1's work. Pending row
-       plan:case:race_all_patterns.
+     - ``tests/test_race_patterns.py``, the race bench over all 22 pattern
+       runs at tt and ss. All meet the race limits at commit 8a27f98, the
+       deepest dip 88.6 % of VDD at tt (x2, D1 and D2 at their setups).
    * - No figure checks that the output pulse of the pulsed variant ends
        before EP precharges. The output latches open after CLK rises while
        PHI falls, so if EP0 falls 300 ps after the edge and the pulse ends at
@@ -250,8 +254,102 @@ it, and the case stands in ``signoff/pending`` until then.
        take 33 to 41 minutes against the 15 it allows.
      - serious
      - Sending only the changed parameters to ngspice took a first 30 % off
-       (10.4 minutes before). The setup searches, about half of every job,
-       and the ``reset`` of every run, about 40 ms, are the next places to
-       cut. The cells of the next issues wait for it.
+       (10.4 minutes before). The multiple-output cells share one transient
+       among the arcs that a move serves, start with the longest jobs, and
+       name one side state in each ``when``, so five cells now take about
+       19 of the 24.7 minutes of ``.ci/run`` (commit 8a27f98). The estimate
+       for all 11 cells is still 58 to 70 minutes, so the constraint
+       searches, which the register and latches add most of, must get
+       cheaper first.
      - The CI timing table in the README. Pending row
        plan:budget:characterisation.
+   * - In the first sizing of dp_pe4di_1 one N pMOS fed the pull-up of all
+       four NORs and all four keepers. In a schematic run at tt a falling x0
+       drew current through its own keeper from the shared node, and the
+       other keepers passed the droop on, so x1 to x3 dipped by 16 % of VDD
+       in every evaluation with D0 = 1, whatever the race.
+     - serious
+     - Each NOR has its own N pMOS, and its keeper is fed from that NOR's
+       inner node. In the same run the dip with D0 to D3 = 1 fell to 6 % at
+       tt, ss and ff. The cost is three 0.69 um pMOS.
+     - Race bench of dp_pe4di_1 (spec rows race_x_dp_pe4di_1 and
+       race_ep_dp_pe4di_1) and ``tests/test_race_patterns.py``.
+   * - The kill N of dp_pe4di_1 pulls EP back to 0 in the middle of the
+       evaluation, which the monotonic rule of our logic model forbade. The
+       first characterisation therefore wrote the N arcs only from a falling
+       N, a move the encoder never makes, and left out the kill itself.
+     - serious
+     - The family file names N as a kill, which may also rise in evaluation
+       when that pulls outputs back. The D inputs keep the monotonic rule, so
+       D0 can never rise after EP1 has risen. A trial of signoff's
+       ``liberty`` check on a first library then asked for the late-D arcs
+       (Dk rising to EPk rising) and the falling-N arcs as well, and the
+       family file now lists both.
+     - ``tests/test_logic.py`` (the kill's moves), signoff ``liberty``
+       (complete arcs) and ``arcs`` on the N and D arcs.
+   * - A DC operating point of dp_pe4di_1 with CLK = 1 and every D low found
+       x2 at 0 V and EP2 high, a state that the keeper and NOR hold but that
+       evaluation never reaches, and the leakage state was refused.
+     - minor
+     - Every dynamic node gets a ``.nodeset`` at its precharged level.
+     - The output check of the leakage states in the characteriser.
+   * - L0 of dp_m2nand4_1 moves Y0 whenever it moves, so no move of L0
+       alone leaves the outputs still, and the characteriser found no way to
+       read its capacitance.
+     - minor
+     - Its charge is read in a move that takes the outputs with it, and its
+       input internal_power is zero, since that energy is in the output
+       arcs.
+     - signoff ``arcs`` (capacitance within a factor of 1.35).
+   * - Two side states of an arc of dp_m2nand4_1 (L1 to Y2 with L3 low or
+       high) had delays within a fraction of a percent but slews 7.5 % apart.
+       Our probes took one as the slowest and signoff the other, so a slew
+       entry failed ``arcs``.
+     - moderate
+     - The data, clock and kill arcs of dp_m2nand4_1 and dp_pe4di_1 name
+       their slowest side state in full in the ``when`` (every other input
+       high). This also halved the characterisation time of dp_pe4di_1.
+     - signoff ``arcs`` on both cells.
+   * - signoff compares the input energy of a pin over the states in which
+       it moves with the outputs still. For CLK of dp_pe4di_1 those span
+       under 1 fJ (no D set) to 32 fJ (a node discharging behind the kill),
+       so the one figure we wrote failed at tt, and D3 failed the other way.
+     - moderate
+     - Each input of dp_pe4di_1 has one internal_power group for each class
+       of state, with the state of median energy standing for its class.
+     - signoff ``arcs`` (energy within a factor of 1.35).
+   * - The setup search started the side state's data pins at their levels
+       in the DC operating point, which charges the stack nodes of
+       dp_pe4di_1 to the rail. A real precharge leaves them near VDD less a
+       threshold, so the search missed the charge they share and wrote a D0
+       setup at which x1 dips 14 % instead of 10 %.
+     - serious
+     - The side pins now rise with 50 ps edges 0.3 ns before the first timed
+       edge, and the setups grew by about 35 ps at tt.
+     - ``tests/test_second_simulation_priority.py`` (rising setup of D0),
+       which found the case.
+   * - signoff's input sequences never raise N once an EP has risen, so the
+       kill arc of dp_pe4di_1, the arc that sets the encoder's period, is
+       not simulated by ``arcs``.
+     - moderate
+     - A deck of our own compares it at the middle entry.
+     - ``tests/test_second_simulation_priority.py`` (kill arc within 5 % or
+       2 ps).
+   * - dp_m2nand4_1 takes 21 sites and dp_pe4di_1 28, against 5 for nand4_1
+       and nor4_1. In dp_pe4di_1 the ten pins and the x drops that share the
+       pin row set the width, not the devices. Both cells use met1 inside
+       (about 12.6 um of straps in dp_m2nand4_1), which the block's router
+       must work around.
+     - moderate
+     - None to the sizing rules. The width is reported beside the kit
+       counterpart, and the block's routing will show whether the met1
+       straps cost routability.
+     - The sizing report ``cells/sizing.md`` and signoff ``routed`` on
+       pe16_pair, added by the block work.
+   * - Magic keeps poly licons 0.235 um from p diffusion (licon.9 with
+       psdm.5a), a rule that ``tech/template.toml`` lacks. The layout of
+       dp_pe4di_1 carries it as a constant of its own.
+     - minor
+     - None yet. The template generator should read the rule from the kit's
+       Magic rules, and the generator should take it from the template.
+     - signoff ``drc`` (Magic) on every cell.

@@ -1,59 +1,39 @@
 Parts not built yet
 ===================
 
-dp_msnor4f_1, dp_msnor4f_2 and dp_msnand4_1 are built and characterised, and
-the README describes them. The cells below, the encoder block and the fast
-hot corner follow the library plan, and each carries rules that the locked
-specification rows do not state. A rule binds from the day its part is
+dp_msnor4f_1, dp_msnor4f_2, dp_msnand4_1, dp_m2nand4_1 and dp_pe4di_1 are
+built and characterised, and the README describes them. The cells below,
+the encoder block and the fast hot corner follow the library plan, and each
+carries rules that the locked specification rows do not state. A rule binds from the day its part is
 started, and until then the part stands in ``signoff/pending``. None of the
 added rules below has been simulated yet.
 
-Lookahead and decision gates
-----------------------------
-
-dp_m2nand4_1
-   The M2CMOS NAND block of *High Speed Performance and Energy Efficient
-   256-bit CMOS Priority Encoder*, section 3B. Four separate pMOS networks of
-   1 to 4 devices evaluate, and one nMOS chain (Y3 to Y2 through L3, on to
-   Y0 and VGND through L0) is the shared keeper, so each output has exactly
-   its NAND pull-down. Each output has its own clocked precharge, and
-   ``legal`` holds L0 to L3 at their precharge level while CLK = 0. Two
-   faults swap L0 and L3, one in the layout labels alone (LVS must fail) and
-   one in schematic and layout alike (logic must fail).
+Decision gates
+--------------
 
 dp_m2nor4_1
-   The dual block with a shared pMOS chain and parallel nMOS evaluation,
-   precharged high. It is the decision stage of the pulsed variant, and its
-   ``legal`` holds G0 to G3 at their precharge level while CLK = 0.
+   The dual of dp_m2nand4_1, with a shared pMOS chain and parallel nMOS
+   evaluation, precharged high. It is the decision stage of the pulsed
+   variant, and its ``legal`` holds G0 to G3 at their precharge level while
+   CLK = 0.
 
 Priority cell
 -------------
 
-dp_pe4di_1
-   The footed multiple-output domino cell with dynamic inversion (the paper
-   above, section 3C). Xk falls only if Dk = 1 and no lower D is 1, and the
-   second condition comes from the lower X nodes through the Z devices. EPk is
-   a static NOR of Xk and N. Beside its non_seq setup, each D carries a
-   no-change constraint over CLK = 1 (setup to the rising edge, hold to the
-   falling edge), and an STA test shows that a dp_tspcdff_1 on the same CLK
-   driving D is flagged.
+dp_pe4di_1 is built. Beside its non_seq setup, each D carries a no-change
+constraint over CLK = 1 (setup to the rising edge, hold to the falling
+edge), and an STA test shows that a dp_tspcdff_1 on the same CLK driving D
+is flagged. This rule is not met yet.
 
-   The race bench runs every D pattern with two or more ones (11 patterns),
-   with the winning D (the lowest index set) at its setup and the others
-   both early and at setup. It reports the worst held X node and the worst
-   EP over all of them against the limits of the race rows. Two faults swap
-   D0 and N, one in the layout labels alone (LVS must fail) and one in
-   schematic and layout alike (logic must fail).
-
-   Note that the standalone OpenSTA 3.1.0 reads Liberty ``nochange_*`` arcs
-   but builds no check from them. On a small hand-written library it also
-   timed a ``non_seq_setup_rising`` arc against the launching edge itself, so
-   it flagged the PHI connection as well. The STA test therefore has to flag
-   the same-edge connection and pass the PHI connection of pe16_pair, in the
-   STA that the flow uses, before the rule counts as met. In pe16_pair D
-   changes a register clock-to-Q after CLK rises, and PHI falls a clkinv_16
-   delay after it, so the hold side of the constraint has only the difference
-   as slack.
+Note that the standalone OpenSTA 3.1.0 reads Liberty ``nochange_*`` arcs
+but builds no check from them. On a small hand-written library it also
+timed a ``non_seq_setup_rising`` arc against the launching edge itself, so
+it flagged the PHI connection as well. The STA test therefore has to flag
+the same-edge connection and pass the PHI connection of pe16_pair, in the
+STA that the flow uses, before the rule counts as met. In pe16_pair D
+changes a register clock-to-Q after CLK rises, and PHI falls a clkinv_16
+delay after it, so the hold side of the constraint has only the difference
+as slack. The test needs the block and its STA, so it waits for them.
 
 Registers and latches
 ---------------------

@@ -4,19 +4,24 @@ dense-pulse is a small add-on library for sky130_fd_sc_hd. It gives designers of
 
 ## Design
 
-The library holds three clocked gates so far, the MS-CMOS lookahead and valid-flag gates of section 3A of the paper. Every clocked cell has one clock pin, CLK, and evaluates while CLK is 1 and precharges while CLK is 0. While CLK is 1 the data inputs may only move away from their idle level (the level at which the output keeps its precharged value), so the output makes at most one transition in each evaluate phase.
+The library holds five clocked gates so far: the MS-CMOS lookahead and valid-flag gates of section 3A of the paper, the M2CMOS NAND decision block of section 3B and the dynamic-inversion priority cell of section 3C. Every clocked cell has one clock pin, CLK, and evaluates while CLK is 1 and precharges while CLK is 0. While CLK is 1 the data inputs may only move away from their idle level (the level at which the outputs keep their precharged values), so each output makes at most one transition in each evaluate phase.
 
-| cell | function while CLK = 1 | precharged Y | sites | kit counterpart (sites) |
+| cell | function while CLK = 1 | precharged outputs | sites | kit counterpart (sites) |
 |---|---|---|---|---|
 | dp_msnor4f_1 | Y = !(A \| B \| C \| D) | 1 | 13 | sky130_fd_sc_hd__nor4_1 (5) |
 | dp_msnor4f_2 | the same, drive 2 | 1 | 14 | sky130_fd_sc_hd__nor4_2 (10) |
 | dp_msnand4_1 | Y = !(A & B & C & D) | 0 | 10 | sky130_fd_sc_hd__nand4_1 (5) |
+| dp_m2nand4_1 | Yk = !(L0 & ... & Lk), k = 0 to 3 | 0 | 21 | sky130_fd_sc_hd__nand4_1 (5) |
+| dp_pe4di_1 | EPk = Dk & !D0 & ... & !D(k-1) & !N | 0 | 28 | sky130_fd_sc_hd__nor4_1 (5) |
 
 | port | direction | function |
 |---|---|---|
 | A, B, C, D | input | data, idle at 0 on the NOR4s and at 1 on the NAND4 |
+| L0 to L3 | input | data of dp_m2nand4_1, idle at 1, the lookahead signals (Lj = 1 when group j holds no 1) |
+| D0 to D3 | input | data of dp_pe4di_1, idle at 0, D0 the highest priority |
+| N | input | kill of dp_pe4di_1, idle at 0, driven by Y(j-1) of dp_m2nand4_1 |
 | CLK | input | evaluate while 1, precharge while 0 |
-| Y | output | the function above while CLK = 1, the precharged level while CLK = 0 |
+| Y, Y0 to Y3, EP0 to EP3 | output | the function above while CLK = 1, the precharged level while CLK = 0 |
 | VPWR, VGND | supply | met1 rails shared with the row |
 | VPB, VNB | body | nwell and substrate, tied by the row's hd tap cells |
 
@@ -24,7 +29,11 @@ dp_msnor4f_1 and dp_msnor4f_2 are the footed low-skew NOR4. While CLK is 0 a clo
 
 dp_msnand4_1 is the unfooted high-skew NAND4 that gives the encoder's valid flag. A two-device inverter inside the cell makes CLKB, and while CLK is 0 a 0.42 um nMOS on CLKB precharges Y to 0. While CLK is 1 any input that falls pulls Y up through its 1.38 um pMOS (the unit pMOS), and the four 0.42 um nMOS in series are the keeper that holds Y low while every input is high. Having no footer, the gate needs its inputs at 1 while CLK is 0, since a low input fights the precharge device. The encoder meets this because the NOR4 stages that drive it precharge high, and the signoff configuration states it as `legal = "CLK | (A & B & C & D)"`.
 
-The devices of every cell come from its size table `cells/<family>/<cell>.sizes.toml` (see Sizing below). The layouts are drawn by `cells/msnor4f/layout.py` (both drives) and `cells/msnand4/layout.py` with the gdstk routines of `dense_pulse/draw.py`, on the hd template of `tech/template.toml`. The NOR4s put the precharge device and the keeper stack in the p row, each keeper device with its two fingers side by side so each input's poly is one U over its n gates. In dp_msnor4f_1 the footer pair sits under the precharge gate, so one poly column carries CLK to both, and in dp_msnor4f_2 the four footer fingers share one strip and the eight input fingers another. dp_msnand4_1 is one p strip (the CLKB pMOS, then the eight data fingers) over one n strip (the CLKB nMOS, the precharge device, then the stack), and CLK and each input are a straight poly column. Every signal pin is an li1 bar at least 0.51 um wide on the horizontal met1 track at y = 1.19 um, so each pin holds a whole mcon on a vertical track at all 17 placement offsets. The cells have no taps, like the hd cells, and their rails, wells and implants follow hd's, so they abut hd cells in both flips.
+dp_m2nand4_1 is the M2CMOS NAND block. Each output Yk has its own parallel pMOS network, one 1.38 um pMOS for each of L0 to Lk (10 devices, each folded into two 0.69 um fingers), and its own 0.42 um precharge nMOS on CLKB, which a minimum inverter inside the cell makes from CLK. The four NANDs share one nMOS chain as their keeper: Y3 to Y2 through L3, Y2 to Y1 through L2, Y1 to Y0 through L1 and Y0 to VGND through L0. That chain gives each output exactly its NAND pull-down with 4 devices where four separate stacks take 10. Each chain device carries the pull-down of Y3, so it is sized from the balanced 4-input stack (1.68 um) over the skew ratio 2, 0.84 um in two fingers. Like dp_msnand4_1 the block is unfooted, so L0 to L3 must stand at 1 while CLK is 0 (`legal = "CLK | (L0 & L1 & L2 & L3)"`). Note that while the inputs above L0 are high the chain ties all four outputs together, so a falling L0 lifts all of them at once and each sees the others' loads. The characteriser finds this all-high side state the slowest for every data arc.
+
+dp_pe4di_1 is the footed multiple-output domino priority cell. Each output k has a dynamic node xk, precharged high by a 0.42 um pMOS on CLK. While CLK is 1, xk falls through MNDk (gate Dk) and the Z devices MNZk to MNZ1, whose gates are the lower dynamic nodes xk-1 to x0, and the 1.26 um footer. So xk falls only if Dk is 1 and every lower node is still high, and each D drives a single gate. EPk is a static NOR of xk and N, so the late kill N pulls EPk down through one 0.42 um nMOS. The keeper of xk is a 0.42 um pMOS gated by EPk and fed from the inner node of its own NOR, so it holds xk while N is 0 and lets go once N kills the outputs. An earlier version shared one N pMOS among all four NORs and keepers, and in a schematic run at tt a falling x0 then pulled x1 to x3 down by 16 % of VDD through the shared node. With its own node per output the dip is gone. The x0 path (a 0.63 um D0 over the footer) meets the unit, and the stacked devices of x1 to x3 are 0.63 um as well. They are not critical paths, because the cell evaluates while the lookahead and decision stages do, and the kill sets its timing. The cell needs every D set up before the evaluate edge: a late D0 lets x1 discharge before x0 has fallen.
+
+The devices of every cell come from its size table `cells/<family>/<cell>.sizes.toml` (see Sizing below). The layouts are drawn by `cells/msnor4f/layout.py` (both drives), `cells/msnand4/layout.py`, `cells/m2nand4/layout.py` and `cells/pe4di/layout.py` with the gdstk routines of `dense_pulse/draw.py`, on the hd template of `tech/template.toml`. The NOR4s put the precharge device and the keeper stack in the p row, each keeper device with its two fingers side by side so each input's poly is one U over its n gates. In dp_msnor4f_1 the footer pair sits under the precharge gate, so one poly column carries CLK to both, and in dp_msnor4f_2 the four footer fingers share one strip and the eight input fingers another. dp_msnand4_1 is one p strip (the CLKB pMOS, then the eight data fingers) over one n strip (the CLKB nMOS, the precharge device, then the stack), and CLK and each input are a straight poly column. dp_m2nand4_1 (21 sites) is one p strip ordered by input, so each input's fingers form one poly comb under the p diffusion, with the four precharge devices under the L0 block and each chain device under its input's fingers. Its ten p drains interleave the four outputs, so Y2 and Y3 are joined by two met1 straps over the p row, and two short met1 stubs take VGND contacts over an li1 track to the rail. dp_pe4di_1 (28 sites) pairs the NOR pull-ups of two outputs in each wide p strip, with the keeper and precharge devices in narrow strips beside them, and puts the NOR pull-downs straight under them, so that the x and N gates are straight poly columns. The domino stack fills the gaps between them in three n strips. Short met1 lines join N and CLK over the p row, and the stack nodes s1 and s2, the footer and x2 over the n row. Its width is set by the ten pins and the x drops that share the pin row, not by the devices. Every met1 shape inside a cell is in the LEF's OBS. Every signal pin is an li1 bar at least 0.51 um wide on the horizontal met1 track at y = 1.19 um, so each pin holds a whole mcon on a vertical track at all 17 placement offsets. The cells have no taps, like the hd cells, and their rails, wells and implants follow hd's, so they abut hd cells in both flips.
 
 | view | file | written by |
 |---|---|---|
@@ -39,7 +48,7 @@ Every cell is marked `dont_use` in Liberty, so synthesis never maps logic onto a
 
 ### Sign-off status
 
-`make test` ends in `SIGNOFF OPEN`. In the `signoff run` at commit f0711ad every check passed for dp_msnor4f_1, dp_msnor4f_2 and dp_msnand4_1 except what `signoff/pending` lists: drc (KLayout and Magic), abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock and faults. The spec rows met are the six keeper rows of the three cells and pin_access_cell (1 on-grid access point on every pin, at least 1 required). The routed block, the spec rows of the cells and block not built yet, and the planned cells, faults and cases stand in `signoff/pending` with their reasons. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track. signoff's `arcs` check does not simulate a few kinds of entry of these cells (see Characterisation), and our own tests compare each of them with a second simulation. The lock check passes in the work tree, where the locked files lie beside the project, and is not applicable in a scratch clone without them.
+`make test` ends in `SIGNOFF OPEN`. In the `signoff run` at commit 8a27f98 every check passed for the five cells except what `signoff/pending` lists: drc (KLayout and Magic), abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock and faults, with all six planted faults caught. The spec rows met are the ten keeper rows of the five cells, the two race rows of dp_pe4di_1 and pin_access_cell (1 on-grid access point on every pin, at least 1 required). The routed block, the spec rows of the cells and block not built yet, and the planned cells, faults and cases stand in `signoff/pending` with their reasons. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track. signoff's `arcs` check does not simulate a few kinds of entry of these cells (see Characterisation), and our own tests compare each kind with a second simulation. The lock check passes in the work tree, where the locked files lie beside the project, and is not applicable in a scratch clone without them.
 
 ## Setting up and testing
 
@@ -50,7 +59,7 @@ make setup      # Python venv with the pinned packages of requirements.txt
 make test       # rebuilds every cell and view, characterises, runs our tests, then `signoff run`
 ```
 
-`make` alone builds the layouts, the LEF views, the extracted netlists, the Liberty files and the Verilog models into `build/`. It characterises every cell at both corners, which takes about 10 minutes on two cores, and `JOBS=N` sets the number of workers (the default is the number of cores). After a change to a cell, `make lef-commit` and `make views-commit` copy the rebuilt LEF, Liberty and Verilog views over the committed ones, and signoff's `rebuilt` check holds the two equal.
+`make` alone builds the layouts, the LEF views, the extracted netlists, the Liberty files and the Verilog models into `build/`. It characterises every cell at both corners, which takes about 19 minutes on two cores, and `JOBS=N` sets the number of workers (the default is the number of cores). After a change to a cell, `make lef-commit` and `make views-commit` copy the rebuilt LEF, Liberty and Verilog views over the committed ones, and signoff's `rebuilt` check holds the two equal.
 
 The project needs the machine's `signoff` command, which is the library's sign-off. Only its last line, `SIGNOFF PASS`, means the library is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
@@ -134,19 +143,19 @@ The report estimates each cell's width from a fold of its busier row into diffus
 
 The characteriser (`python -m dense_pulse.characterise CELL ... --jobs N`) measures every cell on the netlist that `signoff extract` writes, at the two corners of the specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Each cell and corner gets one ngspice process, run in pipe mode with one thread in its own folder `build/char/<corner>/<cell>/`. It reads the models once, as the kit's section of the combined library written out as plain includes, which ngspice reads in under a second instead of 8 to 10 s. Every input has a PWL source whose levels and edge times are parameters and the output has a load capacitor whose value is a parameter, so each transient is set up with `alterparam` and `reset`, and the time step is at most 25 ps. The workers run cells and corners side by side, and each writes `build/char/<corner>/<cell>.json`. `python -m dense_pulse.liberty` then writes one library a corner into `build/lib/`.
 
-The family file `cells/<family>/timing.toml` gives the function, the legal inputs, the idle level of each data input, the arcs with their sense and `when`, and three leakage states. From the function `dense_pulse/logic.py` lists every allowed input move, by the rules that signoff's logic check follows. The gate evaluates while CLK is 1, and a data input may then move only if no output returns to its precharged level. On the NAND4 a data input may not be 0 while CLK is 0, so the last low input rises together with CLK's falling edge, and that pair is the precharge arc. Each move is reached by the shortest walk from a precharge state, made with 50 ps edges spaced so that the output settles, and then the timed move is made with the table's slew. If the output has not settled within 2 % of its rail before the timed move or at the end of the run, the spacing doubles and the run is repeated, at most six times.
+The family file `cells/<family>/timing.toml` gives the function, the legal inputs, the idle level of each data input, the arcs with their sense and `when`, the constraint searches, the dynamic nodes that they watch, and three leakage states. From the function `dense_pulse/logic.py` lists every allowed input move, by the rules that signoff's logic check follows. The gate evaluates while CLK is 1, and a data input may then move only if no output returns to its precharged level. The kill N of dp_pe4di_1 is the one exception (`kills = ["N"]`): it may also rise during evaluation when that pulls outputs back to 0. A D of dp_pe4di_1 that rises after the evaluate edge is legal only while every other D is low, because a higher-index D would already have evaluated and could not be pulled back, and signoff's Liberty check asks for exactly these late-D arcs beside the kill arcs. On the NAND4 and the M2CMOS block a data input may not be at its evaluating level while CLK is 0, so the last such input returns together with CLK's falling edge, and that pair is the precharge arc. Each move is reached by the shortest walk from a precharge state, made with 50 ps edges spaced so that the output settles, and then the timed move is made with the table's slew. If the output has not settled within 2 % of its rail before the timed move or at the end of the run, the spacing doubles and the run is repeated, at most six times.
 
 The tables are 7 slews by 7 loads, taken from the delay tables of the kit counterpart at the same corner, so that our tables can be set beside the kit's. The constraint tables take the three slews of dfxtp_1's setup tables (0.01, 0.5 and 1.5 ns at tt, 0.01, 2.5 and 5 ns at ss). Thresholds are those of the hd Liberty (50 % for delay, 20 % and 80 % for slew) with a straight input ramp.
 
 | entry | measurement |
 |---|---|
-| cell_rise, cell_fall, rise_transition, fall_transition | the last crossing of each threshold after the timed edge starts. Where an arc has several side states (the NOR4's CLK arcs have 15, the NAND4's precharge arc has 4), all are run at three points on the table's diagonal, every state that is slowest at one of them is swept, and each entry is the slowest. A comment in the Liberty names those states |
-| output internal_power | supply energy (VPWR and VPB) from the start of the timed edge to 2 ns after its end, less the standing current. A rising output's entry also leaves out C_load VDD^2, and an edge that cannot happen is a table of zeros |
-| non_seq_setup_rising | the least time from a data pin's 50 % point, on its way to the idle level, to CLK's rising 50 % point that keeps the output within 10 % of VDD of its precharged rail from then on, at the lightest load. It is found by eight halvings of a bracket that must fail at its bottom and pass at its top, and the passing end is written. The NOR4s' entries are fall constraints, the NAND4's rise constraints |
+| cell_rise, cell_fall, rise_transition, fall_transition | the last crossing of each threshold after the timed edge starts. Where an arc has several side states (the NOR4's CLK arcs have 15, the NAND4's precharge arc has 4), all are run at three points on the table's diagonal. The state slowest at the middle point is swept, and so is any state that is slower than it at one of the three points by more than 1 % and 1 ps, and each entry is the slowest of those swept. A comment in the Liberty names those states. The data, clock and kill arcs of dp_m2nand4_1 and dp_pe4di_1 instead name their slowest side state in full in the `when` (every other input high), because two nearly equal states can have slews 7 % apart, and signoff, which takes the slew of the state it finds slowest, then disagreed with a table built from the other state |
+| output internal_power | supply energy (VPWR and VPB) from the start of the timed edge to 2 ns after its end, less the standing current and less C_load VDD^2 of every output that the move takes high. An edge that cannot happen is a table of zeros. On the multiple-output cells one move takes several outputs at once (a falling L0 with L1 to L3 high lifts all four outputs of dp_m2nand4_1), so one transient serves all of their arcs, and each arc's entry is the energy of the whole move |
+| non_seq_setup_rising | the least time from a data pin's 50 % point to CLK's rising 50 % point that keeps every output and every dynamic node that the final inputs leave at its precharged level within 10 % of VDD of that rail from then on, at the lightest load. It is found by eight halvings of a bracket that must fail at its bottom and pass at its top, and the passing end is written. By default each data pin moves to its idle level with the other pins idle, so the NOR4s' entries are fall constraints and the NAND4's and the M2CMOS block's rise constraints. dp_pe4di_1 lists its searches: each D falls with the other inputs low, and D0 to D2 also rise with every higher-index D already high, so that the rising D must win the race against them while x1 to x3 stay within 10 % of VDD. D3 has no rise constraint, because a late D3 only delays EP3. A comment in each timing group gives the other pins' levels |
 | min_pulse_width | per CLK slew, the time from CLK's 50 % point until the output is within 10 % of its new rail in the slowest state, plus half the clock's ramp, and never less than the whole ramp. The high pulse is the evaluation (where the output evaluates from data, the data moves at the clock edge), the low pulse the precharge. It is read at the middle load of the delay tables |
-| capacitance | the charge the pin's own source delivers over a move of that pin alone that leaves the output still, over VDD, at the smallest slew (rise and fall, and their mean) |
+| capacitance | the charge the pin's own source delivers over a move of that pin alone that leaves the outputs still, over VDD, at the smallest slew (rise and fall, and their mean). L0 of dp_m2nand4_1 moves Y0 whenever it moves, so its charge is read in such a move and its input internal_power is zero, since that energy is in the output arcs |
 | input internal_power | the supply energy of that move, per slew |
-| leakage_power | a DC operating point at gmin = 1e-15 in each of the family's three states, the power of every source. cell_leakage_power is their mean |
+| leakage_power | a DC operating point at gmin = 1e-15 in each of the family's three states, the power of every source. cell_leakage_power is their mean. A dynamic node has two operating points while CLK is 1 (x2 of dp_pe4di_1 at 0 V with EP2 high is one), so every dynamic node gets a `.nodeset` at its precharged level |
 
 signoff's `arcs` check simulates delays, transitions, pin capacitance, leakage and energies again. It does not simulate non_seq setups. Its input sequences never reach the NAND4's precharge arc or the clock pulses of these cells, since it moves two pins at once only where neither may move alone, and it compares the energy of an output only for the rise and fall pair of one related pin, which the data arcs lack. `tests/test_second_simulation.py` therefore compares each of these with a deck of its own at tt on the extracted netlists, at one table entry:
 
@@ -156,6 +165,19 @@ signoff's `arcs` check simulates delays, transitions, pin capacitance, leakage a
 | min_pulse_width, high and low, at 10 ps | Y reaches its rail's 10 % band within the stated pulse and not within 70 % of it | both sides |
 | the NAND4's precharge arc at the first entry | four copies, one for each last low input, the slowest taken | 5 % or 2 ps |
 | fall_power of the NAND4's precharge and of A to Y of dp_msnor4f_1 | supply charge times VDD over the same 2 ns window | 20 % |
+
+The new cells add two kinds, which `tests/test_second_simulation_priority.py` compares the same way. signoff's sequences never raise N once an EP has risen, so the kill arc of dp_pe4di_1, which sets the encoder's period, is not simulated there, and the rising setups of dp_pe4di_1 watch the dynamic nodes:
+
+| entry | second simulation | bound |
+|---|---|---|
+| cell_fall of N to EP0, middle entry | N rises 2 ns after EP0 has risen, every D high, the delay read with ngspice's `meas` | 5 % or 2 ps |
+| rise constraint of D0, middle entry | with D1 to D3 up 0.3 ns before the timed edges, D0 at its setup keeps x1 to x3 within 10 % of VDD, 40 ps later they dip further, and 400 ps later x1 falls below half VDD | both sides |
+
+dp_m2nand4_1 also has the precharge arc of an unfooted gate, and both new cells have clock pulses, which signoff does not simulate either. These are of the kinds in the first table, which is run on dp_msnand4_1 and dp_msnor4f_1 and not again on the new cells.
+
+In the constraint search the other data pins of the side state start idle and reach their levels with 50 ps edges 0.3 ns before the first timed edge, as the encoder's inputs arrive early in precharge. A first version started them at their levels in the DC operating point, which charges the stack nodes of dp_pe4di_1 through the D devices to the rail, where a real precharge leaves them near VDD less a threshold. That hid the charge they share, and the D0 setup it found let x1 dip 14 % in the second simulation instead of 10 %.
+
+Every input of dp_pe4di_1 carries one internal_power group for each class of state in which it moves with the outputs still (`[pin_power]` in the family file). CLK moving behind a kill (N = 1) discharges and precharges a dynamic node, some 20 to 32 fJ at tt, and without any D set it costs under 1 fJ, so one figure for both would be wrong by a factor of 30 whichever state it came from. Within a class the states still differ (how many higher nodes race), so the state of median energy over at most eight of them stands for the class.
 
 The Verilog writer takes each output's function and one delay per arc from the committed tt Liberty, the entry at the middle slew and load, and one `$setup` per data pin from the middle of its setup table. Icarus applies the path delays when it is run with `-gspecify` and then warns that it does not support the timing checks. Without that flag it leaves the specify block out, as in our tests and in signoff's logic check.
 
@@ -171,7 +193,7 @@ The level of a node held high is V/VDD, and that of a node held low is (VDD - V)
 | held_end_pct | level at the end of the evaluate phase (spec rows keeper_end_*, at least 95 %) |
 | held_noise_pct | level at the end of the noise hold, where the node has settled against the inputs |
 
-On the three cells of today the lowest level comes from coupling when the inputs return, at 520.2 ns, and not from the steady pull of the inputs. In the footed NOR4 at tt one 0.63 um input at 0.45 V conducts about 12 nA, while the keeper stack, whose gates also sit at 0.45 V, sources about 7 uA at a droop of 0.18 V. So Y settles about 1 mV below VDD, and a DC operating point with CLK = 1 and the inputs at their noise level gives the same held_noise_pct within 1 % of the droop (`tests/test_keeper.py` runs this comparison for dp_msnor4f_1 and dp_msnand4_1).
+On the three MS-CMOS gates the lowest level comes from coupling when the inputs return, at 520.2 ns, and not from the steady pull of the inputs. In the footed NOR4 at tt one 0.63 um input at 0.45 V conducts about 12 nA, while the keeper stack, whose gates also sit at 0.45 V, sources about 7 uA at a droop of 0.18 V. So Y settles about 1 mV below VDD, and a DC operating point with CLK = 1 and the inputs at their noise level gives the same held_noise_pct within 1 % of the droop (`tests/test_keeper.py` runs this comparison for dp_msnor4f_1 and dp_msnand4_1).
 
 The figures of `signoff run` at commit f0711ad, on the extracted netlists:
 
@@ -183,28 +205,59 @@ The figures of `signoff run` at commit f0711ad, on the extracted netlists:
 
 The fault `tests/faults/keeper_removed_dp_msnor4f_1.patch` takes the four keeper pMOS (eight fingers) out of the size table, the schematic and the layout of dp_msnor4f_1. Y then drains through the inputs, and in the same run the bench gave 35.1 % at tt and 29.1 % at ss for both figures, so both keeper rows fail and signoff's `faults` check passes.
 
+The keeper of dp_pe4di_1 holds its dynamic nodes, not its outputs, which are static NORs. Its bench reads the inner nets x0 to x3 of the extracted netlist (`--nodes x0 x1 x2 x3`) and nudges D0 to D3 and N a quarter of VDD up. dp_m2nand4_1 is read on its four outputs, which its nMOS chain holds low, with L0 to L3 nudged down.
+
+| cell | held nodes | tt held_min_pct / held_end_pct | ss held_min_pct / held_end_pct |
+|---|---|---|---|
+| dp_m2nand4_1 | Y0 to Y3 | 97.64 / 100.00 | 97.39 / 100.00 |
+| dp_pe4di_1 | x0 to x3 | 97.71 / 100.00 | 97.29 / 100.00 |
+
+These figures come from the same `signoff run` at commit 8a27f98 as the race figures below.
+
+## Race bench
+
+`benches/race.py` runs the priority race of dp_pe4di_1 that the spec rows race_x_dp_pe4di_1 and race_ep_dp_pe4di_1 limit. signoff runs it once per corner. The bench reads the corner's committed Liberty and takes the rise constraint of each D's non_seq_setup_rising at the middle entry of its table, together with that entry's slews. CLK rises at 4 ns and stays high for 3 ns, N stays low, and every EP drives the lightest load of the delay tables. D0, D1 and D2 rise at their setup before the clock's 50 % point, and D3, which has no rise constraint, rises early (at 0.5 ns), so x3 races from the clock edge on. The transient steps at most 5 ps.
+
+| figure | meaning |
+|---|---|
+| x_min_pct | lowest level of x1 to x3, in % of VDD, from CLK's rising 50 % point until x0 has fallen below 10 % of VDD, where its Z device is off |
+| ep_peak_pct | highest level of EP1 to EP3, in % of VDD, while CLK is high |
+
+The bench fails when x0 never falls below 10 % or EP0 never reaches 90 % of VDD, since then the cell did not evaluate. `tests/test_race_patterns.py` runs the same bench over all 11 patterns with two or more ones at tt and ss, with the winning D (the lowest index set) at its setup and the others both at their setups and early, against the same limits. `tests/test_second_simulation_priority.py` checks the bench's figures at tt against a deck of its own that reads them with ngspice's `meas`, and checks the rising setup of D0 there.
+
+The figures of `signoff run` at commit 8a27f98, on the extracted netlist, and of the pattern runs of `tests/test_race_patterns.py` at the same commit:
+
+| corner | rise setups of D0, D1, D2 (middle entry) | x_min_pct | ep_peak_pct | worst over the 22 pattern runs |
+|---|---|---|---|---|
+| tt | 303.6, 280.5, 292.1 ps at 0.5 ns slews | 97.57 (x1) | 0.09 (EP1) | x_min_pct 88.56 (x2, pattern D1 D2 at setup), ep_peak_pct 0.18 |
+| ss | 1554.2, 1478.9, 1516.5 ps at 2.5 ns slews | 96.65 (x1) | 0.06 (EP1) | x_min_pct 92.78 (x2, the same pattern), ep_peak_pct 0.08 |
+
+The dip stays far from the 80 % limit because the rising setup itself is found with x1 to x3 held within 10 % of VDD, so a D that meets its Liberty setup leaves little race. The deepest dip over the patterns comes when D1 and D2 arrive together at their setups, where x2 races against x1 through the two-device stack of MNZ2 and MNZ1. No pattern misses the limits at tt or ss, so the list of misses in the test is empty. The fast hot corner has no Liberty yet and stays in `signoff/pending`. The plan's review put the dip past 20 % there for its own schematic sizing, while our schematic run of the drawn sizing, with every D set up early, gave 6 % at ff.
+
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole of `.ci/run` took 9 min 57 s (593 s after its apt step) on 2026-12-20 in a fresh clone of main at commit 24797cc, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME. The table gives its steps. The characterisation times come from that run's log, the times of `make pytest` and `signoff run` from running them again in the same clone on the same two cores, the short steps from an earlier run of the same steps (commit f0711ad), and the per-check times from signoff's `report.json`. `signoff run` runs its checks in parallel, so those add up to more than its wall time.
+CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole of `.ci/run` took 24 min 42 s (1478 s after its apt step) on 2026-12-20 in a fresh clone of main at commit 8a27f98, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME, and exited 0. The table gives its steps. The characterisation and pytest times come from that run's log, the time of `signoff run` from running it again in the same clone on the same two cores, the short steps from an earlier run of the same steps (commit f0711ad), and the per-check times from signoff's `report.json`. `signoff run` runs its checks in parallel, so those add up to more than its wall time.
 
 | step | command | 2 cores |
 |---|---|---|
 | apt lists and packages, Python set-up | `apt-get install make patch rsync python3-venv` (already installed), `make setup` (pip from an empty cache) | about 50 s |
 | template and sizing checks | `make template`, `make sizing` | 7 s |
-| layout and LEF | `make layout lef` | 2 s |
-| extraction | `make extract` (three cells) | 3 s |
-| characterisation | `make characterise`, six cell-corner jobs on 2 workers | 7.2 min |
-| of which dp_msnor4f_1 | tt, ss (916 and 918 transients) | 108 s, 130 s |
-| of which dp_msnor4f_2 | tt, ss (966 and 919 transients) | 149 s, 177 s |
-| of which dp_msnand4_1 | tt, ss (760 and 761 transients) | 106 s, 122 s |
+| layout and LEF | `make layout lef` | 3 s |
+| extraction | `make extract` (five cells) | 5 s |
+| characterisation | `make characterise`, ten cell-corner jobs on 2 workers, the longest first | about 19 min |
+| of which dp_pe4di_1 | tt, ss (1999 and 2021 transients) | 533 s, 675 s |
+| of which dp_m2nand4_1 | tt, ss (693 and 704 transients) | 146 s, 194 s |
+| of which dp_msnor4f_1 | tt, ss (906 and 912 transients) | 104 s, 123 s |
+| of which dp_msnor4f_2 | tt, ss (909 and 911 transients) | 134 s, 180 s |
+| of which dp_msnand4_1 | tt, ss (750 and 755 transients) | 100 s, 109 s |
 | Liberty and Verilog | `make liberty verilog` after characterisation | 1 s |
-| our tests | `make pytest` (302 tests) | 59 s |
-| `signoff run`, wall | | 40 s |
-| of which arcs, spec, logic, abutment | | 39, 31, 28, 24 s |
-| of which drc, lvs, pex, lef, original, liberty, faults | | 12, 5, 5, 5, 4, 3, 7 s |
-| total | | 9.9 minutes |
+| our tests | `make pytest` (409 tests) | 114 s |
+| `signoff run`, wall | | 108 s |
+| of which arcs, spec, logic, abutment, faults | | 76, 57, 57, 39, 31 s |
+| of which drc, lvs, pex, lef, liberty, rebuilt, original | | 18, 8, 8, 6, 5, 3, 3 s |
+| total | | 24.7 minutes |
 
-In each cell-corner job the delay tables take about 40 % and the setup searches about half: 36 bisections of 10 transients each for the four data pins of a gate. Each transient costs its simulation plus about 40 ms for the `reset`, in which ngspice re-loads the circuit, and the characteriser sends only the parameters that changed since the previous run, since each `alterparam` costs about 0.7 ms. An earlier run that sent every parameter (commit f0711ad) took 10.4 minutes of characterisation and 13.2 minutes in all.
+The ten jobs add up to 2298 s, so characterisation takes about 19 minutes of the run. dp_pe4di_1 alone takes half of it. In its jobs the delay tables of 12 arcs (20 edges) take 58 % (311 s at tt), the seven constraint searches (9 bisections of 10 transients each) with the clock pulses 29 %, and the input energies of its state classes 13 %. Between our first full run of dp_pe4di_1 (746 s at tt on one worker) and this one, the new cells came to name one side state in each `when` and the searches started their side pins in precharge. Each transient costs its simulation plus about 40 ms for the `reset`, in which ngspice re-loads the circuit, and the characteriser sends only the parameters that changed since the previous run.
 
 ### Estimate for the whole library
 
@@ -213,11 +266,11 @@ The plan has 11 cells and one routed block. On 2 cores:
 | step | estimate | basis |
 |---|---|---|
 | set-up | 2 min | about 50 s measured, plus margin for a cold apt |
-| layouts, LEF, extraction | 1 min | 5 s for three cells measured |
-| characterisation, 11 cells at 2 corners | 33 to 41 min | 106 to 177 s measured per four-input gate and corner on one worker. The M2CMOS blocks and dp_pe4di_1 have four outputs, and the registers and latches add setup and hold searches, so their jobs run about 1.5 to 2 times longer |
+| layouts, LEF, extraction | 1 min | 8 s for five cells measured |
+| characterisation, 11 cells at 2 corners | 40 to 48 min | 2298 s measured for five cells. Per corner we expect about 170 s for dp_m2nor4_1 (like dp_m2nand4_1), 400 to 600 s for dp_tspcdff_1 (setup and hold searches on both edges), 250 to 350 s for each pulsed latch, 100 s for the pulse generator and 150 s for dp_sdl_1 |
 | block place and route | 6 min | the plan's budget, not measured yet |
-| our tests and block benches | 4 min | 59 s measured, plus Icarus on 2,137 vectors and the extracted worst case at 2 corners |
-| `signoff run` | 5 to 8 min | 40 s measured for three cells and two faults, growing with the abutment array, the routed block's DRC and LVS and 6 more faults |
-| total | 51 to 62 min | against 60 |
+| our tests and block benches | 5 min | 114 s measured, plus Icarus on 2,137 vectors and the extracted worst case at 2 corners |
+| `signoff run` | 4 to 8 min | 108 s measured for five cells and six faults, growing with the abutment array, the routed block's DRC and LVS and 2 more faults |
+| total | 58 to 70 min | against 60 |
 
-So characterisation would take most of the budget once the plan's cells exist, against 15 minutes in the plan, and the whole run would reach the 60-minute limit. The characteriser must be made cheaper before dp_m2nand4_1 and dp_pe4di_1 are added, and `signoff/pending` keeps this as the row plan:budget:characterisation. The setup searches are the first place to look, since every bisection step is a whole transient, and then the `reset` of every run.
+So characterisation would still take most of the budget once the plan's cells exist, and the whole run would pass the 60-minute limit. `signoff/pending` keeps this as the row plan:budget:characterisation. The constraint searches are the next place to look, since each bisection step is a whole transient and the register and latches add hold searches, and then the `reset` of every run.
