@@ -1,7 +1,5 @@
 # Keeper margin of a clocked gate whose data inputs are nudged towards evaluation
 import argparse
-import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -129,34 +127,9 @@ def worst_levels(waveforms, vdd, held, start, end, steady):
 
 def read_wrdata(path, outputs, points):
     """Times in ns and each output's volts from a wrdata file with one time column and names."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise KeeperError(f"{path}: cannot read waveform ({error.strerror})") from None
-    if not lines:
-        raise KeeperError(f"{path}: empty waveform file")
-
-    header = lines[0].split()
-    wanted = ["time"] + [f"v({name})".lower() for name in outputs]
-    if [name.lower() for name in header] != wanted:
-        raise KeeperError(f"{path}: columns {' '.join(header)}, expected {' '.join(wanted)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise KeeperError(f"{path}:{number}: garbled value in {line.strip()!r}") from None
-        if len(row) != len(wanted) or not all(math.isfinite(value) for value in row):
-            raise KeeperError(f"{path}:{number}: garbled row {line.strip()!r}")
-        rows.append(row)
-    if len(rows) != points:
-        raise KeeperError(f"{path}: {len(rows)} rows, but ngspice counted {points} points")
-
-    times = [row[0] / NS for row in rows]
-    return {name: (times, [row[1 + k] for row in rows]) for k, name in enumerate(outputs)}
+    columns = spice.read_columns(path, [f"v({name})" for name in outputs], points)
+    times = [value / NS for value in columns["time"]]
+    return {name: (times, columns[f"v({name})"]) for name in outputs}
 
 
 def subckt_ports(netlist_text, cell):
@@ -262,13 +235,6 @@ def measure(cell, held, inputs, vdd, header, netlist, run_dir, clock="CLK", size
     return worst_levels(waveforms, vdd, held, start, end, steady)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise KeeperError(f"{name} is not set, so run the bench through signoff or set it")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m benches.keeper",
                                      description="Keeper margin of a clocked gate at one corner.")
@@ -282,16 +248,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        vdd_text = environment("SIGNOFF_VDD")
-        try:
-            vdd = float(vdd_text)
-        except ValueError:
-            raise KeeperError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        run_dir = Path(environment("SIGNOFF_DIR")) / "keeper"
-        figures = measure(args.cell, args.held, args.inputs, vdd, header, netlist, run_dir,
-                          args.clock, nodes=args.nodes)
+        _, vdd, header, netlist, folder = spice.signoff_environment()
+        figures = measure(args.cell, args.held, args.inputs, vdd, header, netlist,
+                          folder / "keeper", args.clock, nodes=args.nodes)
     except (KeeperError, cellinfo.CellInfoError, spice.SpiceError) as error:
         print(f"keeper bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,5 @@
 # Priority race of dp_pe4di_1 with every D high, each at its Liberty setup
 import argparse
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -113,32 +111,10 @@ def deck(waves, vdd, load, header, netlist):
 
 
 def read_wave(path, points):
-    """{column name: values}, times in ns, from a wrdata file with names."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise RaceError(f"{path}: cannot read waveform ({error.strerror})") from None
-    if not lines:
-        raise RaceError(f"{path}: empty waveform file")
-    names = [name.lower() for name in lines[0].split()]
-    wanted = ["time"] + [f"v(xdut.{n})" for n in NODES] + [f"v({p.lower()})" for p in OUTPUTS]
-    if names != wanted:
-        raise RaceError(f"{path}: columns {' '.join(names)}, expected {' '.join(wanted)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise RaceError(f"{path}:{number}: garbled row {line.strip()!r}") from None
-        if len(row) != len(names) or not all(math.isfinite(v) for v in row):
-            raise RaceError(f"{path}:{number}: garbled row {line.strip()!r}")
-        rows.append(row)
-    if len(rows) != points:
-        raise RaceError(f"{path}: {len(rows)} rows, but ngspice counted {points} points")
-    columns = {name: [row[k] for row in rows] for k, name in enumerate(names)}
+    """{column name: values}, times in ns, from the bench's wrdata file."""
+    names = [f"v(xdut.{n})" for n in NODES] + [f"v({p.lower()})" for p in OUTPUTS]
+    columns = spice.read_columns(path, names, points)
     columns["time"] = [t / NS for t in columns["time"]]
-    if any(b < a for a, b in zip(columns["time"], columns["time"][1:])):
-        raise RaceError(f"{path}: time runs backwards")
     return columns
 
 
@@ -221,24 +197,13 @@ def every_pattern(corner_name, vdd, header, netlist, run_dir, root=characterise.
     return runs
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RaceError(f"{name} is not set, so run the bench through signoff or set it")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m benches.race",
                                      description=f"Priority race of {CELL} at one corner.")
     parser.parse_args(argv)
     try:
-        try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise RaceError("SIGNOFF_VDD is not a number") from None
-        found = measure(environment("SIGNOFF_CORNER"), vdd, environment("SIGNOFF_HEADER"),
-                        environment("SIGNOFF_NETLIST"), Path(environment("SIGNOFF_DIR")) / "race")
+        corner, vdd, header, netlist, folder = spice.signoff_environment()
+        found = measure(corner, vdd, header, netlist, folder / "race")
     except (RaceError, liberty.LibertyError, characterise.CharacteriseError, spice.SpiceError) as error:
         print(f"race bench failed: {error}", file=sys.stderr)
         return 1

@@ -22,6 +22,54 @@ class SpiceError(Exception):
     pass
 
 
+def read_columns(path, names, points):
+    """{name: values} of a wrdata file written with `set wr_singlescale` and `set wr_vecnames`,
+    whose columns must be time and then `names` (ngspice lowercases them)."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"{path}: cannot read waveform ({error.strerror})") from None
+    if not lines:
+        raise SpiceError(f"{path}: empty waveform file")
+
+    header = [name.lower() for name in lines[0].split()]
+    wanted = ["time"] + [name.lower() for name in names]
+    if header != wanted:
+        raise SpiceError(f"{path}: columns {' '.join(header)}, expected {' '.join(wanted)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: garbled value in {line.strip()!r}") from None
+        if len(row) != len(wanted) or not all(math.isfinite(value) for value in row):
+            raise SpiceError(f"{path}:{number}: garbled row {line.strip()!r}")
+        rows.append(row)
+    if len(rows) != points:
+        raise SpiceError(f"{path}: {len(rows)} rows, but ngspice counted {points} points")
+    if any(b[0] < a[0] for a, b in zip(rows, rows[1:])):
+        raise SpiceError(f"{path}: time runs backwards")
+    return {name: [row[k] for row in rows] for k, name in enumerate(["time"] + list(names))}
+
+
+def signoff_environment():
+    """Corner name, VDD, model header, netlist and run folder that signoff hands a command bench."""
+    found = {}
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(key)
+        if not value:
+            raise SpiceError(f"{key} is not set, so run the bench through signoff or set it")
+        found[key] = value
+    try:
+        vdd = float(found["SIGNOFF_VDD"])
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_VDD is not a number: {found['SIGNOFF_VDD']!r}") from None
+    return (found["SIGNOFF_CORNER"], vdd, found["SIGNOFF_HEADER"], found["SIGNOFF_NETLIST"],
+            Path(found["SIGNOFF_DIR"]))
+
+
 def model_library(corner="tt"):
     """Return the `.lib` line of the kit models with $PDK_ROOT expanded."""
     root = os.environ.get("PDK_ROOT")

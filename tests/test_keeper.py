@@ -155,12 +155,12 @@ def test_wave_file_reads(tmp_path):
     ("", 2, "empty"),
 ])
 def test_bad_wave_file_fails(tmp_path, text, points, message):
-    with pytest.raises(keeper.KeeperError, match=message):
+    with pytest.raises(spice.SpiceError, match=message):
         keeper.read_wrdata(write_wave(tmp_path, text), ["Y0", "Y1"], points)
 
 
 def test_missing_wave_file_fails(tmp_path):
-    with pytest.raises(keeper.KeeperError, match="cannot read waveform"):
+    with pytest.raises(spice.SpiceError, match="cannot read waveform"):
         keeper.read_wrdata(tmp_path / "wave.txt", ["Y"], 2)
 
 
@@ -255,6 +255,7 @@ def test_failed_simulation_exits_nonzero(header, monkeypatch, capsys):
     netlist = BUILD / "broken.spice"
     netlist.write_text(f".subckt dp_msnor4f_1 {SCHEMATIC_PORTS}\n"
                        "XMNA Y A VGND VNB nokit_nfet w=0.63 l=0.15\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
@@ -267,6 +268,7 @@ def test_failed_simulation_exits_nonzero(header, monkeypatch, capsys):
 
 def test_missing_environment_exits_nonzero(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert keeper.main(["dp_msnor4f_1", "--held", "high", "--inputs", "A"]) == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err

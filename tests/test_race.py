@@ -1,7 +1,7 @@
 import pytest
 
 from benches import race
-from dense_pulse import liberty
+from dense_pulse import liberty, spice
 
 VDD = 1.8
 RISE, FALL = 4.0, 7.0
@@ -104,12 +104,12 @@ def test_read_wave_of_good_rows(tmp_path):
     (["1e-9 1.8 1.8 1.8 1.8 0 0 0 0", "0 0 1.8 1.8 1.8 1.8 0 0 0"], 2, "backwards"),
 ])
 def test_read_wave_refuses_bad_files(tmp_path, rows, points, message):
-    with pytest.raises(race.RaceError, match=message):
+    with pytest.raises(spice.SpiceError, match=message):
         race.read_wave(wave_file(tmp_path, rows), points)
 
 
 def test_read_wave_of_a_missing_file(tmp_path):
-    with pytest.raises(race.RaceError, match="cannot read"):
+    with pytest.raises(spice.SpiceError, match="cannot read"):
         race.read_wave(tmp_path / "none.txt", 2)
 
 

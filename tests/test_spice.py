@@ -106,3 +106,63 @@ def test_model_section_is_plain_includes_of_the_kit(tmp_path):
     assert "parameters_fet_tt.spice" in text
     with pytest.raises(spice.SpiceError, match="no section nokit"):
         spice.model_section("nokit", tmp_path / "nokit.spice")
+
+
+# wrdata columns and the bench environment
+
+WAVE = "time v(a) v(b)\n 0 1.8 0\n 1e-9 1.7 0.1\n"
+
+
+def test_read_columns_by_name(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(WAVE)
+    found = spice.read_columns(path, ["v(A)", "v(B)"], 2)
+    assert found["time"] == [0.0, 1e-9] and found["v(B)"] == [0.0, 0.1]
+
+
+@pytest.mark.parametrize("text, points, message", [
+    (WAVE, 3, "2 rows, but ngspice counted 3"),
+    (WAVE.replace("0.1", "x"), 2, "garbled value"),
+    (WAVE.replace("0.1", "inf"), 2, "garbled row"),
+    (WAVE.replace(" 0.1", ""), 2, "garbled row"),
+    (WAVE.replace("1e-9", "-1e-9"), 2, "time runs backwards"),
+    (WAVE.replace("v(b)", "v(c)"), 2, "columns"),
+    ("", 2, "empty"),
+])
+def test_read_columns_refuses_bad_files(tmp_path, text, points, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_columns(path, ["v(a)", "v(b)"], points)
+
+
+def test_read_columns_of_a_missing_file(tmp_path):
+    with pytest.raises(spice.SpiceError, match="cannot read waveform"):
+        spice.read_columns(tmp_path / "none.txt", ["v(a)"], 1)
+
+
+def bench_environment(monkeypatch, **values):
+    base = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice",
+            "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": "run"}
+    base.update(values)
+    for key, value in base.items():
+        if value is None:
+            monkeypatch.delenv(key, raising=False)
+        else:
+            monkeypatch.setenv(key, value)
+
+
+def test_signoff_environment(monkeypatch):
+    bench_environment(monkeypatch)
+    assert spice.signoff_environment() == ("tt", 1.8, "h.spice", "n.spice", Path("run"))
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"SIGNOFF_CORNER": None}, "SIGNOFF_CORNER is not set"),
+    ({"SIGNOFF_DIR": ""}, "SIGNOFF_DIR is not set"),
+    ({"SIGNOFF_VDD": "1.8V"}, "not a number"),
+])
+def test_signoff_environment_missing_or_garbled(monkeypatch, values, message):
+    bench_environment(monkeypatch, **values)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.signoff_environment()
