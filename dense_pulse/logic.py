@@ -129,9 +129,9 @@ class Gate:
 
     While it evaluates, a data pin may move only if no output goes back to its precharged
     level (the inputs are monotonic). A kill pin, such as N of the priority cell, may also
-    move away from its idle level when that pulls outputs back. A data
-    pin that must stand at its precharge level while the clock is 0 (`legal`) moves together
-    with the clock's falling edge, which is how an unfooted gate is precharged.
+    move away from its idle level when that pulls outputs back. A data pin that must stand at
+    its precharge level while the clock is 0 (`legal`) moves together with the clock's falling
+    edge, which is how an unfooted gate is precharged.
     """
 
     def __init__(self, inputs, functions, legal="1", clock="CLK", kills=None):

@@ -155,3 +155,19 @@ def test_an_input_gets_one_internal_power_group_for_each_state_class():
     assert [g.attributes.get("when") for g in groups] == [None, "CLK & B"]
     assert groups[1].first("rise_power").numbers("values") == [[0.005] * 7]
     assert groups[1].first("fall_power").numbers("values") == [[0.0] * 7]
+
+
+def test_two_setups_of_one_edge_are_refused():
+    found = result()
+    found["setup"]["A"].append(dict(found["setup"]["A"][0], when="B"))
+    with pytest.raises(liberty.LibertyError, match="two setups of one edge"):
+        liberty.library_text(tt(), [found], ROOT)
+
+
+def test_rise_and_fall_setups_share_one_timing_group():
+    found = result()
+    found["setup"]["A"].append({"edge": "rise", "when": "B", "values": [[70e-12] * 3] * 3})
+    cell = liberty.read(liberty.library_text(tt(), [found], ROOT)).first("cell", "dp_msnor4f_1")
+    timing = cell.first("pin", "A").first("timing")
+    assert timing.first("rise_constraint").numbers("values")[0] == [0.07] * 3
+    assert timing.first("fall_constraint").numbers("values")[0] == [0.03, 0.04, 0.05]
