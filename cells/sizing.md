@@ -162,3 +162,29 @@ The p row is folded as [VPWR] MPP3 [x3] MPK3 [k3] | [EP3] MPX3 [k3] MPN3 [VPWR] 
 | estimated from the n row | 22 | 10.11 |
 | sky130_fd_sc_hd__nor4_1 | 5 | 2.30 |
 | drawn layout (LEF) | 28 | 12.88 |
+
+## dp_tspcdff_1
+
+Positive-edge true single-phase clock register with a static output inverter. Q takes D at CLK rising; qb and x float in one clock phase.
+
+| device | type | drain | gate | source | width | fingers | rule |
+|---|---|---|---|---|---|---|---|
+| MNO | nfet_01v8 | Q | qb | VGND | 0.42 | 1 x 0.42 | critical path: output inverter, the unit nMOS 0.42 times drive 1 |
+| MPO | pfet_01v8_hvt | Q | qb | VPWR | 1.38 | 2 x 0.69 | critical path: output inverter, the unit pMOS 1.38 times drive 1 |
+| MNC3 | nfet_01v8 | qb | CLK | n3 | 0.84 | 2 x 0.42 | critical path: CLK rising to qb falling, series pair at equivalent width 0.42 |
+| MNY | nfet_01v8 | n3 | y | VGND | 0.84 | 2 x 0.42 | critical path: CLK rising to qb falling, series pair at equivalent width 0.42 |
+| MPY | pfet_01v8_hvt | qb | y | VPWR | 1.38 | 2 x 0.69 | critical path: y falling to qb rising, the unit pMOS 1.38 times drive 1 |
+| MNX | nfet_01v8 | y | x | n2 | 0.84 | 2 x 0.42 | critical path: CLK rising to y falling, series pair at equivalent width 0.42 |
+| MNC2 | nfet_01v8 | n2 | CLK | VGND | 0.84 | 2 x 0.42 | critical path: CLK rising to y falling, series pair at equivalent width 0.42 |
+| MPP | pfet_01v8_hvt | y | CLK | VPWR | 0.42 | 1 x 0.42 | precharge as one non-critical device: unit pMOS 1.38 over skew ratio 4 |
+| MPD | pfet_01v8_hvt | p1 | D | VPWR | 0.69 | 1 x 0.69 | non-critical: x rising, balanced stack of 2 2.76 over skew ratio 4 |
+| MPC | pfet_01v8_hvt | x | CLK | p1 | 0.69 | 1 x 0.69 | non-critical: x rising, balanced stack of 2 2.76 over skew ratio 4 |
+| MND | nfet_01v8 | x | D | VGND | 0.42 | 1 x 0.42 | non-critical: x falling, unit nMOS 0.42 over skew ratio 4 |
+
+The p row is folded as [y] MPP [VPWR] MPO [Q] MPO [VPWR] MPY [qb] MPY [VPWR] MPD [p1] MPC [x], the n row as [Q] MNO [VGND] MNC2 [n2] MNX [y] MNX [n2] MNC2 [VGND] MNY [n3] MNC3 [qb] MNC3 [n3] MNY [VGND] MND [x]. The n row is the busier one.
+
+| width | sites | um |
+|---|---|---|
+| estimated from the n row | 11 | 4.86 |
+| sky130_fd_sc_hd__dfxtp_1 | 16 | 7.36 |
+| drawn layout | not drawn yet | |
