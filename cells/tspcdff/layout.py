@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Layout of the true single-phase clock register, dp_tspcdff_1."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+from dense_pulse.draw import Cell, Strip, size_table_devices, snap  # noqa: E402
+
+HERE = pathlib.Path(__file__).resolve().parent
+SITES = {"dp_tspcdff_1": 12}
+
+# n row left to right: (device, drain or source it shares on the right)
+N_ROW = (("MND", "x", "VGND"), ("MNC2", "VGND", "n2"), ("MNX", "n2", "y"), ("MNX", "y", "n2"),
+         ("MNC2", "n2", "VGND"), ("MNY", "VGND", "n3"), ("MNC3", "n3", "qb"), ("MNC3", "qb", "n3"),
+         ("MNY", "n3", "VGND"), ("MNO", "VGND", "Q"))
+
+
+def devices(cell):
+    return size_table_devices(HERE / f"{cell}.sizes.toml")
+
+
+def check_devices(dev):
+    """The size table must be the one this plan is drawn for."""
+    fingers = {"MNO": 1, "MND": 1, "MNC2": 2, "MNX": 2, "MNY": 2, "MNC3": 2,
+               "MPO": 2, "MPY": 2, "MPP": 1, "MPD": 1, "MPC": 1}
+    assert sorted(dev) == sorted(fingers), sorted(dev)
+    for name, count in fingers.items():
+        assert dev[name]["fingers"] == count, name
+    wn = dev["MNO"]["finger_w"]
+    wp = dev["MPO"]["finger_w"]
+    assert all(dev[n]["finger_w"] == wn for n in fingers if n.startswith("MN")), "n fingers differ"
+    assert all(dev[n]["finger_w"] == wp for n in ("MPY", "MPD", "MPC")), "p fingers differ"
+    assert dev["MPP"]["finger_w"] < wp
+    nets = {"MNO": ("Q", "qb", "VGND"), "MND": ("x", "D", "VGND"), "MNC2": ("n2", "CLK", "VGND"),
+            "MNX": ("y", "x", "n2"), "MNY": ("n3", "y", "VGND"), "MNC3": ("qb", "CLK", "n3"),
+            "MPO": ("Q", "qb", "VPWR"), "MPY": ("qb", "y", "VPWR"), "MPP": ("y", "CLK", "VPWR"),
+            "MPD": ("p1", "D", "VPWR"), "MPC": ("x", "CLK", "p1")}
+    for name, (drain, gate, source) in nets.items():
+        d = dev[name]
+        assert (d["drain"], d["gate"], d["source"]) == (drain, gate, source), name
+    for name, left, right in N_ROW:
+        assert {left, right} == {dev[name]["drain"], dev[name]["source"]}, name
+    return wn, wp, dev["MPP"]["finger_w"]
+
+
+class Drawer:
+    """Rectangles on the 5 nm grid by layer name, contacts and pads."""
+
+    def __init__(self, lay):
+        self.lay = lay
+        v = lay.v
+        self.lc, self.gl = v("licon_size"), v("gate_min_l")
+        self.enc, self.pe, self.pee = v("li_enc_licon_end"), v("poly_enc_licon"), v("poly_enc_licon_end")
+        self.ms, self.me, self.mee = v("mcon_size"), v("met1_enc_mcon"), v("met1_enc_mcon_end")
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.lay.rect(layer, snap(x0), snap(y0), snap(x1), snap(y1))
+
+    def li(self, x0, y0, x1, y1):
+        self.rect("li1", x0, y0, x1, y1)
+
+    def poly(self, x0, y0, x1, y1):
+        self.rect("poly", x0, y0, x1, y1)
+
+    def licon(self, x, y):
+        self.lay.licon(snap(x), snap(y))
+
+    def mcon(self, x, y, vertical=False):
+        """mcon with its lower left corner at x, y, and its met1 landing."""
+        ex, ey = (self.me, self.mee) if vertical else (self.mee, self.me)
+        self.rect("mcon", x, y, x + self.ms, y + self.ms)
+        self.rect("met1", x - ex, y - ey, x + self.ms + ex, y + self.ms + ey)
+
+    def gate_pad(self, gate, y, vertical_li=False):
+        """Poly licon centred on a gate column, its poly pad and its li1."""
+        x = snap(gate + self.gl / 2 - self.lc / 2)
+        self.licon(x, y)
+        self.poly(x - self.pe, y - self.pee, x + self.lc + self.pe, y + self.lc + self.pee)
+        if vertical_li:
+            self.li(x, y - self.enc, x + self.lc, y + self.lc + self.enc)
+        else:
+            self.li(x - self.enc, y, x + self.lc + self.enc, y + self.lc)
+        return x
+
+
+def draw(cell_name, out_path):
+    lay = Cell(cell_name, SITES[cell_name])
+    wn, wp, w_narrow = check_devices(devices(cell_name))
+    d = Drawer(lay)
+    v = lay.v
+    lc, gl, enc, ls = d.lc, d.gl, d.enc, v("li_space")
+    gap, end = v("licon_gate_space"), v("diff_enc_licon_end")
+    ps, pds = v("poly_space"), v("poly_diff_space")
+    pin_w = v("pin_min_width")
+    edge = v("diff_space") / 2
+    pitch = gl + 2 * gap + lc
+
+    # vertical plan: the n row sits low so that a li1 track (T0) runs just above its
+    # contacts; the stack nodes n2 and n3 then cross under the drains in met1, as pe4di's do
+    rail_li = v("rail_li1_width") / 2
+    rail_li_low = lay.height - rail_li
+    n_diff = (snap(rail_li + ls), snap(rail_li + ls + wn))
+    n_licon = snap(n_diff[0] + enc)
+    assert n_licon + lc + v("diff_enc_licon") <= n_diff[1] + 1e-9, "n fingers too narrow"
+    n_li = (snap(n_licon - enc), snap(n_licon + lc + enc))
+    assert n_li[0] - rail_li >= ls - 1e-9
+    link_y = snap(v("rail_met1_width") / 2 + v("met1_space") + d.me)
+    assert n_li[0] <= link_y and link_y + d.ms <= n_li[1] + 1e-9
+    t0 = (snap(n_li[1] + ls), snap(n_li[1] + ls + lc))
+
+    track = v("met1_y_offset") + v("met1_y_pitch") * 3
+    half = d.ms / 2
+    pin_row = (snap(track - half - 0.01), snap(track + half + 0.01))
+    assert pin_row[0] - t0[1] >= ls - 1e-9, "T0 track touches the pin row"
+    band = (pin_row[0], snap(pin_row[0] + lc))
+    pad_y = (snap(band[0] - d.pee), snap(band[1] + d.pee))
+    assert band[0] - n_diff[1] >= v("poly_licon_diff_space") - 1e-9
+    assert pad_y[0] - n_diff[1] >= pds - 1e-9
+
+    p_top = v("pdiff_y_high")
+    wide = (snap(p_top - wp), p_top)
+    narrow = (snap(p_top - w_narrow), p_top)
+    p_licon = snap(rail_li_low - ls - enc - lc)
+    assert p_licon >= narrow[0] + v("diff_enc_licon") - 1e-9
+    assert p_licon + lc + v("diff_enc_licon") <= p_top + 1e-9
+    p_li = (snap(p_licon - enc), snap(p_licon + lc + enc))
+    c_track = (snap(p_li[0] - ls - lc), snap(p_li[0] - ls))
+    assert c_track[0] - pin_row[1] >= ls - 1e-9, "C track touches the pin row"
+    comb = (snap(wide[0] - pds - gl), snap(wide[0] - pds))
+    assert comb[0] - pad_y[1] >= ps - 1e-9, "gate pads touch the combs"
+    assert wide[0] - band[1] >= 0.235 - 1e-9
+    n_poly_low = snap(n_diff[0] - v("poly_past_diff"))
+    p_poly_high = snap(p_top + v("poly_past_diff"))
+    assert n_poly_low >= ps / 2 - 1e-9, "poly too close to the row below"
+    assert lay.height - p_poly_high >= ps / 2 - 1e-9, "poly too close to the row above"
+    strap = (snap(c_track[0] - d.me), snap(c_track[1] + d.me))
+    assert lay.height - v("rail_met1_width") / 2 - strap[1] >= v("met1_space") - 1e-9
+
+    # n row; the contact after MNC2 leaves room for the p step and for the pads on both
+    # its gates, the one after the second MNC3 for the CLK pin
+    step_contact = snap(pds + v("diff_past_poly"))
+    pads_apart = snap(2 * (d.pe + (lc - gl) / 2) + ps)
+    clk_room = snap(max(0, lc + 2 * ls + pin_w - 2 * pitch))
+    names = ["x", "MND", "g1", "MNC2a", "n2a", "MNXa", "y", "MNXb", "n2b", "MNC2b", "g5",
+             "MNYa", "n3a", "MNC3a", "qb", "MNC3b", "n3b", "MNYb", "g9", "MNO", "q"]
+    widths = {"g5": max(step_contact, pads_apart), "n3b": snap(2 * gap + lc + clk_room)}
+    items = []
+    for name in names:
+        if name[0].isupper():
+            items.append(("g", name))
+        elif name in widths:
+            items.append(("c", name, widths[name]))
+        else:
+            items.append(("c", name))
+    ns = Strip(lay, edge, items)
+    c, g = ns.contact, ns.gate
+
+    # p row: MPD and MPC over MND and the first MNC2, MPP and MPY over the second MNC2 and
+    # the first MNY, then MPY and MPO over the second MNY and MNO; the p gap over MNC3
+    s1 = Strip(lay, snap(g["MND"] - end - lc - gap),
+               [("c", "vdd"), ("g", "MPD"), ("s", snap(2 * gap + lc)), ("g", "MPC"), ("c", "x")])
+    s2 = Strip(lay, snap(g["MNC2b"] - end - lc - gap),
+               [("c", "y"), ("g", "MPP"), ("c", "vdd", widths["g5"]), ("g", "MPY0"), ("c", "qb")])
+    s3 = Strip(lay, snap(g["MNYb"] - end - lc - gap),
+               [("c", "qb"), ("g", "MPY1"), ("c", "vdd"), ("g", "MPO0"), ("c", "q"), ("g", "MPO1"),
+                ("c", "vdd1")])
+    assert s1.gate["MPD"] == g["MND"] and s1.gate["MPC"] == g["MNC2a"]
+    assert s2.gate["MPP"] == g["MNC2b"] and s2.gate["MPY0"] == g["MNYa"]
+    assert s3.gate["MPY1"] == g["MNYb"] and s3.gate["MPO0"] == g["MNO"]
+    assert s3.contact["qb"] == c["n3b"] and s3.contact["q"] == c["q"]
+    for a, b in ((s1, s2), (s2, s3)):
+        assert b.x0 - a.x1 >= v("diff_space") - 1e-9
+    step = snap(s2.gate["MPP"] + gl + pds)
+    assert step + v("diff_past_poly") <= s2.gate["MPY0"] + 1e-9
+
+    # pins on the pin row: D left of the x riser, CLK between the y and qb risers, Q past
+    # the MNO pad
+    d_pin = (snap(c["n2a"] - ls - pin_w), snap(c["n2a"] - ls))
+    clk_pin = (snap(c["n3a"] + lc + ls), snap(c["n3a"] + lc + ls + pin_w))
+    assert c["n3b"] - clk_pin[1] >= ls - 1e-9
+    qb_pad = snap(g["MNO"] + gl / 2 - lc / 2)
+    q_pin = (snap(qb_pad + lc + enc + ls), snap(qb_pad + lc + enc + ls + pin_w))
+    q_riser = s3.contact["vdd1"]
+    assert q_pin[0] <= q_riser and q_riser + lc <= q_pin[1]
+    assert d_pin[0] >= ls / 2 - 1e-9
+    right = max(s3.x1 + edge, q_pin[1] + ls / 2)
+    assert right <= lay.width + 1e-9, "row does not fit"
+
+    lay.frame()
+
+    # diffusion
+    lay.rect("diff", ns.x0, n_diff[0], ns.x1, n_diff[1])
+    lay.rect("diff", s1.x0, wide[0], s1.x1, wide[1])
+    lay.rect("diff", s2.x0, narrow[0], step, narrow[1])
+    lay.rect("diff", step, wide[0], s2.x1, wide[1])
+    lay.rect("diff", s3.x0, wide[0], s3.x1, wide[1])
+
+    # n contacts: VGND to the rail, stack nodes to their met1 links, drains up to T0
+    for name, x in c.items():
+        d.licon(x, n_licon)
+        if name.startswith("g"):
+            d.li(x, 0, x + lc, n_li[1])
+        elif name.startswith("n"):
+            d.li(x, n_li[0], x + lc, n_li[1])
+            d.mcon(x, link_y)
+        else:
+            d.li(x, n_li[0], x + lc, t0[1])
+    for a, b in (("n2a", "n2b"), ("n3a", "n3b")):
+        d.rect("met1", c[a] - d.mee, link_y - d.me, c[b] + lc + d.mee, link_y + d.ms + d.me)
+
+    # p contacts: VPWR to the rail, the rest stay on their own li1 for now
+    for strip in (s1, s2, s3):
+        for name, x in strip.contact.items():
+            d.licon(x, p_licon)
+            top = rail_li_low + 0.01 if name.startswith("vdd") else p_li[1]
+            d.li(x, p_li[0], x + lc, top)
+
+    # gates: n fingers up to their pads or straight into the p row
+    straight = ("MND", "MNC2a", "MNC2b", "MNYa", "MNYb", "MNO")
+    for name, x in g.items():
+        d.poly(x, n_poly_low, x + gl, p_poly_high if name in straight else pad_y[1])
+    for strip in (s1, s2, s3):
+        for name, x in strip.gate.items():
+            d.poly(x, comb[0], x + gl, p_poly_high)
+
+    # combs under the p row: CLK (MPC to MPP), y (both MPY), qb (both MPO)
+    d.poly(g["MNC2a"], comb[0], g["MNC2b"] + gl, comb[1])
+    d.poly(g["MNYa"], comb[0], g["MNYb"] + gl, comb[1])
+    d.poly(g["MNO"], comb[0], s3.gate["MPO1"] + gl, comb[1])
+
+    # pads on the pin row: x and the second CLK pair above their drains, the others on
+    # their own gates
+    for left, right_gate, x in (("MNXa", "MNXb", c["y"]), ("MNC3a", "MNC3b", c["qb"])):
+        d.licon(x, band[0])
+        d.poly(g[left], pad_y[0], g[right_gate] + gl, pad_y[1])
+        d.li(x - enc, band[0], x + lc + enc, band[1])
+    d_pad = d.gate_pad(g["MND"], band[0])
+    clk_pad = d.gate_pad(g["MNC2b"], band[0])
+    y_pad = d.gate_pad(g["MNYa"], band[0], vertical_li=True)
+    d.gate_pad(g["MNO"], band[0])
+    npc = v("npc_enc_licon")
+    lay.rect("npc", 0, snap(band[0] - npc), lay.width, snap(band[1] + npc))
+
+    # x: MND drain along T0 to the MPC drain's riser, the riser over to the MNX pad
+    d.li(c["x"], t0[0], c["n2a"] + lc, t0[1])
+    d.li(c["n2a"], t0[0], c["n2a"] + lc, p_li[1])
+    d.li(c["n2a"], band[0], c["y"] + lc + enc, band[1])
+    assert s1.contact["x"] == c["n2a"]
+
+    # y: MNX drain along T0 to a riser that meets the MNY pad and, on the C track, the
+    # MPP drain
+    y_riser = c["n3a"]
+    d.li(c["y"], t0[0], y_riser + lc, t0[1])
+    d.li(y_riser, t0[0], y_riser + lc, c_track[1])
+    d.li(y_pad, t0[0], y_riser + lc, band[1] + enc)
+    d.li(s2.contact["y"], c_track[0], y_riser + lc, c_track[1])
+    d.li(s2.contact["y"], c_track[0], s2.contact["y"] + lc, p_li[1])
+    assert y_pad - (clk_pad + lc + enc) >= ls - 1e-9
+
+    # qb: MNC3 drain along T0 to two risers, one up to the MPY drains, one into the MNO pad;
+    # both MPY drains joined over the p gap
+    d.li(c["qb"], t0[0], c["g9"] + lc, t0[1])
+    d.li(c["n3b"], t0[0], c["n3b"] + lc, p_li[1])
+    d.li(c["g9"], t0[0], c["g9"] + lc, band[1])
+    d.li(s2.contact["qb"], p_li[0], s3.contact["qb"] + lc, p_li[1])
+    assert c["n3b"] >= s2.contact["qb"] + lc
+
+    # Q: MNO drain along T0 past the MPO pair, up past the pin row to the C track, which
+    # takes the MPO drain; the MNO pad keeps the space above the MNO drain
+    d.li(c["q"], t0[0], q_riser + lc, t0[1])
+    d.li(q_riser, t0[0], q_riser + lc, c_track[1])
+    d.li(s3.contact["q"], c_track[0], q_riser + lc, c_track[1])
+    d.li(s3.contact["q"], c_track[0], s3.contact["q"] + lc, p_li[1])
+
+    # CLK: the MNC2 pad and the MNC3 pad cannot meet in li1, so a met1 strap over the
+    # C track joins them; the MNC3 pad rises to the track for it
+    clk_x = c["qb"]
+    d.li(clk_x, band[0], clk_x + lc, c_track[1])
+    d.mcon(clk_pad, band[0], vertical=True)
+    d.mcon(clk_x, c_track[0])
+    d.rect("met1", clk_pad - d.me, band[0], clk_pad + lc + d.me, strap[1])
+    d.rect("met1", clk_pad - d.me, strap[0], clk_x + lc + d.mee, strap[1])
+
+    # pins
+    assert d_pad - enc >= ls / 2 - 1e-9 and d_pad + lc + enc <= d_pin[1] + 1e-9
+    lay.pin("D", d_pin[0], pin_row[0], d_pin[1], pin_row[1])
+    lay.pin("CLK", clk_pin[0], pin_row[0], clk_pin[1], pin_row[1])
+    assert clk_pin[0] <= clk_x - enc and clk_x + lc + enc <= clk_pin[1]
+    lay.pin("Q", q_pin[0], pin_row[0], q_pin[1], pin_row[1])
+
+    lay.write(out_path)
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1], sys.argv[2])
