@@ -253,7 +253,9 @@ def measure(vdd, header, netlist, run_dir):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m benches.retention",
                                      description=f"Retention of {CELL} at one corner.")
-    parser.parse_args(argv)
+    parser.add_argument("--levels", action="store_true",
+                        help="also print the level of every storage node in every case")
+    args = parser.parse_args(argv)
     try:
         _, vdd, header, netlist, folder = spice.signoff_environment()
         found = measure(vdd, header, netlist, folder / "retention")
@@ -265,6 +267,10 @@ def main(argv=None):
     print(f"q_errors = {found['q_errors']}")
     print(f"node_min_pct = {least:.6f}")
     print(f"  set by {node}, {case.name}")
+    if args.levels:
+        for case, node, low, first, last in found["levels"]:
+            print(f"  {node:<3} {case.name:<30} start {first:.4f} %, end {last:.4f} %, "
+                  f"least {low:.4f} %")
     return 0
 
 

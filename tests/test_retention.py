@@ -294,9 +294,10 @@ def qb_capacitance(header, volts, run_dir, step=0.02, ramp_ns=20.0):
 
 
 # Hand calculation of the droop of qb, held high with the clock stopped low (captured 0, D
-# held), the node that droops most at ss. qb starts above VDD, coupled up when y precharges,
-# and the cell pulls it back through MPY, whose gate y sits at VDD while qb is its source.
-# That current falls as qb nears VDD, so we take it at the middle of a first estimate.
+# held), the node that droops most at ss. The precharge of y couples qb about 0.2 V above
+# VDD, and qb drains back through the drain junctions of MPY into the n-well (12 pA at tt)
+# and through MPY itself (5 pA), whose gate y is at VDD while qb is its source. That
+# current falls as qb nears VDD, so we take it at the middle of a first estimate.
 def test_droop_of_qb_matches_leakage_over_capacitance(corner):
     name, vdd, header = corner
     run = BUILD / name
@@ -310,11 +311,13 @@ def test_droop_of_qb_matches_leakage_over_capacitance(corner):
     droop = (first - last) / 100 * vdd
 
     capacitance = qb_capacitance(header, volts, run / "capacitance")
-    estimate = -qb_current(header, volts, run / "leak_start") * seconds / capacitance
-    middle = -qb_current(header, volts - estimate / 2, run / "leak_middle") * seconds / capacitance
-    print(f"{name}: qb from {volts:.6f} V, C {capacitance * 1e15:.3f} fF, "
-          f"droop {droop * 1e3:.3f} mV simulated, {estimate * 1e3:.3f} mV at the start current, "
-          f"{middle * 1e3:.3f} mV at the middle current")
+    current = qb_current(header, volts, run / "leak_start")
+    estimate = -current * seconds / capacitance
+    current_middle = qb_current(header, volts - estimate / 2, run / "leak_middle")
+    middle = -current_middle * seconds / capacitance
+    print(f"{name}: qb from {volts:.6f} V over {seconds * 1e9:.0f} ns, C {capacitance * 1e15:.3f} fF, "
+          f"I {current * 1e12:.2f} pA at the start and {current_middle * 1e12:.2f} pA at the middle, "
+          f"droop {estimate * 1e3:.3f} and {middle * 1e3:.3f} mV, simulated {droop * 1e3:.3f} mV")
 
     assert 2e-15 < capacitance < 20e-15
     assert droop > 1e-3
