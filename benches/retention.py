@@ -38,7 +38,7 @@ GMIN = 1e-15
 
 # Gear, because trapezoidal integration rings by a few mV on the floating nodes at 1 ns
 # steps. reltol=1e-5, because at the default of 1e-3 the coupled levels after the clock edges
-# come out up to 5 % of VDD off and the droop over the stop up to 20 times too small.
+# come out up to 6 % of VDD off and the droop over the stop up to 20 times too small.
 OPTIONS = f"method=gear reltol=1e-5 gmin={GMIN:g}"
 
 FIGURES = ("q_errors", "node_min_pct")

@@ -281,7 +281,7 @@ def qb_current(header, volts, run_dir):
 def qb_capacitance(header, volts, run_dir, step=0.02, ramp_ns=20.0):
     """Capacitance of qb in F from the charging current of a slow ramp down from `volts`.
 
-    The cell's own DC current, under 0.1 nA, is subtracted; the ramp draws about 5 nA.
+    The cell's own DC current, under 0.1 nA, is subtracted; the ramp draws about 2 nA.
     """
     ramp = (f"Vqb qb 0 PWL(0 {volts:.9g} 1n {volts:.9g} {1 + ramp_ns}n {volts - step:.9g})")
     found = stopped_low(header, [ramp],

@@ -234,6 +234,50 @@ The figures of `signoff run` at commit 8a27f98, on the extracted netlist, and of
 
 The dip stays far from the 80 % limit because the rising setup itself is found with x1 to x3 held within 10 % of VDD, so a D that meets its Liberty setup leaves little race. The deepest dip over the patterns comes when D1 and D2 arrive together at their setups, where x2 races against x1 through the two-device stack of MNZ2 and MNZ1. No pattern misses the limits at tt or ss, so the list of misses in the test is empty. The fast hot corner has no Liberty yet and stays in `signoff/pending`. The plan's review put the dip past 20 % there for its own schematic sizing, while our schematic run of the drawn sizing, with every D set up early, gave 6 % at ff.
 
+## Retention bench
+
+`benches/retention.py` checks that dp_tspcdff_1 holds its state while the clock is stopped. signoff runs it once per corner as the command of the `retention_dp_tspcdff_1` bench. The bench writes its own ngspice deck around the netlist that signoff hands it, with Q on 10 fF.
+
+The register keeps its state on three storage nodes, x, y and qb. While CLK is 1, x floats whenever D is 0, y floats once nothing pulls it down (high when x was low at the edge, low when D rises after the edge), and qb is driven through MPY or the clocked stack. While CLK is 0, x and y are driven and qb floats. The stack nodes p1, n2 and n3 float at times as well, but the bench leaves them out. Each sits between two devices in series and holds no state of its own, only the level the last conducting device left (n2 rests near VDD - Vt after y precharges through MNX, for example), so a level towards a rail means nothing there. Any charge they share with x, y or qb shows up on that node.
+
+One transient runs eight cases one after the other: each captured value (0 and 1), with each stopped phase (CLK high and CLK low), with D either held at the captured value or moved to the other value 2 ns after the stop begins, as data may move freely after the hold time. In each case D takes its value and CLK rises 5 ns later to capture it. In a CLK-high stop this rising edge begins the stop, and in a CLK-low stop the falling edge 5 ns later begins it. The stop lasts 1 us, from the start of the edge that begins it to the start of the edge that ends it, and every edge takes 100 ps.
+
+The transient steps at most 1 ns, and ngspice shortens its steps at every corner of the stimulus, so the edges are resolved finely. The bench refuses a waveform with a wider step inside a measuring window. The deck sets gmin to 1e-15 S, as the characteriser does for leakage, because ngspice's default of 1e-12 S leaks about 1.8 pA, as much as the leakage we measure. It integrates with gear at reltol 1e-5. At the default reltol of 1e-3 the levels that the clock edges couple onto the floating nodes came out up to 6 % of VDD off in trial runs at tt, and the droop over the stop up to 20 times too small, while a run at 1e-6 agreed with 1e-5 within 3 %.
+
+| figure | meaning |
+|---|---|
+| q_errors | the number of cases in which Q leaves its captured rail by more than 10 % of VDD at any time during the stop (spec row retention_q_dp_tspcdff_1, at most 0) |
+| node_min_pct | lowest level of x, y and qb over the eight cases, in % of VDD towards the rail the node held at the start of its window (spec row retention_node_dp_tspcdff_1, at least 80 %) |
+
+Q is read from the edge that begins the stop until the stop ends. In a CLK-high stop that edge is also the capturing one, so Q is read from 1.5 ns after it, once it has switched. The storage nodes are read from 10 ns after the edge that begins the stop, once D's move has passed through the first stage, until the stop ends. A node held at 1 has the level 100 V/VDD and a node held at 0 the level 100 (1 - V/VDD). The level is not clipped, so a node coupled past its rail reads above 100 %. With `--levels` the bench also prints the level of every node in every case.
+
+The figures of `signoff sim signoff/dense_pulse.toml retention_dp_tspcdff_1 --schematic --corner tt` (and `--corner ss`) at commit f1cef61, on the schematic:
+
+| corner | q_errors | node_min_pct | set by |
+|---|---|---|---|
+| tt | 0 | 61.80 | x, captured 0, CLK high, D held |
+| ss | 0 | 65.33 | x, captured 0, CLK high, D held |
+
+Q holds in every case, but the node row is missed at both corners, and by coupling at the clock edge rather than by leakage. After the register captures 0, x floats high while CLK is high. As CLK rises, y and n2 discharge under MNX, whose channel then fills with charge drawn against its gate, and x falls from 1.80 V to 1.11 V at tt within 0.2 ns. Over the following 1 us leakage moves x by less than 0.1 mV. In a trial that is not committed, 1 fF added from x to VGND gave 78.8 % at tt and 2 fF gave 85.7 %. The extracted netlist will add the wiring capacitance of x, and the sizer is unchanged until feedback or more capacitance on x is chosen.
+
+Elsewhere the clock edges couple the floating nodes past their rails (qb to 111 % of VDD when y precharges, x and y below VGND to 105 to 110 %), and leakage over the stop brings them back by a few mV. The largest moves, from `--levels` in the same runs, are these:
+
+| node | case | tt | ss |
+|---|---|---|---|
+| qb | captured 0, CLK low, D held | 6.65 mV | 21.9 mV |
+| qb | captured 1, CLK low, D held | 3.04 mV | 2.90 mV |
+| x | captured 1, CLK high, D moved | 4.52 mV | 4.11 mV |
+| y | captured 0, CLK high, D moved | 11.3 mV | 11.2 mV |
+
+y in the last row recovers from the undershoot that D's move couples onto it, quickly at first, so it settles rather than leaks steadily. qb held high while CLK is 0 leaks steadily and droops most at ss, and `tests/test_retention.py` checks its droop by hand at both corners. The capacitance of qb comes from a second small simulation of the schematic with qb brought out as a port, in the stopped state (CLK = 0, D = 0). A voltage source ramps qb down by 20 mV in 20 ns, and its charging current, less the cell's own DC current, over the slope gives C. The leakage is the current into the same source at a DC operating point with qb held at the level the bench saw at the window's start. At tt that is 12 pA through the drain junctions of MPY, which the overshoot biases forward into the n-well, and 5 pA through MPY itself, whose gate y is at VDD while qb acts as its source. The current falls as qb nears VDD, so the test takes it again at half the first estimate's droop, and compares I t / C over the 990 ns window with the bench's droop within 30 %. The figures of `.venv/bin/python -m pytest -s tests/test_retention.py -k droop` at commit f1cef61:
+
+| corner | qb at the window's start | C of qb | I at the start | I at the middle | I t / C at the start | at the middle | bench |
+|---|---|---|---|---|---|---|---|
+| tt | 2.0055 V | 2.21 fF | 16.7 pA | 14.7 pA | 7.46 mV | 6.60 mV | 6.65 mV |
+| ss | 1.7795 V | 2.22 fF | 69.8 pA | 43.4 pA | 31.2 mV | 19.4 mV | 21.9 mV |
+
+The layout of dp_tspcdff_1 is not drawn yet, so the bench has not run on an extracted netlist. Until the layout adds the cell to `[library] cells`, a `[[cell]]` entry with the schematic alone lets `signoff sim` find it.
+
 ## CI budget
 
 CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole of `.ci/run` took 24 min 42 s (1478 s after its apt step) on 2026-12-20 in a fresh clone of main at commit 8a27f98, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME, and exited 0. The table gives its steps. The characterisation and pytest times come from that run's log, the time of `signoff run` from running it again in the same clone on the same two cores, the short steps from an earlier run of the same steps (commit f0711ad), and the per-check times from signoff's `report.json`. `signoff run` runs its checks in parallel, so those add up to more than its wall time.
