@@ -37,6 +37,7 @@ class CellInfo:
     devices: tuple
     path: Path
     outputs: tuple = ()
+    clocks: tuple = ()
 
     def gate_area_nm2(self, port):
         return sum(d.w_nm * d.l_nm for d in self.devices if d.gate == port)
@@ -49,7 +50,9 @@ class CellInfo:
         """
         if name in POWER_PINS:
             return POWER_PINS[name]
-        return ("OUTPUT", "SIGNAL") if name in self.outputs else ("INPUT", "SIGNAL")
+        if name in self.outputs:
+            return ("OUTPUT", "SIGNAL")
+        return ("INPUT", "CLOCK") if name in self.clocks else ("INPUT", "SIGNAL")
 
 
 def is_signal(name):
@@ -90,4 +93,4 @@ def read_sizes(path):
                               schematic.to_nm(entry["l"], f"{what} l")))
 
     return CellInfo(table["cell"], table["family"], tuple(ports), tuple(devices), path,
-                    tuple(table["outputs"]))
+                    tuple(table["outputs"]), tuple(table["clocks"]))

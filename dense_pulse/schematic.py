@@ -40,6 +40,9 @@ def parse_table(text, source="size table"):
     outputs = table.get("outputs")
     if not isinstance(outputs, list) or not outputs or not set(outputs) <= set(ports):
         raise SchematicError(f"{source}: outputs must be a non-empty list of the cell's ports")
+    clocks = table.get("clocks")
+    if not isinstance(clocks, list) or not set(clocks) <= set(ports) - set(outputs):
+        raise SchematicError(f"{source}: clocks must be a list of the cell's input ports")
     if not isinstance(table["device"], list) or not table["device"]:
         raise SchematicError(f"{source}: device must be a non-empty array of tables")
 

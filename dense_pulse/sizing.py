@@ -157,6 +157,7 @@ class CellSpec:
     description: str
     ports: tuple
     outputs: tuple
+    clocks: tuple
     counterpart: str
     drive: int
     sizer: object
@@ -500,6 +501,7 @@ def size_table_text(spec, unit_pmos, devices):
         f'family = "{spec.family}"',
         "ports = [" + ", ".join(f'"{port}"' for port in spec.ports) + "]",
         "outputs = [" + ", ".join(f'"{port}"' for port in spec.outputs) + "]",
+        "clocks = [" + ", ".join(f'"{port}"' for port in spec.clocks) + "]",
         f"unit_nmos = {um(UNIT_NMOS)}",
         f"unit_pmos = {um(unit_pmos)}",
         f'kit_counterpart = "{spec.counterpart}"',

@@ -11,7 +11,7 @@ MACRO dp_m2nand4_1
   SITE unithd ;
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
@@ -231,7 +231,7 @@ MACRO dp_msnand4_1
   END C
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
@@ -353,7 +353,7 @@ MACRO dp_msnor4f_1
   END C
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
@@ -482,7 +482,7 @@ MACRO dp_msnor4f_2
   END C
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER li1 ;
@@ -589,7 +589,7 @@ MACRO dp_pe4di_1
   SITE unithd ;
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER li1 ;

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from dense_pulse import cellinfo, lef
+from dense_pulse import cellinfo, lef, liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 SIZES = CASES / "lef_twosite.sizes.toml"
+LIBERTY = ROOT / "lib/dense_pulse__tt_025C_1v80.lib"
 
 spec = importlib.util.spec_from_file_location("lef_twosite", CASES / "lef_twosite.gds.py")
 twosite = importlib.util.module_from_spec(spec)
@@ -143,12 +144,12 @@ def test_region_rects_of_an_l():
     assert not region.covers(0, 0, 300, 201)
 
 
-def small_cell(outputs):
-    return cellinfo.CellInfo("dp_test_1", "test", (), (), Path("test"), outputs)
+def small_cell(outputs, clocks=("CLK",)):
+    return cellinfo.CellInfo("dp_test_1", "test", (), (), Path("test"), outputs, clocks)
 
 
 @pytest.mark.parametrize("name, direction", [
-    ("Y", ("OUTPUT", "SIGNAL")), ("A", ("INPUT", "SIGNAL")), ("CLK", ("INPUT", "SIGNAL")),
+    ("Y", ("OUTPUT", "SIGNAL")), ("A", ("INPUT", "SIGNAL")), ("CLK", ("INPUT", "CLOCK")),
     ("VGND", ("INOUT", "GROUND")), ("VNB", ("INOUT", "GROUND")), ("VPB", ("INOUT", "POWER")),
     ("VPWR", ("INOUT", "POWER")),
 ])
@@ -160,6 +161,30 @@ def test_direction_follows_the_size_table_not_the_name():
     # P is an input of a pulsed latch and the output of the pulse generator
     assert small_cell(("Q",)).pin_direction("P") == ("INPUT", "SIGNAL")
     assert small_cell(("P",)).pin_direction("P") == ("OUTPUT", "SIGNAL")
+
+
+def test_clock_use_follows_the_size_table_not_the_name():
+    assert small_cell(("Y",), clocks=()).pin_direction("CLK") == ("INPUT", "SIGNAL")
+    assert small_cell(("Y",), clocks=("P",)).pin_direction("P") == ("INPUT", "CLOCK")
+
+
+def test_every_clocked_cell_marks_its_clock_in_lef_and_liberty():
+    library = liberty.read(LIBERTY.read_text(), str(LIBERTY))
+    for path in sorted(ROOT.glob("cells/*/dp_*.lef")):
+        cell = path.stem
+        info = cellinfo.read_sizes(cellinfo.sizes_path(cell, ROOT))
+        assert info.clocks == ("CLK",), cell
+        block = path.read_text().split("  PIN CLK\n", 1)[1].split("  END CLK", 1)[0]
+        assert "    USE CLOCK ;" in block, cell
+        others = [p for p in info.ports if cellinfo.is_signal(p) and p != "CLK"]
+        for pin in others:
+            block = path.read_text().split(f"  PIN {pin}\n", 1)[1].split(f"  END {pin}", 1)[0]
+            assert "    USE SIGNAL ;" in block, (cell, pin)
+        if cell in {c.name for c in library.all("cell")}:
+            pins = {p.name: p for p in library.first("cell", cell).all("pin")}
+            assert pins["CLK"].attributes["clock"] == "true", cell
+            assert all(pins[p].attributes.get("clock", "false") == "false" for p in others
+                       if pins[p].attributes.get("direction") == "input"), cell
 
 
 def test_sizes_path_from_cell_name():

@@ -163,7 +163,8 @@ def test_msnand4_critical_pmos_follows_unit_pmos():
 
 def test_every_cell_is_listed_once():
     names = [spec.name for spec in sizing.cell_specs()]
-    assert sorted(names) == ["dp_m2nand4_1", "dp_msnand4_1", "dp_msnor4f_1", "dp_msnor4f_2", "dp_pe4di_1"]
+    assert sorted(names) == ["dp_m2nand4_1", "dp_msnand4_1", "dp_msnor4f_1", "dp_msnor4f_2", "dp_pe4di_1",
+                            "dp_tspcdff_1"]
 
 
 def test_committed_table_matches_brief_nets():
@@ -334,6 +335,9 @@ def test_schematic_lines_follow_table():
     ("w = 0.63 ", "w = 0.6325 ", "not a positive whole number of nm"),
     ('outputs = ["Y"]\n', "", "outputs must be"),
     ('outputs = ["Y"]', 'outputs = ["Z"]', "outputs must be"),
+    ('clocks = ["CLK"]\n', "", "clocks must be"),
+    ('clocks = ["CLK"]', 'clocks = ["Y"]', "clocks must be"),
+    ('clocks = ["CLK"]', 'clocks = ["PHI"]', "clocks must be"),
 ])
 def test_bad_size_table_is_refused(old, new, message):
     text = TABLE.read_text()

@@ -11,7 +11,7 @@ MACRO dp_m2nand4_1
   SITE unithd ;
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;

@@ -38,7 +38,7 @@ MACRO dp_msnand4_1
   END C
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;

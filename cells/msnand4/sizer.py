@@ -51,7 +51,8 @@ CELLS = (
              description="Unfooted high-skew MS-CMOS NAND4. Y is the NAND of A to D while CLK is high "
                          "and is precharged low while CLK is low, when every input must be high.",
              ports=("A", "B", "C", "D", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"),
-             outputs=("Y",), counterpart="sky130_fd_sc_hd__nand4_1", drive=1, sizer=size_msnand4,
+             outputs=("Y",),
+             clocks=("CLK",), counterpart="sky130_fd_sc_hd__nand4_1", drive=1, sizer=size_msnand4,
              p_strips=(("MPI", "MPA", "MPA", "MPB", "MPB", "MPC", "MPC", "MPD", "MPD"),),
              n_strips=(("MNI", "MNP", "MNA", "MNB", "MNC", "MND"),)),
 )

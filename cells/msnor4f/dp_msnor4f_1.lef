@@ -38,7 +38,7 @@ MACRO dp_msnor4f_1
   END C
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;

@@ -38,7 +38,7 @@ MACRO dp_msnor4f_2
   END C
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER li1 ;

@@ -59,14 +59,16 @@ CELLS = (
              description="Footed low-skew MS-CMOS NOR4. Y is the NOR of A to D while CLK is high "
                          "and is precharged high while CLK is low.",
              ports=("A", "B", "C", "D", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"),
-             outputs=("Y",), counterpart="sky130_fd_sc_hd__nor4_1", drive=1, sizer=size_msnor4f,
+             outputs=("Y",),
+             clocks=("CLK",), counterpart="sky130_fd_sc_hd__nor4_1", drive=1, sizer=size_msnor4f,
              p_strips=(("MPP", "MPD", "MPD"), ("MPC", "MPC"), ("MPB", "MPB", "MPA", "MPA")),
              n_strips=(("MNF", "MNF"), ("MND", "MNC"), ("MNB", "MNA"))),
     CellSpec(name="dp_msnor4f_2", family="msnor4f",
              description="Footed low-skew MS-CMOS NOR4 of drive 2, with twice the critical network "
                          "and footer of dp_msnor4f_1.",
              ports=("A", "B", "C", "D", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"),
-             outputs=("Y",), counterpart="sky130_fd_sc_hd__nor4_2", drive=2, sizer=size_msnor4f,
+             outputs=("Y",),
+             clocks=("CLK",), counterpart="sky130_fd_sc_hd__nor4_2", drive=2, sizer=size_msnor4f,
              p_strips=(("MPP", "MPD", "MPD"), ("MPC", "MPC"), ("MPB", "MPB", "MPA", "MPA")),
              n_strips=(("MNF", "MNF", "MNF", "MNF"),
                        ("MND", "MND", "MNC", "MNC", "MNB", "MNB", "MNA", "MNA"))),

@@ -11,7 +11,7 @@ MACRO dp_pe4di_1
   SITE unithd ;
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.441000 ;
     PORT
       LAYER li1 ;

@@ -78,7 +78,8 @@ CELLS = (
              description="Positive-edge true single-phase clock register with a static output "
                          "inverter. Q takes D at CLK rising; qb and x float in one clock phase.",
              ports=("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"),
-             outputs=("Q",), counterpart="sky130_fd_sc_hd__dfxtp_1", drive=1, sizer=size_tspcdff,
+             outputs=("Q",),
+             clocks=("CLK",), counterpart="sky130_fd_sc_hd__dfxtp_1", drive=1, sizer=size_tspcdff,
              p_strips=(("MPP", "MPO", "MPO", "MPY", "MPY", "MPD", "MPC"),),
              n_strips=(("MNO", "MNC2", "MNX", "MNX", "MNC2", "MNY", "MNC3", "MNC3", "MNY", "MND"),)),
 )

@@ -3,6 +3,7 @@ cell = "dp_testinv_1"
 family = "testinv"
 ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 outputs = ["Y"]
+clocks = []
 unit_nmos = 0.42
 unit_pmos = 1.0
 
