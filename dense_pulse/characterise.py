@@ -310,11 +310,18 @@ class Bench:
     """An ngspice session on one extracted cell, with a PWL source of `edges` steps on each input."""
 
     def __init__(self, cell, corner, netlist, timing, run_dir, edges, root=PROJECT_ROOT):
-        self.cell, self.corner, self.timing = cell, corner, timing
+        self.timing = timing
+        self.open(cell, corner, netlist, list(timing.gate.inputs), sorted(timing.nodes or {}),
+                  node_precharge(timing), run_dir, edges, root)
+
+    def open(self, cell, corner, netlist, inputs, nodes, nodesets, run_dir, edges, root):
+        """Start the ngspice session; `nodesets` are {inner node: level} for the operating point."""
+        self.cell, self.corner = cell, corner
         info = cellinfo.read_sizes(cellinfo.sizes_path(cell, root))
         self.ports = list(info.ports)
         self.outputs = list(info.outputs)
-        self.inputs = list(timing.gate.inputs)
+        self.inputs = list(inputs)
+        self.nodesets = dict(nodesets)
         signals = [p for p in self.ports if cellinfo.is_signal(p)]
         if sorted(signals) != sorted(self.inputs + self.outputs):
             raise CharacteriseError(f"{cell}: ports {signals} differ from the timing "
@@ -329,7 +336,7 @@ class Bench:
         self.models = spice.model_section(corner.process, Path(run_dir) / "models.spice")
         self.session = spice.Session(self.deck(netlist), run_dir)
         self.session.command("set wr_singlescale\nset wr_vecnames")
-        self.nodes = sorted(timing.nodes or {})
+        self.nodes = list(nodes)
         self.probes = " ".join([f"v({p.lower()})" for p in self.outputs + self.inputs]
                                + [f"v(xdut.{node})" for node in self.nodes]
                                + [f"i(v{p.lower()})" for p in self.inputs + list(self.supplies)])
@@ -357,7 +364,7 @@ class Bench:
         # a dynamic node has two operating points while the clock is high; the leakage state
         # wants the one that evaluation reaches from precharge
         lines += [f".nodeset v(xdut.{node})={level * self.vdd:g}"
-                  for node, level in sorted(node_precharge(self.timing).items())]
+                  for node, level in sorted(self.nodesets.items())]
         lines += [f"cload_{p.lower()} {p.lower()} 0 {{load_{p.lower()}}}" for p in self.outputs]
         return "\n".join(lines + [".end", ""])
 
@@ -865,14 +872,24 @@ def bisect(passes, low, high, steps, what):
 def job_size(cell, root):
     """A rough measure of a cell's run time: a constraint search, nine bisections, costs about
     three delay sweeps."""
-    timing = read_timing(Path(root) / "cells" / cellinfo.family_of(cell) / "timing.toml")
+    from dense_pulse import sequential
+
+    path = Path(root) / "cells" / cellinfo.family_of(cell) / "timing.toml"
+    if sequential.is_register(path):
+        return sequential.JOB_SIZE
+    timing = read_timing(path)
     return len(timing.arcs) + 3 * len(timing.setups)
 
 
 def run_one(job):
     cell, corner_name, root = job
+    from dense_pulse import sequential
+
     corner = next(c for c in corners(root) if c.name == corner_name)
-    result = characterise(cell, corner, root)
+    if sequential.is_register(Path(root) / "cells" / cellinfo.family_of(cell) / "timing.toml"):
+        result = sequential.characterise_register(cell, corner, root)
+    else:
+        result = characterise(cell, corner, root)
     out = Path(root) / OUT / corner.name / f"{cell}.json"
     out.write_text(json.dumps(result, indent=1) + "\n")
     return cell, corner.name, result["transients"], result["seconds"]

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from dense_pulse import cellinfo, characterise, logic
+from dense_pulse import cellinfo, characterise, logic, sequential
 
 PROJECT_ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "python -m dense_pulse.liberty"
@@ -133,39 +133,12 @@ def cell_group(result, area, outputs, clock, functions):
     lines = [f'    cell ("{result["cell"]}") {{',
              f"        area : {area:.4f};",
              "        dont_use : true;"]
-    watts = [state["watts"] for state in result["leakage"]]
-    if not watts:
-        raise LibertyError(f"{result['cell']}: no leakage state was characterised")
-    lines.append(f"        cell_leakage_power : {number(sum(watts) / len(watts) / NW)};")
-    for state in result["leakage"]:
-        lines += ["        leakage_power () {", f'            when : "{state["when"]}";',
-                  f"            value : {number(state['watts'] / NW)};", "        }"]
-    for name, kind in PG_PINS:
-        lines += [f'        pg_pin ("{name}") {{', f'            voltage_name : "{name}";',
-                  f'            pg_type : "{kind}";', "        }"]
+    lines += leakage_lines(result)
+    lines += pg_pin_lines()
 
     # inputs
-    for pin, entries in result["pins"].items():
-        found = {edge: entries[0][edge] for edge in ("rise", "fall") if edge in entries[0]}
-        capacitances = {edge: entry["capacitance"] for edge, entry in found.items()}
-        mean = sum(capacitances.values()) / len(capacitances)
-        lines += [f'        pin ("{pin}") {{',
-                  '            direction : "input";',
-                  f'            clock : "{"true" if pin == clock else "false"}";',
-                  '            related_power_pin : "VPWR";',
-                  '            related_ground_pin : "VGND";',
-                  f"            capacitance : {number(mean / PF)};",
-                  f"            rise_capacitance : {number(capacitances.get('rise', mean) / PF)};",
-                  f"            fall_capacitance : {number(capacitances.get('fall', mean) / PF)};",
-                  f"            max_transition : {number(index['max_transition'] / NS)};"]
-        for entry in entries:
-            lines.append("            internal_power () {")
-            if entry.get("when"):
-                lines.append(f'                when : "{entry["when"]}";')
-            for edge in ("fall", "rise"):
-                energy = entry[edge]["energy"] if edge in entry else [0.0] * len(slews)
-                lines += table(f"{edge}_power", "power_inputs_1", [(slews, NS)], energy, PJ, 16)
-            lines.append("            }")
+    for pin in result["pins"]:
+        lines += input_pin_lines(result, pin, pin == clock, slews, index["max_transition"])
         if pin == clock:
             pulse = result["pulse"]
             lines += ["            timing () {", f'                related_pin : "{clock}";',
@@ -226,6 +199,111 @@ def cell_group(result, area, outputs, clock, functions):
     return lines
 
 
+def register_group(result, area, timing):
+    """The cell group of one characterised edge-triggered register."""
+    index = result["index"]
+    slews, loads, constraint = index["slews"], index["loads"], index["constraint_slews"]
+    delay_axes = [(slews, NS), (loads, PF)]
+    constraint_axes = [(constraint, NS), (constraint, NS)]
+    lines = [f'    cell ("{result["cell"]}") {{',
+             f"        /* {result['criterion']} */",
+             f"        area : {area:.4f};",
+             "        dont_use : true;"]
+    lines += leakage_lines(result)
+    lines += [f'        ff ("{timing.state}", "{timing.state}_N") {{',
+              f'            clocked_on : "{timing.clock}";',
+              f'            next_state : "{timing.data}";',
+              "        }"]
+    lines += pg_pin_lines()
+
+    # inputs
+    for pin in (timing.clock, timing.data):
+        lines += input_pin_lines(result, pin, pin == timing.clock, slews, index["max_transition"])
+        if pin == timing.clock:
+            pulse = result["pulse"]
+            lines += ["            timing () {", f'                related_pin : "{timing.clock}";',
+                      '                timing_type : "min_pulse_width";']
+            lines += table("rise_constraint", "constraint_3_0_1", [(constraint, NS)], pulse["high"], NS, 16)
+            lines += table("fall_constraint", "constraint_3_0_1", [(constraint, NS)], pulse["low"], NS, 16)
+            lines.append("            }")
+        else:
+            for kind in ("setup", "hold"):
+                found = result["constraints"][kind]
+                lines += ["            timing () {", f'                related_pin : "{timing.clock}";',
+                          f'                timing_type : "{kind}_rising";']
+                for edge in ("fall", "rise"):
+                    lines += table(f"{edge}_constraint", "vio_3_3_1", constraint_axes, found[edge], NS, 16)
+                lines.append("            }")
+        lines.append("        }")
+
+    # output
+    arc = result["arcs"][0]
+    lines += [f'        pin ("{timing.output}") {{',
+              '            direction : "output";',
+              f'            function : "{timing.state}";',
+              '            related_power_pin : "VPWR";',
+              '            related_ground_pin : "VGND";',
+              f"            max_capacitance : {number(loads[-1] / PF)};",
+              "            timing () {",
+              f'                related_pin : "{timing.clock}";',
+              '                timing_type : "rising_edge";',
+              '                timing_sense : "non_unate";']
+    for edge in ("fall", "rise"):
+        entry = arc["edges"][edge]
+        lines += table(f"cell_{edge}", "del_1_7_7", delay_axes, entry["delay"], NS, 16)
+        lines += table(f"{edge}_transition", "del_1_7_7", delay_axes, entry["slew"], NS, 16)
+    lines += ["            }", "            internal_power () {", f'                related_pin : "{timing.clock}";']
+    for edge in ("fall", "rise"):
+        lines += table(f"{edge}_power", "power_outputs_1", delay_axes, arc["edges"][edge]["energy"], PJ, 16)
+    lines += ["            }", "        }", "    }"]
+    return lines
+
+
+def leakage_lines(result):
+    watts = [state["watts"] for state in result["leakage"]]
+    if not watts:
+        raise LibertyError(f"{result['cell']}: no leakage state was characterised")
+    lines = [f"        cell_leakage_power : {number(sum(watts) / len(watts) / NW)};"]
+    for state in result["leakage"]:
+        lines += ["        leakage_power () {", f'            when : "{state["when"]}";',
+                  f"            value : {number(state['watts'] / NW)};", "        }"]
+    return lines
+
+
+def pg_pin_lines():
+    lines = []
+    for name, kind in PG_PINS:
+        lines += [f'        pg_pin ("{name}") {{', f'            voltage_name : "{name}";',
+                  f'            pg_type : "{kind}";', "        }"]
+    return lines
+
+
+def input_pin_lines(result, pin, is_clock, slews, max_transition):
+    """An input pin's opening lines and its internal power, up to its timing groups."""
+    entries = result["pins"][pin]
+    found = {edge: entries[0][edge] for edge in ("rise", "fall") if edge in entries[0]}
+    capacitances = {edge: entry["capacitance"] for edge, entry in found.items()}
+    mean = sum(capacitances.values()) / len(capacitances)
+    lines = [f'        pin ("{pin}") {{',
+             '            direction : "input";',
+             f'            clock : "{"true" if is_clock else "false"}";',
+             '            related_power_pin : "VPWR";',
+             '            related_ground_pin : "VGND";',
+             f"            capacitance : {number(mean / PF)};",
+             f"            rise_capacitance : {number(capacitances.get('rise', mean) / PF)};",
+             f"            fall_capacitance : {number(capacitances.get('fall', mean) / PF)};",
+             f"            max_transition : {number(max_transition / NS)};"]
+    for entry in entries:
+        lines.append("            internal_power () {")
+        if entry.get("when"):
+            lines.append(f'                when : "{entry["when"]}";')
+        for edge in ("fall", "rise"):
+            energy = entry[edge]["energy"] if edge in entry else [0.0] * len(slews)
+            lines += table(f"{edge}_power", "power_inputs_1", [(slews, NS)], energy, PJ, 16)
+        lines.append("            }")
+    return lines
+
+
 def library_text(corner, results, root=PROJECT_ROOT):
     name = Path(corner.lib).stem
     lines = [f"/* Written by `{COMMAND}` from the characterisation of the extracted netlists; "
@@ -237,9 +315,15 @@ def library_text(corner, results, root=PROJECT_ROOT):
     for result in results:
         cell = result["cell"]
         family = cellinfo.family_of(cell)
-        timing = characterise.read_timing(Path(root) / "cells" / family / "timing.toml")
-        functions = timing.functions
         area = lef_area(Path(root) / "cells" / family / f"{cell}.lef", cell)
+        path = Path(root) / "cells" / family / "timing.toml"
+        if sequential.is_register(path):
+            if result.get("kind") != "register":
+                raise LibertyError(f"{cell}: the characterisation is not that of a register")
+            lines += register_group(result, area, sequential.read_timing(path))
+            continue
+        timing = characterise.read_timing(path)
+        functions = timing.functions
         outputs = sorted({arc["output"] for arc in result["arcs"]})
         if set(outputs) != set(functions):
             raise LibertyError(f"{cell}: arcs reach {outputs}, the functions name {sorted(functions)}")

@@ -35,12 +35,12 @@ def entry(group, kind):
     return values[MIDDLE][MIDDLE]
 
 
-def delays(cell):
+def delays(cell, kind="combinational"):
     """{(related, output): (rise ns, fall ns)} at the middle entry; an edge the arc lacks takes the other's."""
     found = {}
     for pin in cell.all("pin"):
         for timing in pin.all("timing"):
-            if timing.attributes.get("timing_type", "combinational") != "combinational":
+            if timing.attributes.get("timing_type", "combinational") != kind:
                 continue
             edges = {}
             for edge in ("rise", "fall"):
@@ -68,6 +68,51 @@ def setups(cell):
                     values = groups[0].numbers("values")
                     found.append((pin.name, word, timing.attributes["related_pin"], values[1][1]))
     return found
+
+
+def checks(cell):
+    """[(data pin, its edge, clock, setup ns, hold ns)] of a register's setup and hold, at the middle
+    of each table, and {phase: ns} of its clock's least pulses."""
+    found, widths = [], {}
+    for pin in cell.all("pin"):
+        tables = {}
+        for timing in pin.all("timing"):
+            kind = timing.attributes.get("timing_type")
+            if kind in ("setup_rising", "hold_rising"):
+                for edge in ("rise", "fall"):
+                    tables[(kind, edge)] = (timing.attributes["related_pin"],
+                                            timing.first(f"{edge}_constraint").numbers("values")[1][1])
+            elif kind == "min_pulse_width":
+                widths = {phase: timing.first(f"{edge}_constraint").numbers("values")[0][1]
+                          for phase, edge in (("posedge", "rise"), ("negedge", "fall"))}
+        for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+            if ("setup_rising", edge) in tables or ("hold_rising", edge) in tables:
+                try:
+                    clock, setup = tables[("setup_rising", edge)]
+                    _, hold = tables[("hold_rising", edge)]
+                except KeyError:
+                    raise VerilogError(f"{cell.name} {pin.name}: a {edge} setup lacks its hold "
+                                       f"or the other way round") from None
+                found.append((pin.name, word, clock, setup, hold))
+    return found, widths
+
+
+def register(cell):
+    """(state, clock, data) of the cell's ff group, or None for a gate."""
+    groups = cell.all("ff")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise VerilogError(f"{cell.name} has more than one ff group")
+    ff = groups[0]
+    try:
+        clock, data = ff.attributes["clocked_on"], ff.attributes["next_state"]
+    except KeyError:
+        raise VerilogError(f"{cell.name}: its ff group lacks clocked_on or next_state") from None
+    state = ff.name.split(",")[0].strip().strip('"')
+    if not all(re.fullmatch(r"\w+", word) for word in (state, clock, data)):
+        raise VerilogError(f"{cell.name}: the writer takes an ff of plain pins, not {clock!r} and {data!r}")
+    return state, clock, data
 
 
 def model(cell_name, library, ports, outputs):
@@ -104,6 +149,10 @@ def model(cell_name, library, ports, outputs):
               "`endif", "",
               "    // x unless VPWR and VGND are good, as hd's pwrgood primitive gives",
               "    wire power_good = (VPWR === 1'b1 && VGND === 1'b0);"]
+    flop = register(cell)
+    if flop:
+        state, clock, data = flop
+        lines += ["", f"    reg {state};", f"    always @(posedge {clock}) {state} <= {data};", ""]
     for name in outputs:
         function = pins[name].attributes.get("function")
         if not function:
@@ -114,6 +163,18 @@ def model(cell_name, library, ports, outputs):
         lines.append(f"        ({related} => {output}) = ({rise:.4f}, {fall:.4f});")
     for data, word, clock, value in setups(cell):
         lines.append(f"        $setup({word} {data}, posedge {clock}, {value:.4f});")
+    if flop:
+        state, clock, data = flop
+        for (related, output), (rise, fall) in sorted(delays(cell, "rising_edge").items()):
+            lines.append(f"        (posedge {related} => ({output} +: {data})) = ({rise:.4f}, {fall:.4f});")
+        found, widths = checks(cell)
+        if not found or set(widths) != {"posedge", "negedge"}:
+            raise VerilogError(f"{cell_name}: a register needs setup, hold and min_pulse_width tables")
+        # $setuphold, since the limits of $setup and $hold may not be negative
+        for pin, word, related, setup, hold in found:
+            lines.append(f"        $setuphold(posedge {related}, {word} {pin}, {setup:.4f}, {hold:.4f});")
+        for word, width in widths.items():
+            lines.append(f"        $width({word} {clock}, {width:.4f});")
     lines += ["    endspecify", "", "endmodule", "`endcelldefine", "", "`default_nettype wire",
               f"`endif  // {guard}", ""]
     return "\n".join(lines)
