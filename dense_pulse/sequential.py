@@ -347,7 +347,7 @@ def judge_capture(time, volts, vdd, value, edge, reference):
         crossing = measure.last_crossing(time, volts, vdd / 2, bool(value), edge, "Q")
     except measure.MeasureError:
         return False
-    return crossing - edge <= (1 + PUSH_OUT) * reference
+    return bool(crossing - edge <= (1 + PUSH_OUT) * reference)
 
 
 def characterise_register(cell, corner, root):
