@@ -16,5 +16,6 @@ XMNC2_1 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPP y CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMPD p1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.69 l=0.15
 XMPC x CLK p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.69 l=0.15
+XMPK x y p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMND x D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

@@ -1,6 +1,6 @@
 # Sizer of the true single-phase clock register family
-from dense_pulse.sizing import (SKEW_RATIO, UNIT_NMOS, CellSpec, Device, series_width, skew_width,
-                                um, widen_path)
+from dense_pulse.sizing import (SKEW_RATIO, UNIT_NMOS, CellSpec, Device, keeper_width, series_width,
+                                skew_width, um, widen_path)
 
 
 def size_tspcdff(cell, unit_pmos, drive, log):
@@ -64,6 +64,14 @@ def size_tspcdff(cell, unit_pmos, drive, log):
     devices.append(Device("MPC", "pfet_01v8_hvt", "x", "CLK", "p1", "VPB", rise,
                           f"non-critical: x rising, balanced stack of 2 {um(unit_pmos * 2)} over "
                           f"skew ratio {ratio}"))
+    # keeper of x while CLK is high
+    log.append(f"{cell} MPK: choice, x floats high while CLK is high after a 0 is captured, and "
+               f"the falling y and n2 pull it down through the gate of MNX, to 62 % of VDD at tt in a "
+               f"schematic run of the retention bench; a pMOS from p1 to x gated by y holds it, and "
+               f"since it draws through MPD it lets go as D rises and leaves x to MND")
+    keeper = keeper_width(UNIT_NMOS, f"{cell} MPK", log)
+    devices.append(Device("MPK", "pfet_01v8_hvt", "x", "y", "p1", "VPB", keeper,
+                          f"keeper: 10 % of the fought MND {um(UNIT_NMOS)}, at least the minimum"))
     fall = skew_width(UNIT_NMOS, ratio, f"{cell} MND", log)
     devices.append(Device("MND", "nfet_01v8", "x", "D", "VGND", "VNB", fall,
                           f"non-critical: x falling, unit nMOS {um(UNIT_NMOS)} over skew ratio {ratio}"))
@@ -80,6 +88,6 @@ CELLS = (
              ports=("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"),
              outputs=("Q",),
              clocks=("CLK",), counterpart="sky130_fd_sc_hd__dfxtp_1", drive=1, sizer=size_tspcdff,
-             p_strips=(("MPP", "MPO", "MPO", "MPY", "MPY", "MPD", "MPC"),),
+             p_strips=(("MPP", "MPO", "MPO", "MPY", "MPY", "MPD", "MPC", "MPK"),),
              n_strips=(("MNO", "MNC2", "MNX", "MNX", "MNC2", "MNY", "MNC3", "MNC3", "MNY", "MND"),)),
 )
