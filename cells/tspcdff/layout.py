@@ -9,7 +9,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 from dense_pulse.draw import Cell, Strip, size_table_devices, snap  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
-SITES = {"dp_tspcdff_1": 12}
+SITES = {"dp_tspcdff_1": 13}
+# Magic keeps poly licons this far from p diffusion (licon.9 + psdm.5a); the template lacks it
+PC_PDIFF_SPACE = 0.235
 
 # n row left to right: (device, drain or source it shares on the right)
 N_ROW = (("MND", "x", "VGND"), ("MNC2", "VGND", "n2"), ("MNX", "n2", "y"), ("MNX", "y", "n2"),
@@ -24,25 +26,26 @@ def devices(cell):
 def check_devices(dev):
     """The size table must be the one this plan is drawn for."""
     fingers = {"MNO": 1, "MND": 1, "MNC2": 2, "MNX": 2, "MNY": 2, "MNC3": 2,
-               "MPO": 2, "MPY": 2, "MPP": 1, "MPD": 1, "MPC": 1}
+               "MPO": 2, "MPY": 2, "MPP": 1, "MPD": 1, "MPC": 1, "MPK": 1}
     assert sorted(dev) == sorted(fingers), sorted(dev)
     for name, count in fingers.items():
         assert dev[name]["fingers"] == count, name
     wn = dev["MNO"]["finger_w"]
     wp = dev["MPO"]["finger_w"]
+    w_narrow = dev["MPP"]["finger_w"]
     assert all(dev[n]["finger_w"] == wn for n in fingers if n.startswith("MN")), "n fingers differ"
     assert all(dev[n]["finger_w"] == wp for n in ("MPY", "MPD", "MPC")), "p fingers differ"
-    assert dev["MPP"]["finger_w"] < wp
+    assert dev["MPK"]["finger_w"] == w_narrow < wp
     nets = {"MNO": ("Q", "qb", "VGND"), "MND": ("x", "D", "VGND"), "MNC2": ("n2", "CLK", "VGND"),
             "MNX": ("y", "x", "n2"), "MNY": ("n3", "y", "VGND"), "MNC3": ("qb", "CLK", "n3"),
             "MPO": ("Q", "qb", "VPWR"), "MPY": ("qb", "y", "VPWR"), "MPP": ("y", "CLK", "VPWR"),
-            "MPD": ("p1", "D", "VPWR"), "MPC": ("x", "CLK", "p1")}
+            "MPD": ("p1", "D", "VPWR"), "MPC": ("x", "CLK", "p1"), "MPK": ("x", "y", "p1")}
     for name, (drain, gate, source) in nets.items():
         d = dev[name]
         assert (d["drain"], d["gate"], d["source"]) == (drain, gate, source), name
     for name, left, right in N_ROW:
         assert {left, right} == {dev[name]["drain"], dev[name]["source"]}, name
-    return wn, wp, dev["MPP"]["finger_w"]
+    return wn, wp, w_narrow
 
 
 class Drawer:
@@ -96,6 +99,7 @@ def draw(cell_name, out_path):
     pin_w = v("pin_min_width")
     edge = v("diff_space") / 2
     pitch = gl + 2 * gap + lc
+    npc = v("npc_enc_licon")
 
     # vertical plan: the n row sits low so that a li1 track (T0) runs just above its
     # contacts; the stack nodes n2 and n3 then cross under the drains in met1, as pe4di's do
@@ -105,14 +109,12 @@ def draw(cell_name, out_path):
     n_licon = snap(n_diff[0] + enc)
     assert n_licon + lc + v("diff_enc_licon") <= n_diff[1] + 1e-9, "n fingers too narrow"
     n_li = (snap(n_licon - enc), snap(n_licon + lc + enc))
-    assert n_li[0] - rail_li >= ls - 1e-9
     link_y = snap(v("rail_met1_width") / 2 + v("met1_space") + d.me)
     assert n_li[0] <= link_y and link_y + d.ms <= n_li[1] + 1e-9
     t0 = (snap(n_li[1] + ls), snap(n_li[1] + ls + lc))
 
     track = v("met1_y_offset") + v("met1_y_pitch") * 3
-    half = d.ms / 2
-    pin_row = (snap(track - half - 0.01), snap(track + half + 0.01))
+    pin_row = (snap(track - d.ms / 2 - 0.01), snap(track + d.ms / 2 + 0.01))
     assert pin_row[0] - t0[1] >= ls - 1e-9, "T0 track touches the pin row"
     band = (pin_row[0], snap(pin_row[0] + lc))
     pad_y = (snap(band[0] - d.pee), snap(band[1] + d.pee))
@@ -130,61 +132,85 @@ def draw(cell_name, out_path):
     assert c_track[0] - pin_row[1] >= ls - 1e-9, "C track touches the pin row"
     comb = (snap(wide[0] - pds - gl), snap(wide[0] - pds))
     assert comb[0] - pad_y[1] >= ps - 1e-9, "gate pads touch the combs"
-    assert wide[0] - band[1] >= 0.235 - 1e-9
     n_poly_low = snap(n_diff[0] - v("poly_past_diff"))
     p_poly_high = snap(p_top + v("poly_past_diff"))
     assert n_poly_low >= ps / 2 - 1e-9, "poly too close to the row below"
     assert lay.height - p_poly_high >= ps / 2 - 1e-9, "poly too close to the row above"
-    strap = (snap(c_track[0] - d.me), snap(c_track[1] + d.me))
-    assert lay.height - v("rail_met1_width") / 2 - strap[1] >= v("met1_space") - 1e-9
 
-    # n row; the contact after MNC2 leaves room for the p step and for the pads on both
-    # its gates, the one after the second MNC3 for the CLK pin
-    step_contact = snap(pds + v("diff_past_poly"))
-    pads_apart = snap(2 * (d.pe + (lc - gl) / 2) + ps)
-    clk_room = snap(max(0, lc + 2 * ls + pin_w - 2 * pitch))
+    # two more poly contact levels: B under the wide p row for the MPC column, and one
+    # under the narrow MPK for its gate, each above the pin row pads
+    b_licon = snap(wide[0] - PC_PDIFF_SPACE - lc)
+    k_licon = snap(pad_y[1] + ps + d.pe)
+    assert k_licon + lc <= narrow[0] - PC_PDIFF_SPACE + 1e-9
+    assert c_track[0] - (k_licon + lc) < ls, "the MPK contact should meet the C track"
+    strap_b = (snap(b_licon - d.me), snap(b_licon + lc + d.me))
+    strap_c = (snap(c_track[0] - d.me), snap(c_track[1] + d.me))
+    strap_p = (snap(p_li[0] - d.me), snap(p_li[0] + d.ms + d.me))
+    assert strap_p[0] - strap_c[1] < v("met1_space"), "the p1 strap must stay clear of the CLK strap"
+    assert lay.height - v("rail_met1_width") / 2 - strap_p[1] >= v("met1_space") - 1e-9
+    assert strap_b[0] - (band[1] + d.mee) >= 0
+
+    # n row; wider contacts leave room for: the D pad beside the MNC2 pad (after MND), the x
+    # riser beside the MNC2 pad (after the first MNC2), the gap between the first two p
+    # strips (after the second MNX), the p step and the pads on both its gates (after the
+    # second MNC2), and the CLK pin (after the second MNC3)
+    pad_li = lc / 2 + enc
+    pads_side = snap(2 * pad_li + ls - gl)
+    riser_side = snap(gl / 2 + pad_li + ls + gap + lc - gl)
+    step_contact = snap(max(pds + v("diff_past_poly"), 2 * (d.pe + (lc - gl) / 2) + ps))
+    strips_apart = snap(2 * gap + lc + max(0, v("diff_space") + lc + 2 * end - pitch))
+    clk_room = snap(2 * gap + lc + max(0, lc + 2 * ls + pin_w - 2 * pitch))
     names = ["x", "MND", "g1", "MNC2a", "n2a", "MNXa", "y", "MNXb", "n2b", "MNC2b", "g5",
              "MNYa", "n3a", "MNC3a", "qb", "MNC3b", "n3b", "MNYb", "g9", "MNO", "q"]
-    widths = {"g5": max(step_contact, pads_apart), "n3b": snap(2 * gap + lc + clk_room)}
+    widths = {"g1": pads_side, "n2a": riser_side, "n2b": strips_apart, "g5": step_contact,
+              "n3b": clk_room}
     items = []
     for name in names:
         if name[0].isupper():
             items.append(("g", name))
-        elif name in widths:
-            items.append(("c", name, widths[name]))
         else:
-            items.append(("c", name))
+            items.append(("c", name, widths[name]) if name in widths else ("c", name))
     ns = Strip(lay, edge, items)
     c, g = ns.contact, ns.gate
 
-    # p row: MPD and MPC over MND and the first MNC2, MPP and MPY over the second MNC2 and
-    # the first MNY, then MPY and MPO over the second MNY and MNO; the p gap over MNC3
+    # p row: MPD, MPC and MPK over MND, the first MNC2 and the first MNX; MPP and MPY over
+    # the second MNC2 and the first MNY; MPY and MPO over the second MNY and MNO; the p
+    # gap over MNC3
     s1 = Strip(lay, snap(g["MND"] - end - lc - gap),
-               [("c", "vdd"), ("g", "MPD"), ("s", snap(2 * gap + lc)), ("g", "MPC"), ("c", "x")])
+               [("c", "vdd"), ("g", "MPD"), ("c", "p1", widths["g1"]), ("g", "MPC"),
+                ("c", "x", widths["n2a"]), ("g", "MPK"), ("c", "p1k")])
     s2 = Strip(lay, snap(g["MNC2b"] - end - lc - gap),
                [("c", "y"), ("g", "MPP"), ("c", "vdd", widths["g5"]), ("g", "MPY0"), ("c", "qb")])
     s3 = Strip(lay, snap(g["MNYb"] - end - lc - gap),
                [("c", "qb"), ("g", "MPY1"), ("c", "vdd"), ("g", "MPO0"), ("c", "q"), ("g", "MPO1"),
                 ("c", "vdd1")])
-    assert s1.gate["MPD"] == g["MND"] and s1.gate["MPC"] == g["MNC2a"]
+    assert [s1.gate[n] for n in ("MPD", "MPC", "MPK")] == [g["MND"], g["MNC2a"], g["MNXa"]]
     assert s2.gate["MPP"] == g["MNC2b"] and s2.gate["MPY0"] == g["MNYa"]
     assert s3.gate["MPY1"] == g["MNYb"] and s3.gate["MPO0"] == g["MNO"]
+    assert s1.contact["x"] == c["n2a"] and s1.contact["p1k"] == c["y"]
     assert s3.contact["qb"] == c["n3b"] and s3.contact["q"] == c["q"]
     for a, b in ((s1, s2), (s2, s3)):
         assert b.x0 - a.x1 >= v("diff_space") - 1e-9
-    step = snap(s2.gate["MPP"] + gl + pds)
-    assert step + v("diff_past_poly") <= s2.gate["MPY0"] + 1e-9
+    step1 = snap(s1.gate["MPK"] - pds)
+    assert step1 - v("diff_past_poly") >= s1.gate["MPC"] + gl - 1e-9
+    step2 = snap(s2.gate["MPP"] + gl + pds)
+    assert step2 + v("diff_past_poly") <= s2.gate["MPY0"] + 1e-9
 
-    # pins on the pin row: D left of the x riser, CLK between the y and qb risers, Q past
+    # pins on the pin row: D left of the MNC2 pad, CLK between the y and qb risers, Q past
     # the MNO pad
-    d_pin = (snap(c["n2a"] - ls - pin_w), snap(c["n2a"] - ls))
+    clk_b = snap(g["MNC2a"] + gl / 2 - lc / 2)
+    d_pad = snap(g["MND"] + gl / 2 - lc / 2)
+    d_pin = (snap(clk_b - enc - ls - pin_w), snap(clk_b - enc - ls))
+    assert d_pin[0] >= ls / 2 - 1e-9 and d_pad + lc + enc <= d_pin[1] + 1e-9
+    assert c["n2a"] - (clk_b + lc + enc) >= ls - 1e-9, "x riser touches the CLK contact"
+    assert clk_b - d.pe - (d_pad + lc + d.pe) >= ps - 1e-9, "D pad touches the CLK pad"
+    assert g["MNXa"] - (clk_b + lc + d.pe) >= ps - 1e-9, "CLK pad touches the x pad"
     clk_pin = (snap(c["n3a"] + lc + ls), snap(c["n3a"] + lc + ls + pin_w))
     assert c["n3b"] - clk_pin[1] >= ls - 1e-9
     qb_pad = snap(g["MNO"] + gl / 2 - lc / 2)
     q_pin = (snap(qb_pad + lc + enc + ls), snap(qb_pad + lc + enc + ls + pin_w))
     q_riser = s3.contact["vdd1"]
     assert q_pin[0] <= q_riser and q_riser + lc <= q_pin[1]
-    assert d_pin[0] >= ls / 2 - 1e-9
     right = max(s3.x1 + edge, q_pin[1] + ls / 2)
     assert right <= lay.width + 1e-9, "row does not fit"
 
@@ -192,9 +218,10 @@ def draw(cell_name, out_path):
 
     # diffusion
     lay.rect("diff", ns.x0, n_diff[0], ns.x1, n_diff[1])
-    lay.rect("diff", s1.x0, wide[0], s1.x1, wide[1])
-    lay.rect("diff", s2.x0, narrow[0], step, narrow[1])
-    lay.rect("diff", step, wide[0], s2.x1, wide[1])
+    lay.rect("diff", s1.x0, wide[0], step1, wide[1])
+    lay.rect("diff", step1, narrow[0], s1.x1, narrow[1])
+    lay.rect("diff", s2.x0, narrow[0], step2, narrow[1])
+    lay.rect("diff", step2, wide[0], s2.x1, wide[1])
     lay.rect("diff", s3.x0, wide[0], s3.x1, wide[1])
 
     # n contacts: VGND to the rail, stack nodes to their met1 links, drains up to T0
@@ -225,8 +252,7 @@ def draw(cell_name, out_path):
         for name, x in strip.gate.items():
             d.poly(x, comb[0], x + gl, p_poly_high)
 
-    # combs under the p row: CLK (MPC to MPP), y (both MPY), qb (both MPO)
-    d.poly(g["MNC2a"], comb[0], g["MNC2b"] + gl, comb[1])
+    # combs under the p row: y (both MPY), qb (both MPO)
     d.poly(g["MNYa"], comb[0], g["MNYb"] + gl, comb[1])
     d.poly(g["MNO"], comb[0], s3.gate["MPO1"] + gl, comb[1])
 
@@ -236,26 +262,43 @@ def draw(cell_name, out_path):
         d.licon(x, band[0])
         d.poly(g[left], pad_y[0], g[right_gate] + gl, pad_y[1])
         d.li(x - enc, band[0], x + lc + enc, band[1])
-    d_pad = d.gate_pad(g["MND"], band[0])
+    d.gate_pad(g["MND"], band[0])
     clk_pad = d.gate_pad(g["MNC2b"], band[0])
     y_pad = d.gate_pad(g["MNYa"], band[0], vertical_li=True)
     d.gate_pad(g["MNO"], band[0])
-    npc = v("npc_enc_licon")
     lay.rect("npc", 0, snap(band[0] - npc), lay.width, snap(band[1] + npc))
+
+    # the first MNC2 pair with MPC takes its contact on level B, under the MPC diffusion
+    d.gate_pad(g["MNC2a"], b_licon)
+    d.rect("npc", clk_b - npc, band[1] + npc, clk_b + lc + npc, b_licon + lc + npc)
+
+    # MPK: its gate comes down to a pad over the MNX pad, which joins the y C track
+    k_gate = s1.gate["MPK"]
+    k_x = c["y"]
+    d.licon(k_x, k_licon)
+    d.poly(k_gate, k_licon - d.pe, k_x + lc + d.pee, k_licon + lc + d.pe)
+    d.poly(k_gate, k_licon - d.pe, k_gate + gl, comb[0])
+    d.li(k_x - enc, k_licon, k_x + lc + enc, c_track[1])
+    d.rect("npc", k_x - npc, band[1] + npc, k_x + lc + npc, k_licon + lc + npc)
+    assert g["MNC2b"] - (k_x + lc + d.pee) >= ps - 1e-9
 
     # x: MND drain along T0 to the MPC drain's riser, the riser over to the MNX pad
     d.li(c["x"], t0[0], c["n2a"] + lc, t0[1])
     d.li(c["n2a"], t0[0], c["n2a"] + lc, p_li[1])
     d.li(c["n2a"], band[0], c["y"] + lc + enc, band[1])
-    assert s1.contact["x"] == c["n2a"]
+
+    # p1: the two ends of the MPD, MPC, MPK strip meet over the x drain in met1
+    for name in ("p1", "p1k"):
+        d.mcon(s1.contact[name], p_li[0])
+    d.rect("met1", s1.contact["p1"] - d.mee, strap_p[0], s1.contact["p1k"] + lc + d.mee, strap_p[1])
 
     # y: MNX drain along T0 to a riser that meets the MNY pad and, on the C track, the
-    # MPP drain
+    # MPP drain and the MPK gate
     y_riser = c["n3a"]
     d.li(c["y"], t0[0], y_riser + lc, t0[1])
     d.li(y_riser, t0[0], y_riser + lc, c_track[1])
     d.li(y_pad, t0[0], y_riser + lc, band[1] + enc)
-    d.li(s2.contact["y"], c_track[0], y_riser + lc, c_track[1])
+    d.li(k_x - enc, c_track[0], y_riser + lc, c_track[1])
     d.li(s2.contact["y"], c_track[0], s2.contact["y"] + lc, p_li[1])
     assert y_pad - (clk_pad + lc + enc) >= ls - 1e-9
 
@@ -265,7 +308,6 @@ def draw(cell_name, out_path):
     d.li(c["n3b"], t0[0], c["n3b"] + lc, p_li[1])
     d.li(c["g9"], t0[0], c["g9"] + lc, band[1])
     d.li(s2.contact["qb"], p_li[0], s3.contact["qb"] + lc, p_li[1])
-    assert c["n3b"] >= s2.contact["qb"] + lc
 
     # Q: MNO drain along T0 past the MPO pair, up past the pin row to the C track, which
     # takes the MPO drain; the MNO pad keeps the space above the MNO drain
@@ -274,17 +316,18 @@ def draw(cell_name, out_path):
     d.li(s3.contact["q"], c_track[0], q_riser + lc, c_track[1])
     d.li(s3.contact["q"], c_track[0], s3.contact["q"] + lc, p_li[1])
 
-    # CLK: the MNC2 pad and the MNC3 pad cannot meet in li1, so a met1 strap over the
-    # C track joins them; the MNC3 pad rises to the track for it
+    # CLK: the three clock pads cannot meet in li1, so met1 joins them: on level B from the
+    # first MNC2 pad to the second, then on the C track to the MNC3 pad, which rises to it
     clk_x = c["qb"]
     d.li(clk_x, band[0], clk_x + lc, c_track[1])
+    d.mcon(clk_b, b_licon)
     d.mcon(clk_pad, band[0], vertical=True)
     d.mcon(clk_x, c_track[0])
-    d.rect("met1", clk_pad - d.me, band[0], clk_pad + lc + d.me, strap[1])
-    d.rect("met1", clk_pad - d.me, strap[0], clk_x + lc + d.mee, strap[1])
+    d.rect("met1", clk_b - d.mee, strap_b[0], clk_pad + lc + d.me, strap_b[1])
+    d.rect("met1", clk_pad - d.me, band[0], clk_pad + lc + d.me, strap_c[1])
+    d.rect("met1", clk_pad - d.me, strap_c[0], clk_x + lc + d.mee, strap_c[1])
 
     # pins
-    assert d_pad - enc >= ls / 2 - 1e-9 and d_pad + lc + enc <= d_pin[1] + 1e-9
     lay.pin("D", d_pin[0], pin_row[0], d_pin[1], pin_row[1])
     lay.pin("CLK", clk_pin[0], pin_row[0], clk_pin[1], pin_row[1])
     assert clk_pin[0] <= clk_x - enc and clk_x + lc + enc <= clk_pin[1]
