@@ -188,4 +188,4 @@ The p row is folded as [y] MPP [VPWR] MPO [Q] MPO [VPWR] MPY [qb] MPY [VPWR] MPD
 |---|---|---|
 | estimated from the n row | 11 | 4.86 |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 7.36 |
-| drawn layout | not drawn yet | |
+| drawn layout (LEF) | 13 | 5.98 |
