@@ -106,7 +106,7 @@ MACRO dp_tspcdff_1
         RECT 2.320 1.965 2.490 2.465 ;
         RECT 5.110 1.965 5.280 2.465 ;
         RECT 0.195 2.135 0.365 2.635 ;
-        RECT 0.695 2.135 0.865 2.465 ;
+        RECT 0.695 2.135 0.890 2.465 ;
         RECT 1.760 2.135 1.930 2.465 ;
         RECT 2.800 2.135 2.970 2.635 ;
         RECT 3.230 2.135 4.420 2.465 ;
@@ -120,7 +120,7 @@ MACRO dp_tspcdff_1
         RECT 0.850 1.360 2.735 1.590 ;
         RECT 2.505 1.590 2.735 1.765 ;
         RECT 2.505 1.765 3.890 1.995 ;
-        RECT 0.635 2.105 1.990 2.335 ;
+        RECT 0.660 2.105 1.990 2.335 ;
   END
 END dp_tspcdff_1
 END LIBRARY

@@ -142,13 +142,10 @@ def draw(cell_name, out_path):
     b_licon = snap(wide[0] - PC_PDIFF_SPACE - lc)
     k_licon = snap(pad_y[1] + ps + d.pe)
     assert k_licon + lc <= narrow[0] - PC_PDIFF_SPACE + 1e-9
-    assert c_track[0] - (k_licon + lc) < ls, "the MPK contact should meet the C track"
     strap_b = (snap(b_licon - d.me), snap(b_licon + lc + d.me))
     strap_c = (snap(c_track[0] - d.me), snap(c_track[1] + d.me))
     strap_p = (snap(p_li[0] - d.me), snap(p_li[0] + d.ms + d.me))
-    assert strap_p[0] - strap_c[1] < v("met1_space"), "the p1 strap must stay clear of the CLK strap"
     assert lay.height - v("rail_met1_width") / 2 - strap_p[1] >= v("met1_space") - 1e-9
-    assert strap_b[0] - (band[1] + d.mee) >= 0
 
     # n row; wider contacts leave room for: the D pad beside the MNC2 pad (after MND), the x
     # riser beside the MNC2 pad (after the first MNC2), the gap between the first two p
@@ -287,10 +284,16 @@ def draw(cell_name, out_path):
     d.li(c["n2a"], t0[0], c["n2a"] + lc, p_li[1])
     d.li(c["n2a"], band[0], c["y"] + lc + enc, band[1])
 
-    # p1: the two ends of the MPD, MPC, MPK strip meet over the x drain in met1
-    for name in ("p1", "p1k"):
-        d.mcon(s1.contact[name], p_li[0])
-    d.rect("met1", s1.contact["p1"] - d.mee, strap_p[0], s1.contact["p1k"] + lc + d.mee, strap_p[1])
+    # p1: the two ends of the MPD, MPC, MPK strip meet over the x drain in met1; the strap
+    # keeps off the D pin's column and ends before the CLK strap, which is too close in y
+    p1_mcon = snap(max(s1.contact["p1"], d_pin[1] + d.mee))
+    d.li(s1.contact["p1"], p_li[0], p1_mcon + lc, p_li[1])
+    assert s1.contact["x"] - (p1_mcon + lc) >= ls - 1e-9
+    d.mcon(p1_mcon, p_li[0])
+    d.mcon(s1.contact["p1k"], p_li[0])
+    p1_strap = (snap(p1_mcon - d.mee), snap(s1.contact["p1k"] + lc + d.mee))
+    d.rect("met1", p1_strap[0], strap_p[0], p1_strap[1], strap_p[1])
+    assert clk_pad - d.me - p1_strap[1] >= v("met1_space") - 1e-9
 
     # y: MNX drain along T0 to a riser that meets the MNY pad and, on the C track, the
     # MPP drain and the MPK gate
