@@ -13,7 +13,7 @@ SITES = {"dp_tspcdff_1": 13}
 # Magic keeps poly licons this far from p diffusion (licon.9 + psdm.5a); the template lacks it
 PC_PDIFF_SPACE = 0.235
 
-# n row left to right: (device, drain or source it shares on the right)
+# n row left to right: each device with the nodes on its left and right
 N_ROW = (("MND", "x", "VGND"), ("MNC2", "VGND", "n2"), ("MNX", "n2", "y"), ("MNX", "y", "n2"),
          ("MNC2", "n2", "VGND"), ("MNY", "VGND", "n3"), ("MNC3", "n3", "qb"), ("MNC3", "qb", "n3"),
          ("MNY", "n3", "VGND"), ("MNO", "VGND", "Q"))
@@ -234,7 +234,7 @@ def draw(cell_name, out_path):
     for a, b in (("n2a", "n2b"), ("n3a", "n3b")):
         d.rect("met1", c[a] - d.mee, link_y - d.me, c[b] + lc + d.mee, link_y + d.ms + d.me)
 
-    # p contacts: VPWR to the rail, the rest stay on their own li1 for now
+    # p contacts: VPWR to the rail, the others on their own li1
     for strip in (s1, s2, s3):
         for name, x in strip.contact.items():
             d.licon(x, p_licon)
@@ -313,7 +313,7 @@ def draw(cell_name, out_path):
     d.li(s2.contact["qb"], p_li[0], s3.contact["qb"] + lc, p_li[1])
 
     # Q: MNO drain along T0 past the MPO pair, up past the pin row to the C track, which
-    # takes the MPO drain; the MNO pad keeps the space above the MNO drain
+    # takes the MPO drain; the pin row above the MNO drain is the MNO pad's
     d.li(c["q"], t0[0], q_riser + lc, t0[1])
     d.li(q_riser, t0[0], q_riser + lc, c_track[1])
     d.li(s3.contact["q"], c_track[0], q_riser + lc, c_track[1])
