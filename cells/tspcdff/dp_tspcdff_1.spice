@@ -9,10 +9,12 @@ XMNY_0 n3 y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNY_1 n3 y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPY_0 qb y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.69 l=0.15
 XMPY_1 qb y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.69 l=0.15
-XMNX_0 y x n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX_1 y x n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNC2_0 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNC2_1 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNX_0 y x n2 VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+XMNX_1 y x n2 VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+XMNX_2 y x n2 VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+XMNC2_0 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+XMNC2_1 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+XMNC2_2 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
 XMPP y CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMPD p1 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.69 l=0.15
 XMPC x CLK p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.69 l=0.15

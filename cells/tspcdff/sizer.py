@@ -40,12 +40,19 @@ def size_tspcdff(cell, unit_pmos, drive, log):
     # second stage: y precharged by CLK low, discharged through x over the clocked foot
     log.append(f"{cell} MNX, MNC2: choice, x gates the device next to y, so a low x keeps y "
                f"from sharing charge with n2 when CLK rises")
-    devices.append(Device("MNX", "nfet_01v8", "y", "x", "n2", "VNB", stack[0],
-                          f"critical path: CLK rising to y falling, series pair at equivalent "
-                          f"width {um(series_width(stack))}"))
-    devices.append(Device("MNC2", "nfet_01v8", "n2", "CLK", "VGND", "VNB", stack[1],
-                          f"critical path: CLK rising to y falling, series pair at equivalent "
-                          f"width {um(series_width(stack))}"))
+    # y must fall before the third stage, which conducts from the same clock edge while y is
+    # still precharged, draws qb down when a 0 is captured again
+    log.append(f"{cell} MNX, MNC2: choice, the second stage is taken at twice the critical pair, "
+               f"because y races the clocked stack of qb whenever a 0 is kept; in schematic runs "
+               f"at tt with Q on 0.5 fF, Q glitched by 27 % of VDD at a 50 ps CLK slew and by the "
+               f"whole swing at 1.5 ns with the pair at 0.84 um, and by 5 % and 2 % at 1.68 um")
+    race = [2 * width for width in stack]
+    devices.append(Device("MNX", "nfet_01v8", "y", "x", "n2", "VNB", race[0],
+                          f"critical path and race: CLK rising to y falling, twice the series "
+                          f"pair at equivalent width {um(series_width(stack))}"))
+    devices.append(Device("MNC2", "nfet_01v8", "n2", "CLK", "VGND", "VNB", race[1],
+                          f"critical path and race: CLK rising to y falling, twice the series "
+                          f"pair at equivalent width {um(series_width(stack))}"))
     log.append(f"{cell} MPP: choice, the precharge device of y is open in the rules and is taken "
                f"as one non-critical device at the unit pMOS over the skew ratio (the denser choice)")
     precharge = skew_width(unit_pmos, ratio, f"{cell} MPP", log)
@@ -89,5 +96,6 @@ CELLS = (
              outputs=("Q",),
              clocks=("CLK",), counterpart="sky130_fd_sc_hd__dfxtp_1", drive=1, sizer=size_tspcdff,
              p_strips=(("MPP", "MPO", "MPO", "MPY", "MPY", "MPD", "MPC", "MPK"),),
-             n_strips=(("MNO", "MNC2", "MNX", "MNX", "MNC2", "MNY", "MNC3", "MNC3", "MNY", "MND"),)),
+             n_strips=(("MNO", "MNC2", "MNX", "MNX", "MNC2", "MNY", "MNC3", "MNC3", "MNY", "MND"),
+                       ("MNC2", "MNX"))),
 )

@@ -174,18 +174,18 @@ Positive-edge true single-phase clock register with a static output inverter. Q 
 | MNC3 | nfet_01v8 | qb | CLK | n3 | 0.84 | 2 x 0.42 | critical path: CLK rising to qb falling, series pair at equivalent width 0.42 |
 | MNY | nfet_01v8 | n3 | y | VGND | 0.84 | 2 x 0.42 | critical path: CLK rising to qb falling, series pair at equivalent width 0.42 |
 | MPY | pfet_01v8_hvt | qb | y | VPWR | 1.38 | 2 x 0.69 | critical path: y falling to qb rising, the unit pMOS 1.38 times drive 1 |
-| MNX | nfet_01v8 | y | x | n2 | 0.84 | 2 x 0.42 | critical path: CLK rising to y falling, series pair at equivalent width 0.42 |
-| MNC2 | nfet_01v8 | n2 | CLK | VGND | 0.84 | 2 x 0.42 | critical path: CLK rising to y falling, series pair at equivalent width 0.42 |
+| MNX | nfet_01v8 | y | x | n2 | 1.68 | 3 x 0.56 | critical path and race: CLK rising to y falling, twice the series pair at equivalent width 0.42 |
+| MNC2 | nfet_01v8 | n2 | CLK | VGND | 1.68 | 3 x 0.56 | critical path and race: CLK rising to y falling, twice the series pair at equivalent width 0.42 |
 | MPP | pfet_01v8_hvt | y | CLK | VPWR | 0.42 | 1 x 0.42 | precharge as one non-critical device: unit pMOS 1.38 over skew ratio 4 |
 | MPD | pfet_01v8_hvt | p1 | D | VPWR | 0.69 | 1 x 0.69 | non-critical: x rising, balanced stack of 2 2.76 over skew ratio 4 |
 | MPC | pfet_01v8_hvt | x | CLK | p1 | 0.69 | 1 x 0.69 | non-critical: x rising, balanced stack of 2 2.76 over skew ratio 4 |
 | MPK | pfet_01v8_hvt | x | y | p1 | 0.42 | 1 x 0.42 | keeper: 10 % of the fought MND 0.42, at least the minimum |
 | MND | nfet_01v8 | x | D | VGND | 0.42 | 1 x 0.42 | non-critical: x falling, unit nMOS 0.42 over skew ratio 4 |
 
-The p row is folded as [y] MPP [VPWR] MPO [Q] MPO [VPWR] MPY [qb] MPY [VPWR] MPD [p1] MPC [x] MPK [p1], the n row as [Q] MNO [VGND] MNC2 [n2] MNX [y] MNX [n2] MNC2 [VGND] MNY [n3] MNC3 [qb] MNC3 [n3] MNY [VGND] MND [x]. The n row is the busier one.
+The p row is folded as [y] MPP [VPWR] MPO [Q] MPO [VPWR] MPY [qb] MPY [VPWR] MPD [p1] MPC [x] MPK [p1], the n row as [Q] MNO [VGND] MNC2 [n2] MNX [y] MNX [n2] MNC2 [VGND] MNY [n3] MNC3 [qb] MNC3 [n3] MNY [VGND] MND [x] | [VGND] MNC2 [n2] MNX [y]. The n row is the busier one.
 
 | width | sites | um |
 |---|---|---|
-| estimated from the n row | 11 | 4.86 |
+| estimated from the n row | 14 | 6.28 |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 7.36 |
 | drawn layout | not drawn yet | |
