@@ -9,14 +9,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 from dense_pulse.draw import Cell, Strip, size_table_devices, snap  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
-SITES = {"dp_tspcdff_1": 13}
+SITES = {"dp_tspcdff_1": 15}
 # Magic keeps poly licons this far from p diffusion (licon.9 + psdm.5a); the template lacks it
 PC_PDIFF_SPACE = 0.235
 
-# n row left to right: each device with the nodes on its left and right
-N_ROW = (("MND", "x", "VGND"), ("MNC2", "VGND", "n2"), ("MNX", "n2", "y"), ("MNX", "y", "n2"),
-         ("MNC2", "n2", "VGND"), ("MNY", "VGND", "n3"), ("MNC3", "n3", "qb"), ("MNC3", "qb", "n3"),
-         ("MNY", "n3", "VGND"), ("MNO", "VGND", "Q"))
+# n rows left to right: each device with the nodes on its left and right
+N_ROW = (("MND", "x", "VGND"), ("MNC2", "VGND", "n2"), ("MNC2", "n2", "VGND"), ("MNC2", "VGND", "n2"),
+         ("MNX", "n2", "y"), ("MNX", "y", "n2"), ("MNX", "n2", "y"),
+         ("MNY", "VGND", "n3"), ("MNC3", "n3", "qb"), ("MNC3", "qb", "n3"), ("MNY", "n3", "VGND"),
+         ("MNO", "VGND", "Q"))
 
 
 def devices(cell):
@@ -25,15 +26,17 @@ def devices(cell):
 
 def check_devices(dev):
     """The size table must be the one this plan is drawn for."""
-    fingers = {"MNO": 1, "MND": 1, "MNC2": 2, "MNX": 2, "MNY": 2, "MNC3": 2,
+    fingers = {"MNO": 1, "MND": 1, "MNC2": 3, "MNX": 3, "MNY": 2, "MNC3": 2,
                "MPO": 2, "MPY": 2, "MPP": 1, "MPD": 1, "MPC": 1, "MPK": 1}
     assert sorted(dev) == sorted(fingers), sorted(dev)
     for name, count in fingers.items():
         assert dev[name]["fingers"] == count, name
     wn = dev["MNO"]["finger_w"]
+    wn2 = dev["MNX"]["finger_w"]
     wp = dev["MPO"]["finger_w"]
     w_narrow = dev["MPP"]["finger_w"]
-    assert all(dev[n]["finger_w"] == wn for n in fingers if n.startswith("MN")), "n fingers differ"
+    assert all(dev[n]["finger_w"] == wn for n in ("MND", "MNY", "MNC3")), "n fingers differ"
+    assert dev["MNC2"]["finger_w"] == wn2 > wn, "second stage fingers differ"
     assert all(dev[n]["finger_w"] == wp for n in ("MPY", "MPD", "MPC")), "p fingers differ"
     assert dev["MPK"]["finger_w"] == w_narrow < wp
     nets = {"MNO": ("Q", "qb", "VGND"), "MND": ("x", "D", "VGND"), "MNC2": ("n2", "CLK", "VGND"),
@@ -45,7 +48,7 @@ def check_devices(dev):
         assert (d["drain"], d["gate"], d["source"]) == (drain, gate, source), name
     for name, left, right in N_ROW:
         assert {left, right} == {dev[name]["drain"], dev[name]["source"]}, name
-    return wn, wp, w_narrow
+    return wn, wn2, wp, w_narrow
 
 
 class Drawer:
@@ -90,26 +93,27 @@ class Drawer:
 
 def draw(cell_name, out_path):
     lay = Cell(cell_name, SITES[cell_name])
-    wn, wp, w_narrow = check_devices(devices(cell_name))
+    wn, wn2, wp, w_narrow = check_devices(devices(cell_name))
     d = Drawer(lay)
     v = lay.v
     lc, gl, enc, ls = d.lc, d.gl, d.enc, v("li_space")
     gap, end = v("licon_gate_space"), v("diff_enc_licon_end")
     ps, pds = v("poly_space"), v("poly_diff_space")
+    m1s = v("met1_space")
     pin_w = v("pin_min_width")
     edge = v("diff_space") / 2
-    pitch = gl + 2 * gap + lc
     npc = v("npc_enc_licon")
 
-    # vertical plan: the n row sits low so that a li1 track (T0) runs just above its
+    # vertical plan: the n rows sit low so that a li1 track (T0) runs just above their
     # contacts; the stack nodes n2 and n3 then cross under the drains in met1, as pe4di's do
     rail_li = v("rail_li1_width") / 2
     rail_li_low = lay.height - rail_li
     n_diff = (snap(rail_li + ls), snap(rail_li + ls + wn))
+    n_wide = (n_diff[0], snap(n_diff[0] + wn2))
     n_licon = snap(n_diff[0] + enc)
     assert n_licon + lc + v("diff_enc_licon") <= n_diff[1] + 1e-9, "n fingers too narrow"
     n_li = (snap(n_licon - enc), snap(n_licon + lc + enc))
-    link_y = snap(v("rail_met1_width") / 2 + v("met1_space") + d.me)
+    link_y = snap(v("rail_met1_width") / 2 + m1s + d.me)
     assert n_li[0] <= link_y and link_y + d.ms <= n_li[1] + 1e-9
     t0 = (snap(n_li[1] + ls), snap(n_li[1] + ls + lc))
 
@@ -118,8 +122,9 @@ def draw(cell_name, out_path):
     assert pin_row[0] - t0[1] >= ls - 1e-9, "T0 track touches the pin row"
     band = (pin_row[0], snap(pin_row[0] + lc))
     pad_y = (snap(band[0] - d.pee), snap(band[1] + d.pee))
-    assert band[0] - n_diff[1] >= v("poly_licon_diff_space") - 1e-9
-    assert pad_y[0] - n_diff[1] >= pds - 1e-9
+    assert band[0] - n_wide[1] >= v("poly_licon_diff_space") - 1e-9
+    assert pad_y[0] - n_wide[1] >= pds - 1e-9
+    assert v("nsdm_y_high") - n_wide[1] >= v("implant_enc_diff") - 1e-9
 
     p_top = v("pdiff_y_high")
     wide = (snap(p_top - wp), p_top)
@@ -137,54 +142,51 @@ def draw(cell_name, out_path):
     assert n_poly_low >= ps / 2 - 1e-9, "poly too close to the row below"
     assert lay.height - p_poly_high >= ps / 2 - 1e-9, "poly too close to the row above"
 
-    # two more poly contact levels: B under the wide p row for the MPC column, and one
-    # under the narrow MPK for its gate, each above the pin row pads
+    # two more poly contact levels above the pin row pads: B, as close under the wide p row
+    # as Magic allows, for MPP; and one under the narrow MPK for its gate
     b_licon = snap(wide[0] - PC_PDIFF_SPACE - lc)
+    assert b_licon - band[1] < ls, "level B is meant to be reached from the pin row"
     k_licon = snap(pad_y[1] + ps + d.pe)
     assert k_licon + lc <= narrow[0] - PC_PDIFF_SPACE + 1e-9
     strap_b = (snap(b_licon - d.me), snap(b_licon + lc + d.me))
     strap_c = (snap(c_track[0] - d.me), snap(c_track[1] + d.me))
     strap_p = (snap(p_li[0] - d.me), snap(p_li[0] + d.ms + d.me))
-    assert lay.height - v("rail_met1_width") / 2 - strap_p[1] >= v("met1_space") - 1e-9
+    assert lay.height - v("rail_met1_width") / 2 - strap_p[1] >= m1s - 1e-9
+    assert strap_c[0] - strap_b[1] >= m1s - 1e-9
 
-    # n row; wider contacts leave room for: the D pad beside the MNC2 pad (after MND), the x
-    # riser beside the MNC2 pad (after the first MNC2), the gap between the first two p
-    # strips (after the second MNX), the p step and the pads on both its gates (after the
-    # second MNC2), and the CLK pin (after the second MNC3)
-    pad_li = lc / 2 + enc
-    pads_side = snap(2 * pad_li + ls - gl)
-    riser_side = snap(gl / 2 + pad_li + ls + gap + lc - gl)
-    step_contact = snap(max(pds + v("diff_past_poly"), 2 * (d.pe + (lc - gl) / 2) + ps))
-    strips_apart = snap(2 * gap + lc + max(0, v("diff_space") + lc + 2 * end - pitch))
-    clk_room = snap(2 * gap + lc + max(0, lc + 2 * ls + pin_w - 2 * pitch))
-    names = ["x", "MND", "g1", "MNC2a", "n2a", "MNXa", "y", "MNXb", "n2b", "MNC2b", "g5",
-             "MNYa", "n3a", "MNC3a", "qb", "MNC3b", "n3b", "MNYb", "g9", "MNO", "q"]
-    widths = {"g1": pads_side, "n2a": riser_side, "n2b": strips_apart, "g5": step_contact,
-              "n3b": clk_room}
-    items = []
-    for name in names:
-        if name[0].isupper():
-            items.append(("g", name))
-        else:
-            items.append(("c", name, widths[name]) if name in widths else ("c", name))
-    ns = Strip(lay, edge, items)
-    c, g = ns.contact, ns.gate
+    # n rows: the first stage and the second, whose three MNC2 and three MNX fingers sit
+    # side by side, then after a break the third stage and MNO; the contacts either side of
+    # the first MNC2 are wide enough for the steps of the n and the p diffusion
+    step_contact = snap(pds + v("diff_past_poly"))
+    first = [("c", "x"), ("g", "MND"), ("c", "g1", step_contact), ("g", "MNC2a"),
+             ("c", "n2a", step_contact), ("g", "MNC2b"), ("c", "g3"), ("g", "MNC2c"), ("c", "n2b"),
+             ("g", "MNXa"), ("c", "y"), ("g", "MNXb"), ("c", "n2c"), ("g", "MNXc"), ("c", "y2")]
+    ns1 = Strip(lay, edge, first)
+    ns2 = Strip(lay, snap(ns1.x1 + v("diff_space")),
+                [("c", "g0b"), ("g", "MNYa"), ("c", "n3a"), ("g", "MNC3a"), ("c", "qb"),
+                 ("g", "MNC3b"), ("c", "n3b"), ("g", "MNYb"), ("c", "g4b"), ("g", "MNO"), ("c", "q")])
+    c = dict(ns1.contact, **ns2.contact)
+    g = dict(ns1.gate, **ns2.gate)
+    n_step = snap(g["MNC2a"] - v("diff_past_poly"))
+    assert n_step >= g["MND"] + gl + pds - 1e-9
 
-    # p row: MPD, MPC and MPK over MND, the first MNC2 and the first MNX; MPP and MPY over
-    # the second MNC2 and the first MNY; MPY and MPO over the second MNY and MNO; the p
-    # gap over MNC3
+    # p row: MPD, MPC and MPK over MND and the first two MNC2; MPP over the break, its y
+    # drain over the last MNX drain, then MPY over the first MNY; MPY and MPO over the
+    # second MNY and MNO; the p gap over MNC3
     s1 = Strip(lay, snap(g["MND"] - end - lc - gap),
-               [("c", "vdd"), ("g", "MPD"), ("c", "p1", widths["g1"]), ("g", "MPC"),
-                ("c", "x", widths["n2a"]), ("g", "MPK"), ("c", "p1k")])
-    s2 = Strip(lay, snap(g["MNC2b"] - end - lc - gap),
-               [("c", "y"), ("g", "MPP"), ("c", "vdd", widths["g5"]), ("g", "MPY0"), ("c", "qb")])
+               [("c", "vdd"), ("g", "MPD"), ("c", "p1", step_contact), ("g", "MPC"),
+                ("c", "x", step_contact), ("g", "MPK"), ("c", "p1k")])
+    mpp = snap(c["y2"] + lc + gap)
+    s2 = Strip(lay, snap(c["y2"] - end),
+               [("c", "y"), ("g", "MPP"), ("c", "vdd", snap(g["MNYa"] - mpp - gl)), ("g", "MPY0"),
+                ("c", "qb")])
     s3 = Strip(lay, snap(g["MNYb"] - end - lc - gap),
                [("c", "qb"), ("g", "MPY1"), ("c", "vdd"), ("g", "MPO0"), ("c", "q"), ("g", "MPO1"),
                 ("c", "vdd1")])
-    assert [s1.gate[n] for n in ("MPD", "MPC", "MPK")] == [g["MND"], g["MNC2a"], g["MNXa"]]
-    assert s2.gate["MPP"] == g["MNC2b"] and s2.gate["MPY0"] == g["MNYa"]
+    assert [s1.gate[n] for n in ("MPD", "MPC", "MPK")] == [g["MND"], g["MNC2a"], g["MNC2b"]]
+    assert s1.contact["x"] == c["n2a"] and s1.contact["p1k"] == c["g3"]
+    assert s2.gate["MPY0"] == g["MNYa"] and s2.contact["y"] == c["y2"]
     assert s3.gate["MPY1"] == g["MNYb"] and s3.gate["MPO0"] == g["MNO"]
-    assert s1.contact["x"] == c["n2a"] and s1.contact["p1k"] == c["y"]
     assert s3.contact["qb"] == c["n3b"] and s3.contact["q"] == c["q"]
     for a, b in ((s1, s2), (s2, s3)):
         assert b.x0 - a.x1 >= v("diff_space") - 1e-9
@@ -193,17 +195,18 @@ def draw(cell_name, out_path):
     step2 = snap(s2.gate["MPP"] + gl + pds)
     assert step2 + v("diff_past_poly") <= s2.gate["MPY0"] + 1e-9
 
-    # pins on the pin row: D left of the MNC2 pad, CLK between the y and qb risers, Q past
-    # the MNO pad
-    clk_b = snap(g["MNC2a"] + gl / 2 - lc / 2)
+    # pins on the pin row: D over the MND pad, CLK left of the MNY pad under the MPP
+    # contact, Q past the MNO pad
     d_pad = snap(g["MND"] + gl / 2 - lc / 2)
-    d_pin = (snap(clk_b - enc - ls - pin_w), snap(clk_b - enc - ls))
-    assert d_pin[0] >= ls / 2 - 1e-9 and d_pad + lc + enc <= d_pin[1] + 1e-9
-    assert c["n2a"] - (clk_b + lc + enc) >= ls - 1e-9, "x riser touches the CLK contact"
-    assert clk_b - d.pe - (d_pad + lc + d.pe) >= ps - 1e-9, "D pad touches the CLK pad"
-    assert g["MNXa"] - (clk_b + lc + d.pe) >= ps - 1e-9, "CLK pad touches the x pad"
-    clk_pin = (snap(c["n3a"] + lc + ls), snap(c["n3a"] + lc + ls + pin_w))
-    assert c["n3b"] - clk_pin[1] >= ls - 1e-9
+    d_pin = (snap(d_pad + lc + enc - pin_w), snap(d_pad + lc + enc))
+    assert d_pin[0] >= ls / 2 - 1e-9
+    y_pad = snap(g["MNYa"] + gl / 2 - lc / 2)
+    clk_pin = (snap(c["n2c"] + lc + ls), snap(c["n2c"] + lc + ls + pin_w))
+    assert y_pad - clk_pin[1] >= ls - 1e-9, "CLK pin touches the MNY pad"
+    mpp_pad = snap(mpp + gl / 2 - lc / 2)
+    assert clk_pin[0] <= mpp_pad and mpp_pad + lc <= clk_pin[1]
+    clk_riser = snap(max(mpp_pad, c["y2"] + lc + ls))
+    assert y_pad - (clk_riser + lc) >= ls - 1e-9
     qb_pad = snap(g["MNO"] + gl / 2 - lc / 2)
     q_pin = (snap(qb_pad + lc + enc + ls), snap(qb_pad + lc + enc + ls + pin_w))
     q_riser = s3.contact["vdd1"]
@@ -214,7 +217,9 @@ def draw(cell_name, out_path):
     lay.frame()
 
     # diffusion
-    lay.rect("diff", ns.x0, n_diff[0], ns.x1, n_diff[1])
+    lay.rect("diff", ns1.x0, n_diff[0], n_step, n_diff[1])
+    lay.rect("diff", n_step, n_wide[0], ns1.x1, n_wide[1])
+    lay.rect("diff", ns2.x0, n_diff[0], ns2.x1, n_diff[1])
     lay.rect("diff", s1.x0, wide[0], step1, wide[1])
     lay.rect("diff", step1, narrow[0], s1.x1, narrow[1])
     lay.rect("diff", s2.x0, narrow[0], step2, narrow[1])
@@ -231,7 +236,7 @@ def draw(cell_name, out_path):
             d.mcon(x, link_y)
         else:
             d.li(x, n_li[0], x + lc, t0[1])
-    for a, b in (("n2a", "n2b"), ("n3a", "n3b")):
+    for a, b in (("n2a", "n2c"), ("n3a", "n3b")):
         d.rect("met1", c[a] - d.mee, link_y - d.me, c[b] + lc + d.mee, link_y + d.ms + d.me)
 
     # p contacts: VPWR to the rail, the others on their own li1
@@ -242,50 +247,57 @@ def draw(cell_name, out_path):
             d.li(x, p_li[0], x + lc, top)
 
     # gates: n fingers up to their pads or straight into the p row
-    straight = ("MND", "MNC2a", "MNC2b", "MNYa", "MNYb", "MNO")
+    straight = ("MND", "MNC2a", "MNYa", "MNYb", "MNO")
     for name, x in g.items():
         d.poly(x, n_poly_low, x + gl, p_poly_high if name in straight else pad_y[1])
-    for strip in (s1, s2, s3):
+    for strip in (s1, s3):
         for name, x in strip.gate.items():
-            d.poly(x, comb[0], x + gl, p_poly_high)
+            if name != "MPK":
+                d.poly(x, comb[0], x + gl, p_poly_high)
+    d.poly(s2.gate["MPY0"], comb[0], s2.gate["MPY0"] + gl, p_poly_high)
 
     # combs under the p row: y (both MPY), qb (both MPO)
     d.poly(g["MNYa"], comb[0], g["MNYb"] + gl, comb[1])
     d.poly(g["MNO"], comb[0], s3.gate["MPO1"] + gl, comb[1])
 
-    # pads on the pin row: x and the second CLK pair above their drains, the others on
-    # their own gates
-    for left, right_gate, x in (("MNXa", "MNXb", c["y"]), ("MNC3a", "MNC3b", c["qb"])):
+    # pads on the pin row: bars over the three MNC2, the three MNX and the MNC3 pair, the
+    # others on their own gates
+    for left, right_gate, x in (("MNC2a", "MNC2c", c["g3"]), ("MNXa", "MNXc", c["y"]),
+                                ("MNC3a", "MNC3b", c["qb"])):
         d.licon(x, band[0])
         d.poly(g[left], pad_y[0], g[right_gate] + gl, pad_y[1])
         d.li(x - enc, band[0], x + lc + enc, band[1])
     d.gate_pad(g["MND"], band[0])
-    clk_pad = d.gate_pad(g["MNC2b"], band[0])
-    y_pad = d.gate_pad(g["MNYa"], band[0], vertical_li=True)
+    d.gate_pad(g["MNYa"], band[0], vertical_li=True)
     d.gate_pad(g["MNO"], band[0])
     lay.rect("npc", 0, snap(band[0] - npc), lay.width, snap(band[1] + npc))
 
-    # the first MNC2 pair with MPC takes its contact on level B, under the MPC diffusion
-    d.gate_pad(g["MNC2a"], b_licon)
-    d.rect("npc", clk_b - npc, band[1] + npc, clk_b + lc + npc, b_licon + lc + npc)
+    # MPP on level B, in the break between the n rows
+    d.gate_pad(mpp, b_licon)
+    d.poly(mpp, b_licon, mpp + gl, p_poly_high)
+    d.rect("npc", mpp_pad - npc, band[1] + npc, mpp_pad + lc + npc, b_licon + lc + npc)
 
-    # MPK: its gate comes down to a pad over the MNX pad, which joins the y C track
+    # MPK: its gate comes down to a pad over the CLK bar, which joins the y C track
     k_gate = s1.gate["MPK"]
-    k_x = c["y"]
+    k_x = c["g3"]
     d.licon(k_x, k_licon)
     d.poly(k_gate, k_licon - d.pe, k_x + lc + d.pee, k_licon + lc + d.pe)
-    d.poly(k_gate, k_licon - d.pe, k_gate + gl, comb[0])
+    d.poly(k_gate, k_licon - d.pe, k_gate + gl, p_poly_high)
     d.li(k_x - enc, k_licon, k_x + lc + enc, c_track[1])
     d.rect("npc", k_x - npc, band[1] + npc, k_x + lc + npc, k_licon + lc + npc)
-    assert g["MNC2b"] - (k_x + lc + d.pee) >= ps - 1e-9
+    assert g["MNXa"] - (k_x + lc + d.pee) >= ps - 1e-9
+    assert k_x - enc - (c["n2a"] + lc) >= ls - 1e-9
 
-    # x: MND drain along T0 to the MPC drain's riser, the riser over to the MNX pad
-    d.li(c["x"], t0[0], c["n2a"] + lc, t0[1])
+    # x: MND drain along T0 under the CLK bar contact, up to the MPC drain on one side and
+    # the MNX bar on the other
+    d.li(c["x"], t0[0], c["n2b"] + lc, t0[1])
     d.li(c["n2a"], t0[0], c["n2a"] + lc, p_li[1])
-    d.li(c["n2a"], band[0], c["y"] + lc + enc, band[1])
+    d.li(c["n2b"], t0[0], c["n2b"] + lc, band[1])
+    d.li(c["n2b"], band[0], c["y"] + lc + enc, band[1])
+    assert c["n2b"] - (c["g3"] + lc + enc) >= ls - 1e-9
+    assert c["g3"] - enc - (c["n2a"] + lc) >= ls - 1e-9
 
-    # p1: the two ends of the MPD, MPC, MPK strip meet over the x drain in met1; the strap
-    # keeps off the D pin's column and ends before the CLK strap, which is too close in y
+    # p1: the two ends of the MPD, MPC, MPK strip meet over the x drain in met1
     p1_mcon = snap(max(s1.contact["p1"], d_pin[1] + d.mee))
     d.li(s1.contact["p1"], p_li[0], p1_mcon + lc, p_li[1])
     assert s1.contact["x"] - (p1_mcon + lc) >= ls - 1e-9
@@ -293,23 +305,22 @@ def draw(cell_name, out_path):
     d.mcon(s1.contact["p1k"], p_li[0])
     p1_strap = (snap(p1_mcon - d.mee), snap(s1.contact["p1k"] + lc + d.mee))
     d.rect("met1", p1_strap[0], strap_p[0], p1_strap[1], strap_p[1])
-    assert clk_pad - d.me - p1_strap[1] >= v("met1_space") - 1e-9
 
-    # y: MNX drain along T0 to a riser that meets the MNY pad and, on the C track, the
-    # MPP drain and the MPK gate
-    y_riser = c["n3a"]
-    d.li(c["y"], t0[0], y_riser + lc, t0[1])
+    # y: both MNX drains along T0 to the MNY pad, a riser to the C track, which takes the
+    # MPK gate and the MPP drain
+    y_riser = c["n2c"]
+    d.li(c["y"], t0[0], y_pad + lc, t0[1])
+    d.li(y_pad, t0[0], y_pad + lc, band[1] + enc)
     d.li(y_riser, t0[0], y_riser + lc, c_track[1])
-    d.li(y_pad, t0[0], y_riser + lc, band[1] + enc)
-    d.li(k_x - enc, c_track[0], y_riser + lc, c_track[1])
-    d.li(s2.contact["y"], c_track[0], s2.contact["y"] + lc, p_li[1])
-    assert y_pad - (clk_pad + lc + enc) >= ls - 1e-9
+    d.li(k_x - enc, c_track[0], c["y2"] + lc, c_track[1])
+    d.li(c["y2"], c_track[0], c["y2"] + lc, p_li[1])
+    assert y_riser - (c["y"] + lc + enc) >= ls - 1e-9
 
     # qb: MNC3 drain along T0 to two risers, one up to the MPY drains, one into the MNO pad;
     # both MPY drains joined over the p gap
-    d.li(c["qb"], t0[0], c["g9"] + lc, t0[1])
+    d.li(c["qb"], t0[0], c["g4b"] + lc, t0[1])
     d.li(c["n3b"], t0[0], c["n3b"] + lc, p_li[1])
-    d.li(c["g9"], t0[0], c["g9"] + lc, band[1])
+    d.li(c["g4b"], t0[0], c["g4b"] + lc, band[1])
     d.li(s2.contact["qb"], p_li[0], s3.contact["qb"] + lc, p_li[1])
 
     # Q: MNO drain along T0 past the MPO pair, up past the pin row to the C track, which
@@ -319,21 +330,29 @@ def draw(cell_name, out_path):
     d.li(s3.contact["q"], c_track[0], q_riser + lc, c_track[1])
     d.li(s3.contact["q"], c_track[0], s3.contact["q"] + lc, p_li[1])
 
-    # CLK: the three clock pads cannot meet in li1, so met1 joins them: on level B from the
-    # first MNC2 pad to the second, then on the C track to the MNC3 pad, which rises to it
-    clk_x = c["qb"]
-    d.li(clk_x, band[0], clk_x + lc, c_track[1])
-    d.mcon(clk_b, b_licon)
-    d.mcon(clk_pad, band[0], vertical=True)
-    d.mcon(clk_x, c_track[0])
-    d.rect("met1", clk_b - d.mee, strap_b[0], clk_pad + lc + d.me, strap_b[1])
-    d.rect("met1", clk_pad - d.me, band[0], clk_pad + lc + d.me, strap_c[1])
-    d.rect("met1", clk_pad - d.me, strap_c[0], clk_x + lc + d.mee, strap_c[1])
+    # CLK: the pin sits under the MPP contact and rises to the C track past the y drain;
+    # the MNC2 bar and the MNC3 pair cannot meet it in li1, so met1 joins all three, on
+    # level B until past the p1 strap and then on the C track
+    d.li(mpp_pad - enc, b_licon, clk_riser + lc, b_licon + lc)
+    d.li(max(mpp_pad - enc, clk_pin[0]), band[0], min(clk_riser + lc, clk_pin[1]), b_licon + lc)
+    d.li(clk_riser, b_licon, clk_riser + lc, c_track[1])
+    clk2 = c["qb"]
+    d.li(clk2, band[0], clk2 + lc, c_track[1])
+    clk1 = c["g3"]
+    turn = c["n2b"]
+    assert turn - d.me - p1_strap[1] >= m1s - 1e-9
+    assert clk_pin[0] - (turn + lc + d.me) >= m1s - 1e-9
+    d.mcon(clk1, band[0], vertical=True)
+    d.rect("met1", clk1 - d.me, band[0], clk1 + lc + d.me, strap_b[1])
+    d.rect("met1", clk1 - d.me, strap_b[0], turn + lc + d.me, strap_b[1])
+    d.rect("met1", turn - d.me, strap_b[0], turn + lc + d.me, strap_c[1])
+    d.mcon(clk_riser, c_track[0])
+    d.mcon(clk2, c_track[0])
+    d.rect("met1", turn - d.me, strap_c[0], clk2 + lc + d.mee, strap_c[1])
 
     # pins
     lay.pin("D", d_pin[0], pin_row[0], d_pin[1], pin_row[1])
     lay.pin("CLK", clk_pin[0], pin_row[0], clk_pin[1], pin_row[1])
-    assert clk_pin[0] <= clk_x - enc and clk_x + lc + enc <= clk_pin[1]
     lay.pin("Q", q_pin[0], pin_row[0], q_pin[1], pin_row[1])
 
     lay.write(out_path)
