@@ -798,16 +798,16 @@ MACRO dp_tspcdff_1
   CLASS CORE ;
   FOREIGN dp_tspcdff_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.980 BY 2.720 ;
+  SIZE 6.900 BY 2.720 ;
   SYMMETRY X Y R90 ;
   SITE unithd ;
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
-    ANTENNAGATEAREA 0.418500 ;
+    ANTENNAGATEAREA 0.544500 ;
     PORT
       LAYER li1 ;
-        RECT 3.570 1.095 4.080 1.285 ;
+        RECT 3.205 1.095 3.715 1.285 ;
     END
   END CLK
   PIN D
@@ -824,7 +824,7 @@ MACRO dp_tspcdff_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.315 1.095 5.825 1.285 ;
+        RECT 6.210 1.095 6.720 1.285 ;
     END
   END Q
   PIN VGND
@@ -833,7 +833,7 @@ MACRO dp_tspcdff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.980 0.240 ;
+        RECT 0.000 -0.240 6.900 0.240 ;
     END
   END VGND
   PIN VNB
@@ -841,7 +841,7 @@ MACRO dp_tspcdff_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.980 1.305 ;
+        RECT 0.000 0.000 6.900 1.305 ;
     END
   END VNB
   PIN VPB
@@ -849,7 +849,7 @@ MACRO dp_tspcdff_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 6.170 2.910 ;
+        RECT -0.190 1.305 7.090 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -858,61 +858,67 @@ MACRO dp_tspcdff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 5.980 2.960 ;
+        RECT 0.000 2.480 6.900 2.960 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 5.980 0.085 ;
-        RECT 0.695 0.085 0.865 0.585 ;
-        RECT 2.800 0.085 2.970 0.585 ;
-        RECT 4.680 0.085 4.850 0.585 ;
+        RECT 0.000 -0.085 6.900 0.085 ;
+        RECT 0.670 0.085 0.840 0.585 ;
+        RECT 1.575 0.085 1.745 0.585 ;
+        RECT 3.855 0.085 4.025 0.585 ;
+        RECT 5.575 0.085 5.745 0.585 ;
         RECT 0.195 0.255 0.365 0.755 ;
-        RECT 1.330 0.255 1.500 0.585 ;
-        RECT 1.760 0.255 1.930 0.755 ;
-        RECT 2.320 0.255 2.490 0.585 ;
-        RECT 3.230 0.255 3.400 0.585 ;
-        RECT 3.660 0.255 3.830 0.755 ;
-        RECT 4.250 0.255 4.420 0.585 ;
-        RECT 5.110 0.255 5.280 0.755 ;
-        RECT 0.195 0.755 1.500 0.925 ;
-        RECT 1.760 0.755 3.400 0.925 ;
-        RECT 3.660 0.755 4.850 0.925 ;
-        RECT 5.110 0.755 5.710 0.925 ;
-        RECT 1.330 0.925 1.500 1.095 ;
-        RECT 3.015 0.925 3.400 1.345 ;
-        RECT 4.250 0.925 4.420 2.135 ;
-        RECT 4.680 0.925 4.850 1.095 ;
-        RECT 5.540 0.925 5.710 1.095 ;
-        RECT 1.330 1.095 2.010 1.265 ;
-        RECT 2.455 1.095 2.785 1.265 ;
-        RECT 4.680 1.095 5.145 1.265 ;
-        RECT 1.330 1.265 1.500 2.465 ;
-        RECT 3.660 1.285 3.830 1.965 ;
-        RECT 5.540 1.285 5.710 1.795 ;
-        RECT 3.230 1.345 3.400 1.795 ;
-        RECT 0.830 1.390 1.160 1.560 ;
-        RECT 1.680 1.605 2.010 1.795 ;
-        RECT 1.680 1.795 3.400 1.965 ;
-        RECT 5.110 1.795 5.710 1.965 ;
-        RECT 2.320 1.965 2.490 2.465 ;
-        RECT 5.110 1.965 5.280 2.465 ;
+        RECT 1.145 0.255 1.315 0.585 ;
+        RECT 2.005 0.255 2.175 0.585 ;
+        RECT 2.435 0.255 2.605 0.755 ;
+        RECT 2.865 0.255 3.035 0.585 ;
+        RECT 3.295 0.255 3.465 0.755 ;
+        RECT 4.285 0.255 4.455 0.585 ;
+        RECT 4.715 0.255 4.885 0.755 ;
+        RECT 5.145 0.255 5.315 0.585 ;
+        RECT 6.005 0.255 6.175 0.755 ;
+        RECT 0.195 0.755 2.175 0.925 ;
+        RECT 2.435 0.755 4.240 0.925 ;
+        RECT 4.715 0.755 5.745 0.925 ;
+        RECT 6.005 0.755 6.605 0.925 ;
+        RECT 1.145 0.925 1.315 2.465 ;
+        RECT 2.005 0.925 2.175 1.095 ;
+        RECT 2.865 0.925 3.035 1.795 ;
+        RECT 4.070 0.925 4.240 1.345 ;
+        RECT 5.145 0.925 5.315 2.135 ;
+        RECT 5.575 0.925 5.745 1.095 ;
+        RECT 6.435 0.925 6.605 1.095 ;
+        RECT 1.495 1.095 1.825 1.265 ;
+        RECT 2.005 1.095 2.685 1.265 ;
+        RECT 4.635 1.095 4.965 1.265 ;
+        RECT 5.575 1.095 6.040 1.265 ;
+        RECT 4.715 1.265 4.885 1.965 ;
+        RECT 3.430 1.285 3.715 1.390 ;
+        RECT 6.435 1.285 6.605 1.795 ;
+        RECT 3.430 1.390 3.805 1.560 ;
+        RECT 3.635 1.560 3.805 1.965 ;
+        RECT 1.495 1.605 1.825 1.795 ;
+        RECT 1.495 1.795 3.465 1.965 ;
+        RECT 6.005 1.795 6.605 1.965 ;
+        RECT 3.295 1.965 3.465 2.465 ;
+        RECT 6.005 1.965 6.175 2.465 ;
         RECT 0.195 2.135 0.365 2.635 ;
-        RECT 0.695 2.135 0.890 2.465 ;
-        RECT 1.760 2.135 1.930 2.465 ;
-        RECT 2.800 2.135 2.970 2.635 ;
-        RECT 3.230 2.135 4.420 2.465 ;
-        RECT 4.680 2.135 4.850 2.635 ;
-        RECT 5.540 2.135 5.710 2.635 ;
-        RECT 0.000 2.635 5.980 2.805 ;
+        RECT 0.670 2.135 0.890 2.465 ;
+        RECT 1.575 2.135 1.745 2.465 ;
+        RECT 3.855 2.135 4.025 2.635 ;
+        RECT 4.285 2.135 5.315 2.465 ;
+        RECT 5.575 2.135 5.745 2.635 ;
+        RECT 6.435 2.135 6.605 2.635 ;
+        RECT 0.000 2.635 6.900 2.805 ;
       LAYER met1 ;
-        RECT 1.270 0.380 2.550 0.610 ;
-        RECT 3.170 0.380 4.480 0.610 ;
-        RECT 2.505 1.035 2.735 1.360 ;
-        RECT 0.850 1.360 2.735 1.590 ;
-        RECT 2.505 1.590 2.735 1.765 ;
-        RECT 2.505 1.765 3.890 1.995 ;
-        RECT 0.660 2.105 1.990 2.335 ;
+        RECT 1.085 0.380 3.095 0.610 ;
+        RECT 4.225 0.380 5.375 0.610 ;
+        RECT 1.545 1.035 1.775 1.360 ;
+        RECT 1.545 1.360 2.205 1.590 ;
+        RECT 1.975 1.590 2.205 1.765 ;
+        RECT 1.975 1.765 4.945 1.995 ;
+        RECT 0.660 2.105 1.805 2.335 ;
   END
 END dp_tspcdff_1
 END LIBRARY

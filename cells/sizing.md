@@ -188,4 +188,4 @@ The p row is folded as [y] MPP [VPWR] MPO [Q] MPO [VPWR] MPY [qb] MPY [VPWR] MPD
 |---|---|---|
 | estimated from the n row | 14 | 6.28 |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 7.36 |
-| drawn layout (LEF) | 13 | 5.98 |
+| drawn layout (LEF) | 15 | 6.90 |
