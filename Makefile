@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
-CELLS := dp_msnor4f_1 dp_msnor4f_2 dp_msnand4_1 dp_m2nand4_1 dp_pe4di_1
+CELLS := dp_msnor4f_1 dp_msnor4f_2 dp_msnand4_1 dp_m2nand4_1 dp_pe4di_1 dp_tspcdff_1
 JOBS ?= $(shell nproc)
 family = $(word 2,$(subst _, ,$(1)))
 

@@ -4,7 +4,7 @@ dense-pulse is a small add-on library for sky130_fd_sc_hd. It gives designers of
 
 ## Design
 
-The library holds five clocked gates so far: the MS-CMOS lookahead and valid-flag gates of section 3A of the paper, the M2CMOS NAND decision block of section 3B and the dynamic-inversion priority cell of section 3C. Every clocked cell has one clock pin, CLK, and evaluates while CLK is 1 and precharges while CLK is 0. While CLK is 1 the data inputs may only move away from their idle level (the level at which the outputs keep their precharged values), so each output makes at most one transition in each evaluate phase.
+The library holds five clocked gates so far, the MS-CMOS lookahead and valid-flag gates of section 3A of the paper, the M2CMOS NAND decision block of section 3B and the dynamic-inversion priority cell of section 3C, and one register, the true single-phase clock flip-flop dp_tspcdff_1 that feeds and captures them. Every clocked cell has one clock pin, CLK, and evaluates while CLK is 1 and precharges while CLK is 0. While CLK is 1 the data inputs may only move away from their idle level (the level at which the outputs keep their precharged values), so each output makes at most one transition in each evaluate phase.
 
 | cell | function while CLK = 1 | precharged outputs | sites | kit counterpart (sites) |
 |---|---|---|---|---|
@@ -13,6 +13,7 @@ The library holds five clocked gates so far: the MS-CMOS lookahead and valid-fla
 | dp_msnand4_1 | Y = !(A & B & C & D) | 0 | 10 | sky130_fd_sc_hd__nand4_1 (5) |
 | dp_m2nand4_1 | Yk = !(L0 & ... & Lk), k = 0 to 3 | 0 | 21 | sky130_fd_sc_hd__nand4_1 (5) |
 | dp_pe4di_1 | EPk = Dk & !D0 & ... & !D(k-1) & !N | 0 | 28 | sky130_fd_sc_hd__nor4_1 (5) |
+| dp_tspcdff_1 | Q takes D at CLK rising | none | 15 | sky130_fd_sc_hd__dfxtp_1 (16) |
 
 | port | direction | function |
 |---|---|---|
@@ -20,8 +21,9 @@ The library holds five clocked gates so far: the MS-CMOS lookahead and valid-fla
 | L0 to L3 | input | data of dp_m2nand4_1, idle at 1, the lookahead signals (Lj = 1 when group j holds no 1) |
 | D0 to D3 | input | data of dp_pe4di_1, idle at 0, D0 the highest priority |
 | N | input | kill of dp_pe4di_1, idle at 0, driven by Y(j-1) of dp_m2nand4_1 |
-| CLK | input | evaluate while 1, precharge while 0 |
+| CLK | input | evaluate while 1, precharge while 0 (the register captures on its rising edge) |
 | Y, Y0 to Y3, EP0 to EP3 | output | the function above while CLK = 1, the precharged level while CLK = 0 |
+| D, Q | input, output | data and output of dp_tspcdff_1 |
 | VPWR, VGND | supply | met1 rails shared with the row |
 | VPB, VNB | body | nwell and substrate, tied by the row's hd tap cells |
 
@@ -33,7 +35,11 @@ dp_m2nand4_1 is the M2CMOS NAND block. Each output Yk has its own parallel pMOS 
 
 dp_pe4di_1 is the footed multiple-output domino priority cell. Each output k has a dynamic node xk, precharged high by a 0.42 um pMOS on CLK. While CLK is 1, xk falls through MNDk (gate Dk) and the Z devices MNZk to MNZ1, whose gates are the lower dynamic nodes xk-1 to x0, and the 1.26 um footer. So xk falls only if Dk is 1 and every lower node is still high, and each D drives a single gate. EPk is a static NOR of xk and N, so the late kill N pulls EPk down through one 0.42 um nMOS. The keeper of xk is a 0.42 um pMOS gated by EPk and fed from the inner node of its own NOR, so it holds xk while N is 0 and lets go once N kills the outputs. An earlier version shared one N pMOS among all four NORs and keepers, and in a schematic run at tt a falling x0 then pulled x1 to x3 down by 16 % of VDD through the shared node. With its own node per output the dip is gone. The x0 path (a 0.63 um D0 over the footer) meets the unit, and the stacked devices of x1 to x3 are 0.63 um as well. They are not critical paths, because the cell evaluates while the lookahead and decision stages do, and the kill sets its timing. The cell needs every D set up before the evaluate edge: a late D0 lets x1 discharge before x0 has fallen.
 
-The devices of every cell come from its size table `cells/<family>/<cell>.sizes.toml` (see Sizing below). The layouts are drawn by `cells/msnor4f/layout.py` (both drives), `cells/msnand4/layout.py`, `cells/m2nand4/layout.py` and `cells/pe4di/layout.py` with the gdstk routines of `dense_pulse/draw.py`, on the hd template of `tech/template.toml`. The NOR4s put the precharge device and the keeper stack in the p row, each keeper device with its two fingers side by side so each input's poly is one U over its n gates. In dp_msnor4f_1 the footer pair sits under the precharge gate, so one poly column carries CLK to both, and in dp_msnor4f_2 the four footer fingers share one strip and the eight input fingers another. dp_msnand4_1 is one p strip (the CLKB pMOS, then the eight data fingers) over one n strip (the CLKB nMOS, the precharge device, then the stack), and CLK and each input are a straight poly column. dp_m2nand4_1 (21 sites) is one p strip ordered by input, so each input's fingers form one poly comb under the p diffusion, with the four precharge devices under the L0 block and each chain device under its input's fingers. Its ten p drains interleave the four outputs, so Y2 and Y3 are joined by two met1 straps over the p row, and two short met1 stubs take VGND contacts over an li1 track to the rail. dp_pe4di_1 (28 sites) pairs the NOR pull-ups of two outputs in each wide p strip, with the keeper and precharge devices in narrow strips beside them, and puts the NOR pull-downs straight under them, so that the x and N gates are straight poly columns. The domino stack fills the gaps between them in three n strips. Short met1 lines join N and CLK over the p row, and the stack nodes s1 and s2, the footer and x2 over the n row. Its width is set by the ten pins and the x drops that share the pin row, not by the devices. Every met1 shape inside a cell is in the LEF's OBS. Every signal pin is an li1 bar at least 0.51 um wide on the horizontal met1 track at y = 1.19 um, so each pin holds a whole mcon on a vertical track at all 17 placement offsets. The cells have no taps, like the hd cells, and their rails, wells and implants follow hd's, so they abut hd cells in both flips.
+dp_tspcdff_1 is a positive-edge TSPC register with a static output inverter, in three stages on the one clock. The first stage is a clocked inverter that makes x = !D while CLK is 0 (MPD and MPC, 0.69 um pMOS in series, over a 0.42 um MND). The second stage precharges y through a 0.42 um pMOS while CLK is 0, and at CLK rising y falls through MNX (gate x) and the clocked foot MNC2 when x is high. The third stage drives qb up through MPY (gate y, the 1.38 um unit pMOS) and down through MNC3 (CLK) over MNY (y) while CLK is 1, and leaves qb floating while CLK is 0, and the output inverter (0.42 and 1.38 um) makes Q = !qb. The critical path is CLK rising to Q, so the nMOS stack of qb is 0.84 um per device (two 0.42 um fingers), which drives like the 0.42 um unit. The stack of y is twice that, 1.68 um per device in three 0.56 um fingers, because y races the third stage. Both open on the same clock edge, and when a 0 is captured again the clocked stack of qb conducts while y is still precharged, until y has fallen. With the stack of y at 0.84 um, Q glitched by 27 % of VDD at a 50 ps CLK slew and by the whole swing at 1.5 ns in schematic runs at tt with Q on 0.5 fF, and at 1.68 um by 5 % and 2 %. qb itself still dips by about half of VDD for a moment. The register suits logic that is quiet while CLK is 1, as the encoder's dynamic stages are, which precharge while CLK is 1. The first stage sets only the setup time and is sized as a non-critical network over the skew ratio. In each stack the device next to the stored node is the one that isolates it in its quiet phase (MPC next to x, MNX next to y, MNC3 next to qb), so no stack node shares charge with a floating node at a clock edge.
+
+After a 0 is captured, x floats high while CLK is 1. The falling y and n2 pull it down through the gate of MNX as CLK rises, to 62 % of VDD at tt in a schematic run of the retention bench, past the retention row's 20 % band. A 0.42 um pMOS keeper MPK from p1 to x, gated by y, holds x high through MPD. It lets go as soon as D rises, so x falls through MND as before and the keeper draws no standing current. The retention bench below gives the figures with it.
+
+The devices of every cell come from its size table `cells/<family>/<cell>.sizes.toml` (see Sizing below). The layouts are drawn by `cells/msnor4f/layout.py` (both drives), `cells/msnand4/layout.py`, `cells/m2nand4/layout.py`, `cells/pe4di/layout.py` and `cells/tspcdff/layout.py` with the gdstk routines of `dense_pulse/draw.py`, on the hd template of `tech/template.toml`. The NOR4s put the precharge device and the keeper stack in the p row, each keeper device with its two fingers side by side so each input's poly is one U over its n gates. In dp_msnor4f_1 the footer pair sits under the precharge gate, so one poly column carries CLK to both, and in dp_msnor4f_2 the four footer fingers share one strip and the eight input fingers another. dp_msnand4_1 is one p strip (the CLKB pMOS, then the eight data fingers) over one n strip (the CLKB nMOS, the precharge device, then the stack), and CLK and each input are a straight poly column. dp_m2nand4_1 (21 sites) is one p strip ordered by input, so each input's fingers form one poly comb under the p diffusion, with the four precharge devices under the L0 block and each chain device under its input's fingers. Its ten p drains interleave the four outputs, so Y2 and Y3 are joined by two met1 straps over the p row, and two short met1 stubs take VGND contacts over an li1 track to the rail. dp_pe4di_1 (28 sites) pairs the NOR pull-ups of two outputs in each wide p strip, with the keeper and precharge devices in narrow strips beside them, and puts the NOR pull-downs straight under them, so that the x and N gates are straight poly columns. The domino stack fills the gaps between them in three n strips. Short met1 lines join N and CLK over the p row, and the stack nodes s1 and s2, the footer and x2 over the n row. Its width is set by the ten pins and the x drops that share the pin row, not by the devices. dp_tspcdff_1 (15 sites, 18.77 um2 against the 20.02 um2 of dfxtp_1) has two n strips, the first stage with the three MNC2 and three MNX fingers side by side, then the third stage and MNO, under a p row of MPD, MPC and MPK in one strip, MPP, and MPY and MPO. met1 joins n2 and n3 low in the cell, CLK between the two n stacks and MPP, and the two p1 contacts at the top. Every met1 shape inside a cell is in the LEF's OBS. Every signal pin is an li1 bar at least 0.51 um wide on the horizontal met1 track at y = 1.19 um, so each pin holds a whole mcon on a vertical track at all 17 placement offsets. The cells have no taps, like the hd cells, and their rails, wells and implants follow hd's, so they abut hd cells in both flips.
 
 | view | file | written by |
 |---|---|---|
