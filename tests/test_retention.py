@@ -1,4 +1,6 @@
 import importlib.util
+import math
+import re
 from pathlib import Path
 
 import pytest
@@ -10,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "tests" / "retention"
 SCHEMATIC = ROOT / "cells" / "tspcdff" / "dp_tspcdff_1.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "dp_tspcdff_1.spice"
 VDD = 1.8
 
 spec = importlib.util.spec_from_file_location("retention_waves", CASES / "retention_waves.py")
@@ -232,7 +235,135 @@ def test_netlist_without_the_cell_fails():
         "CLK", "D", "VGND", "Q"]
 
 
-# ngspice runs on the schematic
+# hand calculation of a droop on the extracted netlist
+
+def extracted_netlist(path=EXTRACTED):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, so run `make extract` (or `make lef` and "
+                    f"`signoff extract signoff/dense_pulse.toml {retention.CELL}`) first")
+    return path
+
+
+def wiring_capacitance(text, node):
+    """Sum in F of the capacitors of an extracted netlist with one end on `node` or a piece of it."""
+    total, count = 0.0, 0
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        if len(fields) < 4:
+            raise ValueError(f"garbled capacitor: {line.strip()!r}")
+        ends = [end == node or end.startswith(node + "__") for end in fields[1:3]]
+        # a capacitor between two pieces of the node holds no charge against the rest
+        if ends.count(True) != 1:
+            continue
+        match = re.fullmatch(r"([-+0-9.eE]+)([fpa]?)", fields[3])
+        try:
+            value = float(match.group(1)) * {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18}[match.group(2)]
+        except (AttributeError, ValueError):
+            raise ValueError(f"garbled capacitor: {line.strip()!r}") from None
+        total += value
+        count += 1
+    if not count:
+        raise ValueError(f"no capacitor on {node}")
+    return total
+
+
+def logarithmic_droop(start_current, later_current, step, seconds, capacitance):
+    """Droop in V of a node whose leakage falls by e every Vs as it droops.
+
+    Vs comes from the leakage at the start and `step` V further on, both in A towards the
+    rail. Then C dV/dt = I0 exp(-V/Vs) gives Vs ln(1 + I0 t / (C Vs)), which is I0 t / C
+    while the droop is small against Vs.
+    """
+    if not start_current > later_current > 0:
+        raise ValueError(f"leakage must fall and stay positive, not {start_current:.3g} A "
+                         f"then {later_current:.3g} A")
+    efold = step / math.log(start_current / later_current)
+    return efold * math.log1p(start_current * seconds / (capacitance * efold)), efold
+
+
+def stopped(header, netlist, case, vdd, node, lines, control, names, run_dir):
+    """Run the extracted cell with its inputs as in the stop of `case` and `node` held by Vhold."""
+    ports = retention.subckt_ports(netlist.read_text())
+    clock = vdd if case.phase == "high" else 0.0
+    data = vdd * (1 - case.value if case.moved else case.value)
+    deck = "\n".join([
+        f"{node} of {retention.CELL} stopped, {case.name}",
+        f".include {header}", f".include {netlist}", f".option {retention.OPTIONS}",
+        f"Xdut {' '.join(ports)} {retention.CELL}",
+        *(f"V{port} {port} 0 {level * vdd:.6g}" for port, level in retention.SUPPLY_LEVELS.items()),
+        f"VCLK CLK 0 {clock:.6g}", f"VD D 0 {data:.6g}", f"Cload Q 0 {retention.LOAD_FARAD:.3g}",
+        *lines, ".control", *control, ".endc", ".end", ""])
+    return spice.run(deck, names, run_dir)
+
+
+def held_current(setup, volts, run_dir):
+    """Current in A that the cell drives into the held node at `volts`, at the DC operating point."""
+    found = stopped(*setup, [f"Vhold xdut.{setup[-1]} 0 {volts:.9g}"],
+                    ["op", "let cell_current = i(vhold)", "print cell_current"],
+                    ("cell_current",), run_dir)
+    return found["cell_current"]
+
+
+def ramp_capacitance(setup, volts, step, run_dir, ramp_ns=20.0):
+    """Capacitance in F of the held node from the current of a slow ramp from `volts` by `step`.
+
+    The cell's own DC current halfway along is subtracted. It is below 1 nA, and the ramp
+    draws about 6 nA.
+    """
+    ramp = (f"Vhold xdut.{setup[-1]} 0 PWL(0 {volts:.9g} 1n {volts:.9g} "
+            f"{1 + ramp_ns}n {volts + step:.9g})")
+    found = stopped(*setup, [ramp],
+                    ["tran 10p 21n 0 0.05n", "meas tran ramp_avg avg i(vhold) from=6n to=16n",
+                     "let ramp_current = ramp_avg", "print ramp_current"],
+                    ("ramp_current",), run_dir)
+    still = held_current(setup, volts + step / 2, run_dir.with_name(run_dir.name + "_still"))
+    return (still - found["ramp_current"]) / (step / (ramp_ns * retention.NS))
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="missing, so run `make extract`"):
+        extracted_netlist(tmp_path / "dp_tspcdff_1.spice")
+
+
+def test_wiring_sums_every_piece_of_the_node():
+    text = (CASES / "extracted_pieces.spice").read_text()
+    assert wiring_capacitance(text, "y") == pytest.approx(1.5e-15 + 2e-16 + 3e-17 + 4e-18)
+    assert wiring_capacitance(text, "x") == pytest.approx(2.3e-16)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("C9 y VGND 1.2z", "garbled capacitor"),
+    ("C9 y VGND", "garbled capacitor"),
+])
+def test_garbled_capacitor_fails(line, message):
+    text = (CASES / "extracted_pieces.spice").read_text().replace(".ends", line + "\n.ends")
+    with pytest.raises(ValueError, match=message):
+        wiring_capacitance(text, "y")
+
+
+def test_node_without_capacitors_fails():
+    with pytest.raises(ValueError, match="no capacitor on qb"):
+        wiring_capacitance((CASES / "extracted_pieces.spice").read_text(), "qb")
+
+
+def test_small_droop_is_leakage_times_time_over_capacitance():
+    droop, efold = logarithmic_droop(10e-12, 10e-12 / math.e, 0.05, 1e-6, 5e-15)
+    assert efold == pytest.approx(0.05)
+    assert droop == pytest.approx(10e-12 * 1e-6 / 5e-15, rel=0.02)
+
+
+def test_droop_of_a_steep_leakage_is_logarithmic():
+    droop, _ = logarithmic_droop(1e-9, 1e-9 / math.e, 0.03, 1e-6, 5e-15)
+    assert droop == pytest.approx(0.03 * math.log(1 + 1e-15 / (5e-15 * 0.03)))
+
+
+@pytest.mark.parametrize("later", [10e-12, 11e-12, 0.0, -1e-12])
+def test_leakage_that_does_not_fall_fails(later):
+    with pytest.raises(ValueError, match="must fall"):
+        logarithmic_droop(10e-12, later, 0.02, 1e-6, 5e-15)
+
 
 CORNERS = {"tt": (25, 1.8), "ss": (100, 1.6)}
 
@@ -248,80 +379,53 @@ def corner(request):
     return name, vdd, path
 
 
-def exposed_qb():
-    """The schematic with qb brought out as a port, so a source can hold it."""
-    text = SCHEMATIC.read_text()
-    ports = ".subckt dp_tspcdff_1 CLK D VGND VNB VPB VPWR Q"
-    assert ports + "\n" in text
-    path = BUILD / "dp_tspcdff_1_qb.spice"
-    path.write_text(text.replace(ports + "\n", ports + " qb\n"))
-    return path
-
-
-def stopped_low(header, lines, control, names, run_dir):
-    """Run the cell in the stop of `captured 0, CLK low, D held` with qb held by Vqb."""
-    deck = "\n".join([
-        "qb of dp_tspcdff_1 with the clock stopped low",
-        f".include {header}", f".include {exposed_qb()}", f".option {retention.OPTIONS}",
-        "Xdut CLK D VGND VNB VPB VPWR Q qb dp_tspcdff_1",
-        "VVPWR VPWR 0 {vdd}", "VVPB VPB 0 {vdd}", "VVGND VGND 0 0", "VVNB VNB 0 0",
-        "VCLK CLK 0 0", "VD D 0 0", "Cload Q 0 10f", *lines,
-        ".control", *control, ".endc", ".end", ""])
-    return spice.run(deck, names, run_dir)
-
-
-def qb_current(header, volts, run_dir):
-    """Current in A that the cell drives into qb held at `volts`, at the DC operating point."""
-    found = stopped_low(header, [f"Vqb qb 0 {volts:.9g}"],
-                        ["op", "let cell_current = i(vqb)", "print cell_current"],
-                        ("cell_current",), run_dir)
-    return found["cell_current"]
-
-
-def qb_capacitance(header, volts, run_dir, step=0.02, ramp_ns=20.0):
-    """Capacitance of qb in F from the charging current of a slow ramp down from `volts`.
-
-    The cell's own DC current, under 0.1 nA, is subtracted; the ramp draws about 2 nA.
-    """
-    ramp = (f"Vqb qb 0 PWL(0 {volts:.9g} 1n {volts:.9g} {1 + ramp_ns}n {volts - step:.9g})")
-    found = stopped_low(header, [ramp],
-                        ["tran 10p 21n 0 0.05n", "meas tran ramp_avg avg i(vqb) from=6n to=16n",
-                         "let ramp_current = ramp_avg", "print ramp_current"],
-                        ("ramp_current",), run_dir)
-    slope = -step / (ramp_ns * retention.NS)
-    still = qb_current(header, volts - step / 2, run_dir.with_name(run_dir.name + "_still"))
-    return (still - found["ramp_current"]) / slope
-
-
-# Hand calculation of the droop of qb, held high with the clock stopped low (captured 0, D
-# held), the node that droops most at ss. The precharge of y couples qb about 0.2 V above
-# VDD, and qb drains back through the drain junctions of MPY into the n-well (12 pA at tt)
-# and through MPY itself (5 pA), whose gate y is at VDD while qb is its source. That
-# current falls as qb nears VDD, so we take it at the middle of a first estimate.
-def test_droop_of_qb_matches_leakage_over_capacitance(corner):
+# Hand calculation of the largest droop on the extracted netlist, that of y in the stop of
+# `captured 0, CLK high, D moved`. D's move couples y about 0.24 V below VGND, and MNX, with
+# its gate x at 0 and y as its source, then conducts from n2 below threshold. That current
+# falls by e for every 29 mV (tt) to 36 mV (ss) that y recovers, so the droop is logarithmic.
+def test_droop_matches_leakage_over_extracted_capacitance(corner):
     name, vdd, header = corner
+    netlist = extracted_netlist()
     run = BUILD / name
-    found = retention.measure(vdd, header, SCHEMATIC, run / "bench")
+    node, stop = "y", (0, "high", True)
+
+    found = retention.measure(vdd, header, netlist, run / "bench")
+    moves = {(entry[1], (entry[0].value, entry[0].phase, entry[0].moved)):
+             (entry[3] - entry[4]) / 100 * vdd for entry in found["levels"]}
+    assert max(moves, key=moves.get) == (node, stop)
     case, _, _, first, last = next(
         entry for entry in found["levels"]
-        if entry[1] == "qb" and (entry[0].value, entry[0].phase, entry[0].moved) == (0, "low", False))
+        if entry[1] == node and (entry[0].value, entry[0].phase, entry[0].moved) == stop)
     start, end = case.node_window()
     seconds = (end - start) * retention.NS
-    volts = first / 100 * vdd
     droop = (first - last) / 100 * vdd
 
-    capacitance = qb_capacitance(header, volts, run / "capacitance")
-    current = qb_current(header, volts, run / "leak_start")
-    estimate = -current * seconds / capacitance
-    current_middle = qb_current(header, volts - estimate / 2, run / "leak_middle")
-    middle = -current_middle * seconds / capacitance
-    print(f"{name}: qb from {volts:.6f} V over {seconds * 1e9:.0f} ns, C {capacitance * 1e15:.3f} fF, "
-          f"I {current * 1e12:.2f} pA at the start and {current_middle * 1e12:.2f} pA at the middle, "
-          f"droop {estimate * 1e3:.3f} and {middle * 1e3:.3f} mV, simulated {droop * 1e3:.3f} mV")
+    # the rail a node holds is read from its voltage, since a level past 100 % fits either
+    printed = (run / "bench" / "ngspice.out").read_text()
+    points = int(spice.parse_values(printed, ("points",))["points"])
+    volts = retention.interpolate(*retention.read_wave(run / "bench" / "wave.txt", points)[node], start)
+    rail = 1 if volts > vdd / 2 else 0
+    assert retention.level_pct(volts, vdd, rail) == pytest.approx(first)
+    towards = -1 if rail == 1 else 1
 
-    assert 2e-15 < capacitance < 20e-15
+    setup = (header, netlist, case, vdd, node)
+    step = 0.02 * towards
+    wiring = wiring_capacitance(netlist.read_text(), node)
+    capacitance = ramp_capacitance(setup, volts, step, run / "capacitance")
+    current = towards * held_current(setup, volts, run / "leak_start")
+    later = towards * held_current(setup, volts + step, run / "leak_later")
+    linear = current * seconds / capacitance
+    estimate, efold = logarithmic_droop(current, later, abs(step), seconds, capacitance)
+    print(f"{name}: {node} ({case.name}) from {volts:.6f} V over {seconds * 1e9:.0f} ns, "
+          f"C {wiring * 1e15:.3f} fF of wiring and {capacitance * 1e15:.3f} fF in all, "
+          f"I {current * 1e12:.2f} pA at the start and {later * 1e12:.2f} pA "
+          f"{abs(step) * 1e3:.0f} mV on (e-fold {efold * 1e3:.2f} mV), droop I t / C "
+          f"{linear * 1e3:.3f} mV and with the falling current {estimate * 1e3:.3f} mV, "
+          f"simulated {droop * 1e3:.3f} mV")
+
+    assert 0 < wiring < capacitance < 20e-15
     assert droop > 1e-3
-    assert middle == pytest.approx(droop, rel=0.3)
+    assert estimate == pytest.approx(droop, rel=0.3)
 
 
 def test_failed_simulation_exits_nonzero(monkeypatch, capsys):
