@@ -244,7 +244,7 @@ The dip stays far from the 80 % limit because the rising setup itself is found w
 
 `benches/retention.py` checks that dp_tspcdff_1 holds its state while the clock is stopped. signoff runs it once per corner as the command of the `retention_dp_tspcdff_1` bench. The bench writes its own ngspice deck around the netlist that signoff hands it, with Q on 10 fF.
 
-The register keeps its state on three storage nodes, x, y and qb. While CLK is 1, x floats whenever D is 0, y floats once nothing pulls it down (high when x was low at the edge, low when D rises after the edge), and qb is driven through MPY or the clocked stack. While CLK is 0, x and y are driven and qb floats. The stack nodes p1, n2 and n3 float at times as well, but the bench leaves them out. Each sits between two devices in series and holds no state of its own, only the level the last conducting device left (n2 rests near VDD - Vt after y precharges through MNX, for example), so a level towards a rail means nothing there. Any charge they share with x, y or qb shows up on that node.
+The register keeps its state on three storage nodes, x, y and qb. While CLK is 1, x floats when D is 0 and y is high (with y low, the keeper MPK holds x high through MPD), y floats once nothing pulls it down (high when x was low at the edge, low when D rises after the edge), and qb is driven through MPY or the clocked stack. While CLK is 0, x and y are driven and qb floats. The stack nodes p1, n2 and n3 float at times as well, but the bench leaves them out. Each sits between two devices in series and holds no state of its own, only the level the last conducting device left (n2 rests near VDD - Vt after y precharges through MNX, for example), so a level towards a rail means nothing there. Any charge they share with x, y or qb shows up on that node.
 
 One transient runs eight cases one after the other: each captured value (0 and 1), with each stopped phase (CLK high and CLK low), with D either held at the captured value or moved to the other value 2 ns after the stop begins, as data may move freely after the hold time. In each case D takes its value and CLK rises 5 ns later to capture it. In a CLK-high stop this rising edge begins the stop, and in a CLK-low stop the falling edge 5 ns later begins it. The stop lasts 1 us, from the start of the edge that begins it to the start of the edge that ends it, and every edge takes 100 ps.
 
@@ -257,32 +257,38 @@ The transient steps at most 1 ns, and ngspice shortens its steps at every corner
 
 Q is read from the edge that begins the stop until the stop ends. In a CLK-high stop that edge is also the capturing one, so Q is read from 1.5 ns after it, once it has switched. The storage nodes are read from 10 ns after the edge that begins the stop, once D's move has passed through the first stage, until the stop ends. A node held at 1 has the level 100 V/VDD and a node held at 0 the level 100 (1 - V/VDD). The level is not clipped, so a node coupled past its rail reads above 100 %. With `--levels` the bench also prints the level of every node in every case.
 
-The figures of `signoff sim signoff/dense_pulse.toml retention_dp_tspcdff_1 --schematic --corner tt` (and `--corner ss`) at commit f1cef61, on the schematic:
+The figures of `signoff sim signoff/dense_pulse.toml retention_dp_tspcdff_1 --corner tt` (and `--corner ss`) at commit ccb1946, on the extracted netlist:
 
 | corner | q_errors | node_min_pct | set by |
 |---|---|---|---|
-| tt | 0 | 61.80 | x, captured 0, CLK high, D held |
-| ss | 0 | 65.33 | x, captured 0, CLK high, D held |
+| tt | 0 | 99.994 | y, captured 1, CLK low, D moved |
+| ss | 0 | 99.987 | y, captured 1, CLK low, D moved |
 
-Q holds in every case, but the node row is missed at both corners, and by coupling at the clock edge rather than by leakage. After the register captures 0, x floats high while CLK is high. As CLK rises, y and n2 discharge under MNX, whose channel then fills with charge drawn against its gate, and x falls from 1.80 V to 1.11 V at tt within 0.2 ns. Over the following 1 us leakage moves x by less than 0.1 mV. In a trial that is not committed, 1 fF added from x to VGND gave 78.8 % at tt and 2 fF gave 85.7 %. The extracted netlist will add the wiring capacitance of x, and the sizer is unchanged until feedback or more capacitance on x is chosen.
+Both rows are met at both corners with a wide margin. The least level is what the falling clock edge leaves on y, 0.1 mV (tt) and 0.2 mV (ss) short of VDD at the start of the window, and y recovers from it during the stop.
 
-Elsewhere the clock edges couple the floating nodes past their rails (qb to 111 % of VDD when y precharges, x and y below VGND to 105 to 110 %), and leakage over the stop brings them back by a few mV. The largest moves, from `--levels` in the same runs, are these:
+The keeper MPK (p1 to x, gate y) was added after the schematic run of the same bench at commit f1cef61 (`--schematic`), where x fell to 61.80 % of VDD at tt and 65.33 % at ss after capturing 0 with CLK high and D held. x floated there, and the rising clock edge drew its charge into the channel of MNX as y and n2 discharged. Now y is low in that state, so MPK and MPD (D = 0) hold x, which reads 100.00 % in that case at both corners.
+
+Elsewhere the clock edges and D's move couple the floating nodes past their rails (qb to 107 to 110 % of VDD, y below VGND to 112 to 114 %, x below VGND to 103 to 104 %), and leakage over the stop brings them back towards the rail. The largest moves towards the rail over the 990 ns window, from `--levels` on the bench with the header and netlist that signoff wrote in the same runs, are these (a negative move is away from the rail):
 
 | node | case | tt | ss |
 |---|---|---|---|
-| qb | captured 0, CLK low, D held | 6.65 mV | 21.9 mV |
-| qb | captured 1, CLK low, D held | 3.04 mV | 2.90 mV |
-| x | captured 1, CLK high, D moved | 4.52 mV | 4.11 mV |
-| y | captured 0, CLK high, D moved | 11.3 mV | 11.2 mV |
+| y | captured 0, CLK high, D moved | 19.62 mV | 63.56 mV |
+| y | captured 1, CLK high, D held | 0.53 mV | 21.71 mV |
+| y | captured 1, CLK high, D moved | 0.31 mV | 22.87 mV |
+| qb | captured 0, CLK low, D held | 0.08 mV | 9.67 mV |
+| qb | captured 1, CLK low, D held | 1.87 mV | 8.57 mV |
+| x | captured 1, CLK high, D moved | 2.84 mV | -1.73 mV |
 
-y in the last row recovers from the undershoot that D's move couples onto it, quickly at first, so it settles rather than leaks steadily. qb held high while CLK is 0 leaks steadily and droops most at ss, and `tests/test_retention.py` checks its droop by hand at both corners. The capacitance of qb comes from a second small simulation of the schematic with qb brought out as a port, in the stopped state (CLK = 0, D = 0). A voltage source ramps qb down by 20 mV in 20 ns, and its charging current, less the cell's own DC current, over the slope gives C. The leakage is the current into the same source at a DC operating point with qb held at the level the bench saw at the window's start. At tt that is 12 pA through the drain junctions of MPY, which the overshoot biases forward into the n-well, and 5 pA through MPY itself, whose gate y is at VDD while qb acts as its source. The current falls as qb nears VDD, so the test takes it again at half the first estimate's droop, and compares I t / C over the 990 ns window with the bench's droop within 30 %. The figures of `.venv/bin/python -m pytest -s tests/test_retention.py -k droop` at commit f1cef61:
+On the schematic, qb in the fourth row drooped most (6.65 mV at tt and 21.9 mV at ss from 111 % of VDD), while on the extracted netlist it starts from 107 %. The largest move is now that of y after D's move has coupled it about 0.24 V below VGND with CLK high. With its gate x at 0 and y as its source, MNX then conducts from n2 below threshold. In a trial that is not committed, holding x 30 mV below VGND halved that current at tt (174 to 86 pA), so the channel carries most of it. The current falls by e for every 29 mV (tt) to 36 mV (ss) that y recovers.
 
-| corner | qb at the window's start | C of qb | I at the start | I at the middle | I t / C at the start | at the middle | bench |
-|---|---|---|---|---|---|---|---|
-| tt | 2.0055 V | 2.21 fF | 16.7 pA | 14.7 pA | 7.46 mV | 6.60 mV | 6.65 mV |
-| ss | 1.7795 V | 2.22 fF | 69.8 pA | 43.4 pA | 31.2 mV | 19.4 mV | 21.9 mV |
+`tests/test_retention.py` checks this droop by hand on the extracted netlist at both corners. It runs the bench on `build/extracted/dp_tspcdff_1.spice` itself, checks that this case is still the largest move, and fails with a message when the extracted netlist is missing. The total capacitance of y is measured on the extracted netlist, with a voltage source on the inner node (`Vhold xdut.y 0 ...`) and the inputs as in the stop (CLK and D at VDD). The source ramps y 20 mV towards VGND in 20 ns, and its charging current, less the cell's own DC current halfway along, over the slope gives C. The wiring part, printed beside it, is the sum of the extracted capacitors with one end on y. The extraction keeps the schematic's net names and splits no net into pieces, and the rest of C comes from the devices on y (the gates of MPY, MNY and MPK and the diffusions of MNX and MPP). The leakage is the current into the same source at DC operating points, with y at the level the bench saw at the window's start and 20 mV further towards VGND. These two currents give the e-fold voltage Vs, and C dV/dt = I0 exp(-V/Vs) gives a droop of Vs ln(1 + I0 t / C Vs) over the window, which must agree with the bench's droop within 30 %. The plain I0 t / C is printed as well. It comes out 36 % high at tt and 2.6 times the droop at ss, because the current falls by half or more over the window. Since the droop grows only with the logarithm of I0 t / C, a factor of 2 in C or I moves the estimate by 42 to 60 % at tt but only by 31 to 35 % at ss, so the 30 % bound catches it there with little to spare.
 
-The layout of dp_tspcdff_1 is not drawn yet, so the bench has not run on an extracted netlist. Until the layout adds the cell to `[library] cells`, a `[[cell]]` entry with the schematic alone lets `signoff sim` find it.
+The figures of `.venv/bin/python -m pytest -s tests/test_retention.py -k droop_matches` at commit 5835722:
+
+| corner | y at the window's start | C wiring | C total | I at the start | I 20 mV on | Vs | I0 t / C | Vs ln(1 + I0 t / C Vs) | bench |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.2425 V | 1.97 fF | 6.46 fF | 174 pA | 86.7 pA | 28.8 mV | 26.6 mV | 18.85 mV | 19.62 mV |
+| ss | -0.2188 V | 1.97 fF | 6.65 fF | 1122 pA | 649 pA | 36.5 mV | 167 mV | 62.71 mV | 63.56 mV |
 
 ## CI budget
 
