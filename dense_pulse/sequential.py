@@ -22,6 +22,9 @@ CRITERION = (f"setup and hold: the least time at which Q still takes the capture
 EDGES = 4
 # time for Q to settle after the first capture, before the measured sequence starts
 PULSE_WAIT = 2e-9
+# y precharges through a minimum pMOS after CLK falls, which takes some 0.5 ns at ss; a move
+# timed sooner would be charged with that energy and would meet a part-charged y
+PRECHARGE_WAIT = 1e-9
 
 
 @dataclass
@@ -118,13 +121,13 @@ class RegisterBench(Bench):
 
     def prologue(self, value):
         """Start levels and edges that capture `value` with quick edges and leave CLK low; returns
-        them with the time at which CLK has settled low."""
+        them with the time by which CLK is low and y precharged."""
         quick = ramp(QUICK_SLEW)
         rise = 0.1e-9 + quick / 2
         fall = rise + self.settle
         start = {self.clock: 0.0, self.data: value * self.vdd}
         edges = [(self.clock, rise, self.vdd, quick), (self.clock, fall, 0.0, quick)]
-        return start, edges, fall + quick / 2
+        return start, edges, fall + quick / 2 + PRECHARGE_WAIT
 
     def run(self, start, edges, load, end):
         self.load = load
@@ -263,7 +266,7 @@ class RegisterBench(Bench):
             now = rise + self.settle
             if not clock_high:
                 edges.append((self.clock, now, 0.0, quick))
-                now += SETTLE_FLOOR
+                now += PRECHARGE_WAIT
             middle = now + quick / 2 + timed / 2
             edges.append((self.data, middle, edge * self.vdd, timed))
         else:
@@ -294,14 +297,19 @@ class RegisterBench(Bench):
     def leakage(self, states, netlist):
         """Power from every supply and input in each state, at a small gmin, in watts.
 
-        The storage nodes float in some states, and a transient leaves them drifting under
-        solver noise that reads as hundreds of pW against a few pW of real leakage. So each
-        state is an operating point in which a source holds every storage node at its level;
-        the supplies then carry the currents of that instant, and the holding sources, which
-        take only the imbalance that would move the node, are left out of the sum.
+        The state is taken as it stands within the retention time: a source holds every storage
+        node at its level. A node held high counts as a supply, since the charge it leaks comes
+        back from VPWR at the next edge, and one held low takes current that the supplies
+        already count. The operating point without the sources is not the state: there the
+        floating nodes settle where their leakage balances, which a stopped register reaches
+        only after far longer than its retention, with y of a clock-high stop at a quarter of
+        VDD and both devices of the third stage conducting. A transient cannot stand in
+        either, because its solver noise on the floating nodes reads as hundreds of pW against
+        a few pW of real leakage.
         """
         pins = {self.clock: "clk", self.data: "d"}
         nodes = self.timing.nodes
+        output = self.output.lower()
         lines = [f"dense-pulse leakage of {self.cell} at {self.corner.name}", self.models,
                  f".temp {self.corner.temp:g}", f".option {characterise.OPTIONS} gmin={characterise.LEAKAGE_GMIN:g}",
                  f'.include "{Path(netlist).resolve()}"',
@@ -311,21 +319,22 @@ class RegisterBench(Bench):
         lines += [f"v{name.lower()} {name.lower()} 0 {volts:g}" for name, volts in self.supplies.items()]
         lines.append(f"xdut {' '.join(p.lower() for p in self.ports)} {self.cell}")
         lines += [f"vhold_{node} xdut.{node} 0 {{lv_hold_{node}}}" for node in nodes]
-        lines += [f"cload_{self.output.lower()} {self.output.lower()} 0 1f", ".end", ""]
+        lines += [f"cload_{output} {output} 0 1f", ".end", ""]
         session = spice.Session("\n".join(lines), Path(self.session.run_dir) / "leakage")
         sources = [f"v{name}" for name in pins.values()] + [f"v{name.lower()}" for name in self.supplies]
+        sources += [f"vhold_{node}" for node in nodes]
         found = []
         try:
             for levels in states:
                 volts = {f"v{pins[pin]}": levels[pin] * self.vdd for pin in pins}
                 volts.update({f"v{name.lower()}": value for name, value in self.supplies.items()})
+                volts.update({f"vhold_{node}": node_level(text, levels) * self.vdd for node, text in nodes.items()})
                 commands = [f"alterparam lv_{pins[pin]}={levels[pin] * self.vdd:g}" for pin in pins]
-                commands += [f"alterparam lv_hold_{node}={node_level(text, levels) * self.vdd:g}"
-                             for node, text in nodes.items()]
-                names = [f"i({source})" for source in sources] + [f"v({self.output.lower()})"]
+                commands += [f"alterparam lv_hold_{node}={volts[f'vhold_{node}']:g}" for node in nodes]
+                names = [f"i({source})" for source in sources] + [f"v({output})"]
                 values = session.values("\n".join(commands + ["reset", "op"] + [f"print {name}" for name in names]),
                                         names)
-                q = values[f"v({self.output.lower()})"]
+                q = values[f"v({output})"]
                 if not measure.settled(q, levels[self.output] * self.vdd, self.vdd):
                     raise CharacteriseError(f"{self.cell}: Q is at {q:.3f} V in leakage state {levels}")
                 found.append(sum(-volts[source] * values[f"i({source})"] for source in sources))
