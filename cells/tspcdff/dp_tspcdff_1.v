@@ -47,7 +47,7 @@ module dp_tspcdff_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.1415, 0.1895);
         $setuphold(posedge CLK, posedge D, 0.0023, 0.0835);
-        $setuphold(posedge CLK, negedge D, 0.5238, -0.4380);
+        $setuphold(posedge CLK, negedge D, 0.5238, -0.4496);
         $width(posedge CLK, 0.8333);
         $width(negedge CLK, 0.8333);
     endspecify
