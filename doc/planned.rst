@@ -35,13 +35,12 @@ changes a register clock-to-Q after CLK rises, and PHI falls a clkinv_16
 delay after it, so the hold side of the constraint has only the difference
 as slack. The test needs the block and its STA, so it waits for them.
 
-Registers and latches
----------------------
+Latches
+-------
 
-dp_tspcdff_1
-   The positive-edge TSPC register with a static output inverter. Feedback
-   is added only if a corner fails the retention rows. Its Liberty setup
-   sets the deadline of the block's worst case.
+dp_tspcdff_1 is built. Its Liberty setup sets the deadline of the block's
+worst case, which waits for the block.
+
 
 dp_pulsegen_1
    Makes the pulse P after CLK rises, characterised as a stated bench of CLK

@@ -39,6 +39,8 @@ dp_tspcdff_1 is a positive-edge TSPC register with a static output inverter, in 
 
 After a 0 is captured, x floats high while CLK is 1. The falling y and n2 pull it down through the gate of MNX as CLK rises, to 62 % of VDD at tt in a schematic run of the retention bench, past the retention row's 20 % band. A 0.42 um pMOS keeper MPK from p1 to x, gated by y, holds x high through MPD. It lets go as soon as D rises, so x falls through MND as before and the keeper draws no standing current. The retention bench below gives the figures with it.
 
+The register is dynamic, so it holds its state for the 1 us stops of the retention rows but not for ever. In a much longer stop the floating nodes drift to where their leakage balances. After a long clock-low stop with Q = 1, qb rises to 0.63 V at tt and the output inverter draws 0.4 uA, and after a long clock-high stop with D = 1 and Q = 0, y rises to 0.46 V and the third stage draws 8 nA (DC operating points of the extracted netlist). So the clock of these registers must not be gated off for long.
+
 The devices of every cell come from its size table `cells/<family>/<cell>.sizes.toml` (see Sizing below). The layouts are drawn by `cells/msnor4f/layout.py` (both drives), `cells/msnand4/layout.py`, `cells/m2nand4/layout.py`, `cells/pe4di/layout.py` and `cells/tspcdff/layout.py` with the gdstk routines of `dense_pulse/draw.py`, on the hd template of `tech/template.toml`. The NOR4s put the precharge device and the keeper stack in the p row, each keeper device with its two fingers side by side so each input's poly is one U over its n gates. In dp_msnor4f_1 the footer pair sits under the precharge gate, so one poly column carries CLK to both, and in dp_msnor4f_2 the four footer fingers share one strip and the eight input fingers another. dp_msnand4_1 is one p strip (the CLKB pMOS, then the eight data fingers) over one n strip (the CLKB nMOS, the precharge device, then the stack), and CLK and each input are a straight poly column. dp_m2nand4_1 (21 sites) is one p strip ordered by input, so each input's fingers form one poly comb under the p diffusion, with the four precharge devices under the L0 block and each chain device under its input's fingers. Its ten p drains interleave the four outputs, so Y2 and Y3 are joined by two met1 straps over the p row, and two short met1 stubs take VGND contacts over an li1 track to the rail. dp_pe4di_1 (28 sites) pairs the NOR pull-ups of two outputs in each wide p strip, with the keeper and precharge devices in narrow strips beside them, and puts the NOR pull-downs straight under them, so that the x and N gates are straight poly columns. The domino stack fills the gaps between them in three n strips. Short met1 lines join N and CLK over the p row, and the stack nodes s1 and s2, the footer and x2 over the n row. Its width is set by the ten pins and the x drops that share the pin row, not by the devices. dp_tspcdff_1 (15 sites, 18.77 um2 against the 20.02 um2 of dfxtp_1) has two n strips, the first stage with the three MNC2 and three MNX fingers side by side, then the third stage and MNO, under a p row of MPD, MPC and MPK in one strip, MPP, and MPY and MPO. met1 joins n2 and n3 low in the cell, CLK between the two n stacks and MPP, and the two p1 contacts at the top. Every met1 shape inside a cell is in the LEF's OBS. Every signal pin is an li1 bar at least 0.51 um wide on the horizontal met1 track at y = 1.19 um, so each pin holds a whole mcon on a vertical track at all 17 placement offsets. The cells have no taps, like the hd cells, and their rails, wells and implants follow hd's, so they abut hd cells in both flips.
 
 | view | file | written by |
