@@ -181,6 +181,15 @@ The new cells add two kinds, which `tests/test_second_simulation_priority.py` co
 
 dp_m2nand4_1 also has the precharge arc of an unfooted gate, and both new cells have clock pulses, which signoff does not simulate either. These are of the kinds in the first table, which is run on dp_msnand4_1 and dp_msnor4f_1 and not again on the new cells.
 
+The register's leakage in "CLK & D & !Q" (0 captured, then D raised while CLK is high) cannot be compared by signoff. Its plain operating point lets y, which floats low there, drift to the balance of its leakage, and the third stage then conducts, while within the retention time y stays near 0 V. `tests/test_second_simulation_register.py` stands in with a hand calculation at tt. A table in the test gives the level of every net and the bias of every device of the schematic in the state. Each device with a voltage across it is simulated alone from the size table's finger widths at gmin = 1e-15, and VDD times the current it draws through its terminals at VDD (qb held high counts as one) is summed. Two stack nodes float between off devices, p1 between MPD and MPC with MPK and n3 between MNC3 and MNY. Each is swept in 5 mV steps and fixed where the currents of its devices cancel (p1 at 0.41 V, n3 at 1.48 V). Most of the leakage is GIDL of the off hvt pMOS, drawn from the n-well wherever the gate is a whole VDD above a diffusion, so MPC leaks about as much as MPD would with VDD across it, although only 0.41 V lies between p1 and x. The same method is shown on "CLK & !D & !Q", which signoff does compare. The hand sums were run by `pytest tests/test_second_simulation_register.py` at 9f41f94, the Liberty values come from ccb1946, and the test also runs the characteriser's leakage bench of e3299d0 on the extracted netlist:
+
+| state | leaking devices (pW) | hand sum | Liberty | characteriser | hand over Liberty |
+|---|---|---|---|---|---|
+| CLK & D & !Q | MPO 5.24, MPP 4.07, MPC 2.71, MNC3 with MNY 0.21, MPD 0.11, MPK 0.04 | 12.38 pW | 12.04 pW | 12.14 pW | 1.03 |
+| CLK & !D & !Q | MPO 5.24, MPP 4.07, MNC3 with MNY 0.21, MND 0.08 | 9.59 pW | 9.26 pW | 9.42 pW | 1.04 |
+
+Both states agree within the factor of 1.35 that signoff allows for leakage, and the test keeps a state that misses it as a listed miss. The decks leave out the diffusion junctions, because the schematic gives no ad and as, which is at most about 1 fA a diffusion.
+
 In the constraint search the other data pins of the side state start idle and reach their levels with 50 ps edges 0.3 ns before the first timed edge, as the encoder's inputs arrive early in precharge. A first version started them at their levels in the DC operating point, which charges the stack nodes of dp_pe4di_1 through the D devices to the rail, where a real precharge leaves them near VDD less a threshold. That hid the charge they share, and the D0 setup it found let x1 dip 14 % in the second simulation instead of 10 %.
 
 Every input of dp_pe4di_1 carries one internal_power group for each class of state in which it moves with the outputs still (`[pin_power]` in the family file). CLK moving behind a kill (N = 1) discharges and precharges a dynamic node, some 20 to 32 fJ at tt, and without any D set it costs under 1 fJ, so one figure for both would be wrong by a factor of 30 whichever state it came from. Within a class the states still differ (how many higher nodes race), so the state of median energy over at most eight of them stands for the class.
