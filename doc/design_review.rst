@@ -385,10 +385,12 @@ it, and the case stands in ``signoff/pending`` until then.
        floating nodes as hundreds of pW.
      - moderate
      - The characteriser holds each storage node at its level and counts a
-       node held high as a supply. signoff's plain operating point of the
-       state CLK & D & !Q at tt is a pending row. A clock stopped for much
-       longer than 1 us is outside the register's use, and the README says
-       so.
+       node held high as a supply. signoff compares leakage at a plain
+       operating point in three states that keep Q there. In a run at
+       commit ccb1946 it took CLK & D & !Q at tt and read 13 nW, and with
+       the present figures it takes other states, which agree. A clock
+       stopped for much longer than 1 us is outside the register's use,
+       and the README says so.
      - ``tests/test_second_simulation_register.py`` (hand calculation),
        signoff ``arcs`` in the other states.
    * - The first register characterisation timed the input energy of D
