@@ -1,0 +1,557 @@
+"""Slowest clock edge at which dp_tspcdff_1 still captures and holds.
+
+Both CLK edges take the same 20-80 % slew. D walks the captures 0, 1, 0, 1, 1, 0, 0, so
+every change of the stored value (0 to 1, 1 to 0, 1 to 1 and 0 to 0) occurs, and each
+clock phase is the whole edge plus FLAT_NS at the rail, long enough for every node to
+settle. D makes its 50 ps edges at one of four times, the variant:
+
+    mid_low      half the flat part after the falling edge ends
+    mid_high     half the flat part after the rising edge ends (D is steady across the
+                 falling edge, then the next capture)
+    after_fall   starting as the falling CLK passes 10 % of VDD
+    before_rise  ending as the rising CLK passes 10 % of VDD
+
+A slew passes when, for every capture k with value v (the D before rising edge k):
+
+    Q stays within 10 % of VDD of v's rail from the start of falling edge k to the start
+    of rising edge k + 1, so Q has the captured value at the end of every high and low
+    phase and never strays between captures;
+    qb, which floats while CLK is low, stays within 20 % of the rail of !v from the start
+    of falling edge k to the start of rising edge k + 1;
+    x stays within 20 % of VGND while v is 1, from the 50 % point of rising edge k to the
+    start of falling edge k (once D falls in the high phase it floats there, and a lift
+    would discharge y);
+    y stays within 20 % of VDD while v is 1, from the start of rising edge k to the end of
+    falling edge k, and within 20 % of VGND while v is 0, from the middle of high phase k
+    to the start of falling edge k.
+
+x is not judged after a 0 capture. It floats high then and drops by up to a third of VDD
+as y falls under it, through the gate-drain capacitance of MNX, at every clock slew, but
+y is already low and CLK falling restores x. An x that is late for its capture shows in
+y and Q.
+
+While a capture keeps the stored value, Q and qb are measured but not judged: qb dips
+there as MNC3 opens before y has fallen, and the dip is reported as a figure of its own.
+
+Q drives the lightest load of the kit's dfxtp_1 tables at the corner.
+
+The search bisects the slew on a log scale between FASTEST_NS and SLOWEST_NS and
+returns the last slew that passed and the first that failed. A search whose top slew
+passes or whose bottom slew fails is reported as such, never as a limit.
+"""
+import argparse
+import json
+import math
+import subprocess
+import sys
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from dense_pulse import characterise, measure, spice
+
+CELL = "dp_tspcdff_1"
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = Path("cells") / "tspcdff" / f"{CELL}.spice"
+EXTRACTED = Path("build") / "extracted" / f"{CELL}.spice"
+RESULTS = Path("build") / "clock_slope"
+REPORT = Path("cells") / "tspcdff" / "clock_slope.md"
+
+# stimulus, in ns
+CAPTURES = (0, 1, 0, 1, 1, 0, 0)
+FLAT_NS = 5.0
+DATA_SLEW_NS = 0.05
+
+# search range of the CLK slew, in ns
+FASTEST_NS = 0.05
+SLOWEST_NS = 20.0
+STEPS = 8
+
+# allowed excursion from the expected rail, as a share of VDD
+Q_BAND = 0.10
+NODE_BAND = 0.20
+BANDS = {"Q": Q_BAND, "qb": NODE_BAND, "x": NODE_BAND, "y": NODE_BAND}
+NODES = ("Q", "qb", "x", "y")
+
+VARIANTS = ("mid_low", "mid_high", "after_fall", "before_rise")
+
+# where a rising CLK stops and a falling CLK starts to count as low
+CLOCK_LOW = 0.1
+
+# a wrdata time carries 8 digits, so the last time can fall short of the stop
+STEP_SLACK_NS = 1e-5
+
+# margin taken off the found limit before the recommendation
+MARGIN = 0.2
+
+# slew that signoff allows the block's clock tree at the registers, in ns
+BLOCK_CLOCK_SLEW_NS = 0.150
+
+PORT_LEVELS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+
+
+class SlopeError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Window:
+    node: str
+    level: int
+    start: float
+    end: float
+    judged: bool = True
+
+
+@dataclass
+class Schedule:
+    slew: float
+    ramp: float
+    rises: list
+    falls: list
+    data: list
+    stop: float
+    windows: list
+    max_step: float
+
+
+@dataclass
+class Verdict:
+    passed: bool
+    worst: dict
+    failing: str = None
+    note: str = ""
+    glitch: dict = field(default_factory=dict)
+
+
+@dataclass
+class Search:
+    status: str
+    passing: float = None
+    failing: float = None
+    runs: list = field(default_factory=list)
+
+
+def ramp_of(slew):
+    """Rail-to-rail time of a straight edge whose 20-80 % time is `slew`."""
+    return slew / measure.SLEW_SPAN
+
+
+def max_step_of(slew):
+    return max(0.001, min(0.02, ramp_of(slew) / 50))
+
+
+def schedule(slew, variant, captures=CAPTURES, flat=FLAT_NS):
+    """Clock and data points and the windows of one run, in ns and levels of 0 or 1."""
+    if variant not in VARIANTS:
+        raise SlopeError(f"no variant {variant!r}, only {', '.join(VARIANTS)}")
+    if not slew > 0:
+        raise SlopeError(f"the clock slew must be positive, not {slew}")
+    ramp = ramp_of(slew)
+    data_ramp = ramp_of(DATA_SLEW_NS)
+    period = 2 * (ramp + flat)
+    rises = [flat + k * period for k in range(len(captures))]
+    falls = [rise + ramp + flat for rise in rises]
+    stop = falls[-1] + ramp + flat
+
+    # D's moves, by the middle of each edge
+    data = [(0.0, captures[0])]
+    for k in range(1, len(captures)):
+        if captures[k] == captures[k - 1]:
+            continue
+        middle = {
+            "mid_low": falls[k - 1] + ramp + flat / 2,
+            "mid_high": rises[k - 1] + ramp + flat / 2,
+            "after_fall": falls[k - 1] + (1 - CLOCK_LOW) * ramp + data_ramp / 2,
+            "before_rise": rises[k] + CLOCK_LOW * ramp - data_ramp / 2,
+        }[variant]
+        data += [(middle - data_ramp / 2, captures[k - 1]), (middle + data_ramp / 2, captures[k])]
+
+    windows = []
+    for k, value in enumerate(captures):
+        last = k == len(captures) - 1
+        released = stop if last else rises[k + 1]
+        windows += [Window("Q", value, falls[k], released),
+                    Window("qb", 1 - value, falls[k], released)]
+        if value:
+            windows.append(Window("x", 0, rises[k] + ramp / 2, falls[k]))
+            windows.append(Window("y", 1, rises[k], falls[k] + ramp))
+        else:
+            windows.append(Window("y", 0, rises[k] + ramp + flat / 2, falls[k]))
+
+        # the next capture keeps the value: measured, not judged
+        if not last and captures[k + 1] == value:
+            windows += [Window("Q", value, rises[k + 1], falls[k + 1], judged=False),
+                        Window("qb", 1 - value, rises[k + 1], falls[k + 1], judged=False)]
+    return Schedule(slew, ramp, rises, falls, data, stop, windows, max_step_of(slew))
+
+
+def clock_points(plan):
+    points = [(0.0, 0)]
+    for rise, fall in zip(plan.rises, plan.falls):
+        points += [(rise, 0), (rise + plan.ramp, 1), (fall, 1), (fall + plan.ramp, 0)]
+    return points + [(plan.stop, 0)]
+
+
+def phase_at(plan, time):
+    """Plain name of the clock phase at `time`, for the failure notes."""
+    for k, (rise, fall) in enumerate(zip(plan.rises, plan.falls)):
+        if rise <= time < rise + plan.ramp:
+            return f"rising edge {k}"
+        if rise + plan.ramp <= time < fall:
+            return f"high phase {k}"
+        if fall <= time < fall + plan.ramp:
+            return f"falling edge {k}"
+        following = plan.rises[k + 1] if k + 1 < len(plan.rises) else plan.stop
+        if fall + plan.ramp <= time <= following:
+            return f"low phase {k}"
+    return "before the first capture"
+
+
+def excursion(volts, vdd, level):
+    """Distance from the expected rail as a share of VDD; beyond the rail counts as none."""
+    share = volts / vdd if level == 0 else (vdd - volts) / vdd
+    return max(share, 0.0)
+
+
+def interpolate(times, volts, at):
+    for i in range(1, len(times)):
+        if times[i] >= at:
+            t0, t1 = times[i - 1], times[i]
+            if t1 == t0:
+                return volts[i]
+            return volts[i - 1] + (volts[i] - volts[i - 1]) * (at - t0) / (t1 - t0)
+    raise SlopeError(f"waveform ends at {times[-1]} ns, before {at} ns")
+
+
+def check_wave(node, times, volts, stop):
+    if len(times) != len(volts) or len(times) < 2:
+        raise SlopeError(f"waveform of {node} needs two points or more, one value per time")
+    if any(not math.isfinite(value) for value in list(times) + list(volts)):
+        raise SlopeError(f"waveform of {node} holds a value that is not a finite number")
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise SlopeError(f"time of {node} runs backwards")
+    if times[0] > 0 or times[-1] < stop - max(STEP_SLACK_NS, 1e-8 * stop):
+        raise SlopeError(f"waveform of {node} spans {times[0]} to {times[-1]} ns, "
+                         f"not the run's 0 to {stop} ns")
+
+
+def largest_excursion(times, volts, vdd, windows, max_step):
+    """{share, time, level} of the largest excursion from the expected rail over `windows`."""
+    found = {"share": -1.0, "time": None, "level": None}
+    for window in windows:
+        end = min(window.end, times[-1])
+        if end < window.start:
+            continue
+        inside = [i for i, t in enumerate(times) if window.start < t < end]
+        edges = [window.start] + [times[i] for i in inside] + [end]
+        widest = max(b - a for a, b in zip(edges, edges[1:]))
+        if widest > max_step + STEP_SLACK_NS:
+            raise SlopeError(f"time step of {widest:.4g} ns in a window of {window.node}, "
+                             f"more than {max_step:.4g} ns")
+        samples = [(window.start, interpolate(times, volts, window.start))]
+        samples += [(times[i], volts[i]) for i in inside]
+        samples.append((end, interpolate(times, volts, end)))
+        for time, value in samples:
+            share = excursion(value, vdd, window.level)
+            if share > found["share"]:
+                found = {"share": share, "time": time, "level": window.level}
+    return found
+
+
+def judge(waves, vdd, plan):
+    """The verdict of one run from its waveforms {node: (times in ns, volts)}.
+
+    Each node's worst is its largest excursion over its judged windows. The failing node is
+    the one furthest past its band, and a passing run names the node closest to its band
+    instead. The glitch of Q and qb while a capture keeps their value is measured apart.
+    """
+    if not vdd > 0:
+        raise SlopeError(f"VDD must be positive, not {vdd}")
+    worst, glitch = {}, {}
+    for node in NODES:
+        if node not in waves:
+            raise SlopeError(f"no waveform of {node}")
+        times, volts = waves[node]
+        check_wave(node, times, volts, plan.stop)
+        judged = [w for w in plan.windows if w.node == node and w.judged]
+        if not judged:
+            raise SlopeError(f"no window judges {node}")
+        worst[node] = largest_excursion(times, volts, vdd, judged, plan.max_step)
+        measured = [w for w in plan.windows if w.node == node and not w.judged]
+        if measured:
+            glitch[node] = largest_excursion(times, volts, vdd, measured, plan.max_step)
+
+    past = {node: worst[node]["share"] - BANDS[node] for node in NODES}
+    node = max(past, key=past.get)
+    passed = past[node] <= 0
+    found = worst[node]
+    rail = "VDD" if found["level"] else "VGND"
+    note = (f"{node} {100 * found['share']:.1f} % of VDD from {rail} at {found['time']:.3f} ns "
+            f"({phase_at(plan, found['time'])}), band {100 * BANDS[node]:.0f} %")
+    return Verdict(passed, worst, None if passed else node, note, glitch)
+
+
+def subckt_ports(text):
+    text = text.replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == CELL:
+            return [f for f in fields[2:] if "=" not in f]
+    raise SlopeError(f"netlist has no .subckt {CELL}")
+
+
+def pwl(points, vdd):
+    return "PWL(" + " ".join(f"{t:.6f}n {level * vdd:.6g}" for t, level in points) + ")"
+
+
+def deck(plan, corner, models, netlist, ports, load):
+    expected = {"CLK", "D", "Q", *PORT_LEVELS}
+    if sorted(ports) != sorted(expected):
+        raise SlopeError(f"netlist ports {' '.join(ports)} are not {' '.join(sorted(expected))}")
+    vdd = corner.vdd
+    lines = [f"clock slope of {CELL} at {corner.name}, CLK slew {plan.slew:.4g} ns", models,
+             f".temp {corner.temp:g}", f".option {characterise.OPTIONS}",
+             f'.include "{Path(netlist).resolve()}"', "",
+             f"xdut {' '.join(p.lower() for p in ports)} {CELL}"]
+    lines += [f"v{port.lower()} {port.lower()} 0 {level * vdd:.6g}" for port, level in PORT_LEVELS.items()]
+    lines.append(f"vclk clk 0 {pwl(clock_points(plan), vdd)}")
+    lines.append(f"vd d 0 {pwl(plan.data + [(plan.stop, plan.data[-1][1])], vdd)}")
+    lines.append(f"cload q 0 {load:.4g}")
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {plan.stop:.6f}n 0 {plan.max_step:.6f}n",
+              "wrdata wave.txt v(q) v(xdut.qb) v(xdut.x) v(xdut.y)",
+              "let points = length(time)", "print points", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_wave(path, points):
+    names = ["v(q)", "v(xdut.qb)", "v(xdut.x)", "v(xdut.y)"]
+    columns = spice.read_columns(path, names, points)
+    times = [t * 1e9 for t in columns["time"]]
+    return {node: (times, columns[name]) for node, name in zip(NODES, names)}
+
+
+def corner_of(name, root=ROOT):
+    for corner in characterise.corners(root):
+        if corner.name == name:
+            return corner
+    raise SlopeError(f"no corner {name} in the specification")
+
+
+def simulate(slew, variant, corner, netlist, run_dir):
+    """Run one transient, Q on the lightest load of the kit's tables, and judge it."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SlopeError(f"{netlist}: cannot read netlist ({error.strerror})") from None
+    run_dir = Path(run_dir)
+    plan = schedule(slew, variant)
+    load = kit_tables(corner)["lightest_load"]
+    models = spice.model_section(corner.process, run_dir / "models.spice")
+    points = spice.run(deck(plan, corner, models, netlist, subckt_ports(text), load), ("points",),
+                       run_dir)["points"]
+    if points != int(points) or points < 2:
+        raise SlopeError(f"ngspice counted {points} points")
+    return judge(read_wave(run_dir / "wave.txt", int(points)), corner.vdd, plan)
+
+
+def search(passes, low=FASTEST_NS, high=SLOWEST_NS, steps=STEPS):
+    """Bisect on a log scale, low expected to pass and high to fail; `passes(slew)` returns a
+    Verdict. Both ends are always run, and every run is kept as (slew, verdict)."""
+    if not 0 < low < high:
+        raise SlopeError(f"search range {low} to {high} ns is empty")
+    if not steps >= 0:
+        raise SlopeError(f"steps must be a count, not {steps}")
+    found = Search("limit")
+
+    def run(slew):
+        verdict = passes(slew)
+        found.runs.append((slew, verdict))
+        return verdict.passed
+
+    bottom, top = run(low), run(high)
+    if not bottom:
+        found.status, found.failing = "bottom fails", low
+        return found
+    if top:
+        found.status, found.passing = "top passes", high
+        return found
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if run(middle):
+            low = middle
+        else:
+            high = middle
+    found.passing, found.failing = low, high
+    return found
+
+
+def recommend(limit, kit_last):
+    """CLK max_transition in ns: the limit less the margin, rounded down to 10 ps below 1 ns and
+    to 0.1 ns above, and never past the kit's last table slew."""
+    if limit is None:
+        return kit_last
+    grain = 0.01 if limit * (1 - MARGIN) < 1 else 0.1
+    rounded = math.floor(limit * (1 - MARGIN) / grain + 1e-9) * grain
+    return min(round(rounded, 3), kit_last)
+
+
+def kit_tables(corner):
+    """Last CLK slew (ns) and lightest load (F) of dfxtp_1's tables at a corner."""
+    path = characterise.kit_lib_path(corner)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SlopeError(f"{path}: cannot read the kit Liberty ({error.strerror})") from None
+    index = characterise.kit_index(text, characterise.CONSTRAINT_CELL, path.name)
+    return {"last_slew_ns": max(index["slews"][-1], index["constraint_slews"][-1]) * 1e9,
+            "lightest_load": index["loads"][0]}
+
+
+def commit_of(paths):
+    """HEAD, marked dirty when a path that sets the figures differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True)
+    if head.returncode != 0:
+        return "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *map(str, paths)], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" (with uncommitted changes)" if changed else "")
+
+
+def label_of(netlist):
+    return "extracted" if Path(netlist).resolve() == (ROOT / EXTRACTED).resolve() else "schematic"
+
+
+def study(netlist, corner_name, variants, steps, log=print):
+    corner = corner_of(corner_name)
+    label = label_of(netlist)
+    folder = ROOT / "build" / "spice" / "clock_slope" / f"{label}_{corner.name}"
+    results = {}
+    for variant in variants:
+        def passes(slew, variant=variant):
+            verdict = simulate(slew, variant, corner, netlist, folder / variant / f"{slew:.5f}")
+            log(f"{label} {corner.name} {variant} {slew:.4f} ns "
+                f"{'pass' if verdict.passed else 'FAIL'}: {verdict.note}")
+            return verdict
+        results[variant] = asdict(search(passes, steps=steps))
+    return {"cell": CELL, "netlist": str(netlist), "label": label, "corner": corner.name,
+            "vdd": corner.vdd, "temp": corner.temp, "steps": steps,
+            "kit_last_slew_ns": kit_tables(corner)["last_slew_ns"],
+            "load_ff": kit_tables(corner)["lightest_load"] * 1e15,
+            "commit": commit_of([netlist, "benches/clock_slope.py"]),
+            "command": " ".join(["python -m benches.clock_slope"] + sys.argv[1:]),
+            "variants": results}
+
+
+def binding(result):
+    """(variant, last passing slew) of the variant that fails at the least slew, or (None, None)
+    when every variant passes its top."""
+    limits = {}
+    for variant, found in result["variants"].items():
+        if found["status"] == "bottom fails":
+            limits[variant] = 0.0
+        elif found["status"] == "limit":
+            limits[variant] = found["passing"]
+    if not limits:
+        return None, None
+    variant = min(limits, key=limits.get)
+    return variant, limits[variant]
+
+
+def first_failure(found):
+    notes = [verdict["note"] for slew, verdict in found["runs"] if slew == found["failing"]]
+    return notes[0] if notes else ""
+
+
+def report(results):
+    """The committed report as text, from the saved results of each netlist and corner."""
+    lines = ["# Clock slope of dp_tspcdff_1", "",
+             "This page is written by `python -m benches.clock_slope --report` from the saved "
+             "results of the runs below. The definition of a passing slew is the one in the "
+             "README section Clock slope of the register.", ""]
+    lines += ["| netlist | corner | run | commit |", "|---|---|---|---|"]
+    for result in results:
+        lines.append(f"| {result['label']} | {result['corner']} ({result['vdd']:g} V, "
+                     f"{result['temp']:g} C) | `{result['command']}` | {result['commit']} |")
+    lines += ["", "Each search bisects the CLK slew on a log scale from "
+              f"{FASTEST_NS} to {SLOWEST_NS} ns in {results[0]['steps'] if results else STEPS} "
+              "steps and gives the last slew that passed and the first that failed.", ""]
+
+    lines += ["| netlist | corner | variant | result | last pass (ns) | first fail (ns) | failure |",
+              "|---|---|---|---|---|---|---|"]
+    for result in results:
+        for variant, found in result["variants"].items():
+            passing = f"{found['passing']:.3f}" if found["passing"] is not None else ""
+            failing = f"{found['failing']:.3f}" if found["failing"] is not None else ""
+            what = {"limit": "limit found", "top passes": f"no limit below {SLOWEST_NS:g} ns",
+                    "bottom fails": f"fails at {FASTEST_NS} ns already"}[found["status"]]
+            lines.append(f"| {result['label']} | {result['corner']} | {variant} | {what} | "
+                         f"{passing} | {failing} | {first_failure(found)} |")
+
+    lines += ["", "The recommendation takes the binding variant's last passing slew less "
+              f"{100 * MARGIN:.0f} %, rounded down, and caps it at the last CLK slew of the kit's "
+              "dfxtp_1 tables at that corner.", "",
+              "| netlist | corner | binding variant | limit (ns) | kit's last slew (ns) | "
+              "recommended max_transition (ns) |", "|---|---|---|---|---|---|"]
+    alarms = []
+    for result in results:
+        variant, limit = binding(result)
+        kit_last = result["kit_last_slew_ns"]
+        shown = "none below 20" if limit is None else f"{limit:.3f}"
+        lines.append(f"| {result['label']} | {result['corner']} | {variant or 'none'} | {shown} | "
+                     f"{kit_last:g} | {recommend(limit, kit_last):g} |")
+        if limit is not None and limit < BLOCK_CLOCK_SLEW_NS:
+            alarms.append(f"**The {result['label']} netlist fails at {result['corner']} below the "
+                          f"{1000 * BLOCK_CLOCK_SLEW_NS:.0f} ps clock slew that signoff allows the "
+                          f"block's clock tree ({variant}, last pass {1000 * limit:.0f} ps).**")
+    if alarms:
+        lines += [""] + alarms
+    return "\n".join(lines) + "\n"
+
+
+def result_path(label, corner):
+    return ROOT / RESULTS / f"{label}_{corner}.json"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m benches.clock_slope",
+                                     description=f"Slowest CLK slew at which {CELL} still works.")
+    parser.add_argument("netlist", nargs="?", help=f"{SCHEMATIC} or {EXTRACTED}")
+    parser.add_argument("corner", nargs="?", help="tt or ss")
+    parser.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=VARIANTS)
+    parser.add_argument("--steps", type=int, default=STEPS)
+    parser.add_argument("--report", action="store_true",
+                        help=f"write {REPORT} from the saved results instead of running")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.report:
+            saved = sorted((ROOT / RESULTS).glob("*.json"))
+            if not saved:
+                raise SlopeError(f"no saved results in {RESULTS}")
+            results = [json.loads(path.read_text()) for path in saved]
+            results.sort(key=lambda r: (r["label"] != "schematic", r["corner"] != "tt"))
+            (ROOT / REPORT).write_text(report(results))
+            print(f"wrote {REPORT}")
+            return 0
+        if not args.netlist or not args.corner:
+            parser.error("give a netlist and a corner, or --report")
+        if not Path(args.netlist).is_file():
+            raise SlopeError(f"{args.netlist}: no such netlist")
+        result = study(args.netlist, args.corner, args.variants, args.steps)
+    except (SlopeError, characterise.CharacteriseError, spice.SpiceError) as error:
+        print(f"clock slope study failed: {error}", file=sys.stderr)
+        return 1
+
+    path = result_path(result["label"], result["corner"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    for variant, found in result["variants"].items():
+        print(f"{variant}: {found['status']}, last pass {found['passing']}, first fail {found['failing']}")
+    print(f"saved {path.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
