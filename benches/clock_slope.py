@@ -235,9 +235,10 @@ def check_wave(node, times, volts, stop):
                          f"not the run's 0 to {stop} ns")
 
 
-def largest_excursion(times, volts, vdd, windows, max_step):
-    """{share, time, level} of the largest excursion from the expected rail over `windows`."""
-    found = {"share": -1.0, "time": None, "level": None}
+def largest_excursion(times, volts, vdd, windows, max_step, band):
+    """{share, time, level, first} of the largest excursion from the expected rail over
+    `windows`, first being the earliest time past `band` or None."""
+    found = {"share": -1.0, "time": None, "level": None, "first": None}
     for window in windows:
         end = min(window.end, times[-1])
         if end < window.start:
@@ -253,8 +254,10 @@ def largest_excursion(times, volts, vdd, windows, max_step):
         samples.append((end, interpolate(times, volts, end)))
         for time, value in samples:
             share = excursion(value, vdd, window.level)
+            if share > band and (found["first"] is None or time < found["first"]):
+                found["first"] = time
             if share > found["share"]:
-                found = {"share": share, "time": time, "level": window.level}
+                found.update(share=share, time=time, level=window.level)
     return found
 
 
@@ -276,10 +279,10 @@ def judge(waves, vdd, plan):
         judged = [w for w in plan.windows if w.node == node and w.judged]
         if not judged:
             raise SlopeError(f"no window judges {node}")
-        worst[node] = largest_excursion(times, volts, vdd, judged, plan.max_step)
+        worst[node] = largest_excursion(times, volts, vdd, judged, plan.max_step, BANDS[node])
         measured = [w for w in plan.windows if w.node == node and not w.judged]
         if measured:
-            glitch[node] = largest_excursion(times, volts, vdd, measured, plan.max_step)
+            glitch[node] = largest_excursion(times, volts, vdd, measured, plan.max_step, BANDS[node])
 
     past = {node: worst[node]["share"] - BANDS[node] for node in NODES}
     node = max(past, key=past.get)
@@ -288,6 +291,8 @@ def judge(waves, vdd, plan):
     rail = "VDD" if found["level"] else "VGND"
     note = (f"{node} {100 * found['share']:.1f} % of VDD from {rail} at {found['time']:.3f} ns "
             f"({phase_at(plan, found['time'])}), band {100 * BANDS[node]:.0f} %")
+    if not passed:
+        note += f", left the band at {found['first']:.3f} ns ({phase_at(plan, found['first'])})"
     return Verdict(passed, worst, None if passed else node, note, glitch)
 
 
@@ -445,40 +450,37 @@ def study(netlist, corner_name, variants, steps, log=print):
 
 
 def binding(result):
-    """(variant, last passing slew) of the variant that fails at the least slew, or (None, None)
-    when every variant passes its top."""
-    limits = {}
-    for variant, found in result["variants"].items():
-        if found["status"] == "bottom fails":
-            limits[variant] = 0.0
-        elif found["status"] == "limit":
-            limits[variant] = found["passing"]
+    """(variant, last passing slew) of the variant with the least limit, or (None, None) when
+    no search found one. A search that fails at its bottom gives no limit."""
+    limits = {variant: found["passing"] for variant, found in result["variants"].items()
+              if found["status"] == "limit"}
     if not limits:
         return None, None
     variant = min(limits, key=limits.get)
     return variant, limits[variant]
 
 
-def first_failure(found):
-    notes = [verdict["note"] for slew, verdict in found["runs"] if slew == found["failing"]]
+def failure_at(found, slew):
+    notes = [verdict["note"] for run_slew, verdict in found["runs"] if run_slew == slew]
     return notes[0] if notes else ""
 
 
 def report(results):
     """The committed report as text, from the saved results of each netlist and corner."""
     lines = ["# Clock slope of dp_tspcdff_1", "",
-             "This page is written by `python -m benches.clock_slope --report` from the saved "
-             "results of the runs below. The definition of a passing slew is the one in the "
-             "README section Clock slope of the register.", ""]
-    lines += ["| netlist | corner | run | commit |", "|---|---|---|---|"]
+             "This page is written by `python -m benches.clock_slope --report` from the results "
+             "that the runs below saved. The README section Clock slope of the register defines "
+             "a passing slew and the four variants of the data timing.", "",
+             "| netlist | corner | run | commit | Q load (fF) |", "|---|---|---|---|---|"]
     for result in results:
         lines.append(f"| {result['label']} | {result['corner']} ({result['vdd']:g} V, "
-                     f"{result['temp']:g} C) | `{result['command']}` | {result['commit']} |")
-    lines += ["", "Each search bisects the CLK slew on a log scale from "
-              f"{FASTEST_NS} to {SLOWEST_NS} ns in {results[0]['steps'] if results else STEPS} "
-              "steps and gives the last slew that passed and the first that failed.", ""]
-
-    lines += ["| netlist | corner | variant | result | last pass (ns) | first fail (ns) | failure |",
+                     f"{result['temp']:g} C) | `{result['command']}` | {result['commit']} | "
+                     f"{result['load_ff']:.2g} |")
+    steps = results[0]["steps"] if results else STEPS
+    lines += ["", "## Limits", "",
+              f"Each search runs the CLK slews {FASTEST_NS} and {SLOWEST_NS:g} ns and then bisects "
+              f"on a log scale in {steps} steps. The failure is the one at the first failing slew.",
+              "", "| netlist | corner | variant | result | last pass (ns) | first fail (ns) | failure |",
               "|---|---|---|---|---|---|---|"]
     for result in results:
         for variant, found in result["variants"].items():
@@ -486,27 +488,53 @@ def report(results):
             failing = f"{found['failing']:.3f}" if found["failing"] is not None else ""
             what = {"limit": "limit found", "top passes": f"no limit below {SLOWEST_NS:g} ns",
                     "bottom fails": f"fails at {FASTEST_NS} ns already"}[found["status"]]
+            top = [verdict["passed"] for slew, verdict in found["runs"] if slew == SLOWEST_NS]
+            if found["status"] == "bottom fails" and top:
+                what += f", {'passes' if top[0] else 'fails'} at {SLOWEST_NS:g} ns"
+            failure = failure_at(found, found["failing"]) if found["failing"] is not None else ""
             lines.append(f"| {result['label']} | {result['corner']} | {variant} | {what} | "
-                         f"{passing} | {failing} | {first_failure(found)} |")
+                         f"{passing} | {failing} | {failure} |")
 
-    lines += ["", "The recommendation takes the binding variant's last passing slew less "
-              f"{100 * MARGIN:.0f} %, rounded down, and caps it at the last CLK slew of the kit's "
-              "dfxtp_1 tables at that corner.", "",
+    lines += ["", "## Recommended CLK max_transition", "",
+              f"The least limit over the variants, less {100 * MARGIN:.0f} % and rounded down (to "
+              "10 ps below 1 ns, to 0.1 ns above), capped at the last CLK slew of the kit's "
+              "dfxtp_1 tables at the corner. A variant that fails at the bottom of its search "
+              "gives no limit and is listed under the table.", "",
               "| netlist | corner | binding variant | limit (ns) | kit's last slew (ns) | "
-              "recommended max_transition (ns) |", "|---|---|---|---|---|---|"]
+              "recommended (ns) |", "|---|---|---|---|---|---|"]
     alarms = []
     for result in results:
         variant, limit = binding(result)
         kit_last = result["kit_last_slew_ns"]
-        shown = "none below 20" if limit is None else f"{limit:.3f}"
+        shown = f"none below {SLOWEST_NS:g}" if limit is None else f"{limit:.3f}"
         lines.append(f"| {result['label']} | {result['corner']} | {variant or 'none'} | {shown} | "
                      f"{kit_last:g} | {recommend(limit, kit_last):g} |")
         if limit is not None and limit < BLOCK_CLOCK_SLEW_NS:
             alarms.append(f"**The {result['label']} netlist fails at {result['corner']} below the "
                           f"{1000 * BLOCK_CLOCK_SLEW_NS:.0f} ps clock slew that signoff allows the "
-                          f"block's clock tree ({variant}, last pass {1000 * limit:.0f} ps).**")
+                          f"block's clock tree ({variant}, last pass {1000 * limit:.0f} ps). "
+                          f"This is a finding for the block.**")
+        for name, found in result["variants"].items():
+            if found["status"] == "bottom fails":
+                alarms.append(f"The {result['label']} netlist fails the {name} variant at "
+                              f"{result['corner']} already at {FASTEST_NS} ns: "
+                              f"{failure_at(found, FASTEST_NS)}.")
     if alarms:
         lines += [""] + alarms
+
+    lines += ["", "## Glitch while a capture keeps the value", "",
+              "Largest excursion of Q and qb from their rails, in % of VDD, from the start of a "
+              "rising edge that keeps the stored value to the start of the next falling edge, in "
+              "the runs of the mid_low search. These windows are measured, not judged.", "",
+              "| netlist | corner | CLK slew (ns) | Q (%) | qb (%) |", "|---|---|---|---|---|"]
+    for result in results:
+        found = result["variants"].get("mid_low")
+        if not found:
+            continue
+        for slew, verdict in sorted(found["runs"], key=lambda run: run[0]):
+            glitch = verdict["glitch"]
+            lines.append(f"| {result['label']} | {result['corner']} | {slew:.3f} | "
+                         f"{100 * glitch['Q']['share']:.1f} | {100 * glitch['qb']['share']:.1f} |")
     return "\n".join(lines) + "\n"
 
 
