@@ -292,7 +292,9 @@ def judge(waves, vdd, plan):
     note = (f"{node} {100 * found['share']:.1f} % of VDD from {rail} at {found['time']:.3f} ns "
             f"({phase_at(plan, found['time'])}), band {100 * BANDS[node]:.0f} %")
     if not passed:
-        note += f", left the band at {found['first']:.3f} ns ({phase_at(plan, found['first'])})"
+        opened = any(w.node == node and w.judged and w.start == found["first"] for w in plan.windows)
+        note += (f", {'already out of band where its window opens' if opened else 'left the band'} "
+                 f"at {found['first']:.3f} ns ({phase_at(plan, found['first'])})")
     return Verdict(passed, worst, None if passed else node, note, glitch)
 
 
@@ -428,7 +430,7 @@ def label_of(netlist):
     return "extracted" if Path(netlist).resolve() == (ROOT / EXTRACTED).resolve() else "schematic"
 
 
-def study(netlist, corner_name, variants, steps, log=print):
+def study(netlist, corner_name, variants, steps, fastest=FASTEST_NS, log=print):
     corner = corner_of(corner_name)
     label = label_of(netlist)
     folder = ROOT / "build" / "spice" / "clock_slope" / f"{label}_{corner.name}"
@@ -439,9 +441,9 @@ def study(netlist, corner_name, variants, steps, log=print):
             log(f"{label} {corner.name} {variant} {slew:.4f} ns "
                 f"{'pass' if verdict.passed else 'FAIL'}: {verdict.note}")
             return verdict
-        results[variant] = asdict(search(passes, steps=steps))
+        results[variant] = asdict(search(passes, low=fastest, steps=steps))
     return {"cell": CELL, "netlist": str(netlist), "label": label, "corner": corner.name,
-            "vdd": corner.vdd, "temp": corner.temp, "steps": steps,
+            "vdd": corner.vdd, "temp": corner.temp, "steps": steps, "fastest_ns": fastest,
             "kit_last_slew_ns": kit_tables(corner)["last_slew_ns"],
             "load_ff": kit_tables(corner)["lightest_load"] * 1e15,
             "commit": commit_of([netlist, "benches/clock_slope.py"]),
@@ -449,11 +451,15 @@ def study(netlist, corner_name, variants, steps, log=print):
             "variants": results}
 
 
-def binding(result):
-    """(variant, last passing slew) of the variant with the least limit, or (None, None) when
-    no search found one. A search that fails at its bottom gives no limit."""
-    limits = {variant: found["passing"] for variant, found in result["variants"].items()
-              if found["status"] == "limit"}
+def binding(results):
+    """(variant, last passing slew) of the variant with the least limit over the results of one
+    netlist and corner, or (None, None) when no search found one. A search that fails at its
+    bottom gives no limit."""
+    limits = {}
+    for result in results:
+        for variant, found in result["variants"].items():
+            if found["status"] == "limit":
+                limits[variant] = min(found["passing"], limits.get(variant, math.inf))
     if not limits:
         return None, None
     variant = min(limits, key=limits.get)
@@ -465,60 +471,69 @@ def failure_at(found, slew):
     return notes[0] if notes else ""
 
 
+def search_range(result):
+    return f"{result['fastest_ns']:g} to {SLOWEST_NS:g}"
+
+
 def report(results):
     """The committed report as text, from the saved results of each netlist and corner."""
     lines = ["# Clock slope of dp_tspcdff_1", "",
              "This page is written by `python -m benches.clock_slope --report` from the results "
              "that the runs below saved. The README section Clock slope of the register defines "
              "a passing slew and the four variants of the data timing.", "",
-             "| netlist | corner | run | commit | Q load (fF) |", "|---|---|---|---|---|"]
+             "| netlist | corner | search (ns) | run | commit | Q load (fF) |",
+             "|---|---|---|---|---|---|"]
     for result in results:
         lines.append(f"| {result['label']} | {result['corner']} ({result['vdd']:g} V, "
-                     f"{result['temp']:g} C) | `{result['command']}` | {result['commit']} | "
-                     f"{result['load_ff']:.2g} |")
+                     f"{result['temp']:g} C) | {search_range(result)} | `{result['command']}` | "
+                     f"{result['commit']} | {result['load_ff']:.2g} |")
     steps = results[0]["steps"] if results else STEPS
     lines += ["", "## Limits", "",
-              f"Each search runs the CLK slews {FASTEST_NS} and {SLOWEST_NS:g} ns and then bisects "
-              f"on a log scale in {steps} steps. The failure is the one at the first failing slew.",
-              "", "| netlist | corner | variant | result | last pass (ns) | first fail (ns) | failure |",
-              "|---|---|---|---|---|---|---|"]
+              f"Each search runs both ends of its range and then bisects on a log scale in {steps} "
+              "steps. The failure is the one at the first failing slew.", "",
+              "| netlist | corner | search (ns) | variant | result | last pass (ns) | first fail (ns) "
+              "| failure |", "|---|---|---|---|---|---|---|---|"]
     for result in results:
         for variant, found in result["variants"].items():
             passing = f"{found['passing']:.3f}" if found["passing"] is not None else ""
             failing = f"{found['failing']:.3f}" if found["failing"] is not None else ""
             what = {"limit": "limit found", "top passes": f"no limit below {SLOWEST_NS:g} ns",
-                    "bottom fails": f"fails at {FASTEST_NS} ns already"}[found["status"]]
+                    "bottom fails": "fails at the bottom"}[found["status"]]
             top = [verdict["passed"] for slew, verdict in found["runs"] if slew == SLOWEST_NS]
             if found["status"] == "bottom fails" and top:
                 what += f", {'passes' if top[0] else 'fails'} at {SLOWEST_NS:g} ns"
             failure = failure_at(found, found["failing"]) if found["failing"] is not None else ""
-            lines.append(f"| {result['label']} | {result['corner']} | {variant} | {what} | "
-                         f"{passing} | {failing} | {failure} |")
+            lines.append(f"| {result['label']} | {result['corner']} | {search_range(result)} | "
+                         f"{variant} | {what} | {passing} | {failing} | {failure} |")
 
     lines += ["", "## Recommended CLK max_transition", "",
-              f"The least limit over the variants, less {100 * MARGIN:.0f} % and rounded down (to "
-              "10 ps below 1 ns, to 0.1 ns above), capped at the last CLK slew of the kit's "
-              "dfxtp_1 tables at the corner. A variant that fails at the bottom of its search "
-              "gives no limit and is listed under the table.", "",
+              f"The least limit over the variants and searches, less {100 * MARGIN:.0f} % and "
+              "rounded down (to 10 ps below 1 ns, to 0.1 ns above), capped at the last CLK slew of "
+              "the kit's dfxtp_1 tables at the corner. A search that fails at its bottom gives no "
+              "limit and is listed under the table.", "",
               "| netlist | corner | binding variant | limit (ns) | kit's last slew (ns) | "
               "recommended (ns) |", "|---|---|---|---|---|---|"]
-    alarms = []
+    groups = {}
     for result in results:
-        variant, limit = binding(result)
-        kit_last = result["kit_last_slew_ns"]
+        groups.setdefault((result["label"], result["corner"]), []).append(result)
+    alarms = []
+    for (label, corner), group in groups.items():
+        variant, limit = binding(group)
+        kit_last = group[0]["kit_last_slew_ns"]
         shown = f"none below {SLOWEST_NS:g}" if limit is None else f"{limit:.3f}"
-        lines.append(f"| {result['label']} | {result['corner']} | {variant or 'none'} | {shown} | "
-                     f"{kit_last:g} | {recommend(limit, kit_last):g} |")
+        lines.append(f"| {label} | {corner} | {variant or 'none'} | {shown} | {kit_last:g} | "
+                     f"{recommend(limit, kit_last):g} |")
         if limit is not None and limit < BLOCK_CLOCK_SLEW_NS:
-            alarms.append(f"**The {result['label']} netlist fails at {result['corner']} below the "
+            alarms.append(f"**The {label} netlist fails at {corner} below the "
                           f"{1000 * BLOCK_CLOCK_SLEW_NS:.0f} ps clock slew that signoff allows the "
                           f"block's clock tree ({variant}, last pass {1000 * limit:.0f} ps). "
                           f"This is a finding for the block.**")
-        for name, found in result["variants"].items():
-            if found["status"] == "bottom fails":
-                alarms.append(f"The {result['label']} netlist fails the {name} variant at "
-                              f"{result['corner']} already at {FASTEST_NS} ns: "
-                              f"{failure_at(found, FASTEST_NS)}.")
+        for result in group:
+            for name, found in result["variants"].items():
+                if found["status"] == "bottom fails":
+                    alarms.append(f"The search from {result['fastest_ns']:g} ns of the {label} "
+                                  f"netlist fails the {name} variant at {corner} at its bottom: "
+                                  f"{failure_at(found, found['failing'])}.")
     if alarms:
         lines += [""] + alarms
 
@@ -538,8 +553,11 @@ def report(results):
     return "\n".join(lines) + "\n"
 
 
-def result_path(label, corner):
-    return ROOT / RESULTS / f"{label}_{corner}.json"
+def result_path(result):
+    name = f"{result['label']}_{result['corner']}"
+    if result["fastest_ns"] != FASTEST_NS:
+        name += f"_from_{result['fastest_ns']:g}"
+    return ROOT / RESULTS / f"{name}.json"
 
 
 def main(argv=None):
@@ -549,6 +567,8 @@ def main(argv=None):
     parser.add_argument("corner", nargs="?", help="tt or ss")
     parser.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=VARIANTS)
     parser.add_argument("--steps", type=int, default=STEPS)
+    parser.add_argument("--fastest", type=float, default=FASTEST_NS,
+                        help="bottom of the search in ns, for a variant that fails there")
     parser.add_argument("--report", action="store_true",
                         help=f"write {REPORT} from the saved results instead of running")
     args = parser.parse_args(argv)
@@ -559,7 +579,8 @@ def main(argv=None):
             if not saved:
                 raise SlopeError(f"no saved results in {RESULTS}")
             results = [json.loads(path.read_text()) for path in saved]
-            results.sort(key=lambda r: (r["label"] != "schematic", r["corner"] != "tt"))
+            results.sort(key=lambda r: (r["label"] != "schematic", r["corner"] != "tt",
+                                        r["fastest_ns"]))
             (ROOT / REPORT).write_text(report(results))
             print(f"wrote {REPORT}")
             return 0
@@ -567,12 +588,12 @@ def main(argv=None):
             parser.error("give a netlist and a corner, or --report")
         if not Path(args.netlist).is_file():
             raise SlopeError(f"{args.netlist}: no such netlist")
-        result = study(args.netlist, args.corner, args.variants, args.steps)
+        result = study(args.netlist, args.corner, args.variants, args.steps, args.fastest)
     except (SlopeError, characterise.CharacteriseError, spice.SpiceError) as error:
         print(f"clock slope study failed: {error}", file=sys.stderr)
         return 1
 
-    path = result_path(result["label"], result["corner"])
+    path = result_path(result)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1) + "\n")
     for variant, found in result["variants"].items():

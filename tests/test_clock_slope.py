@@ -128,6 +128,17 @@ def test_a_dip_of_x_after_a_0_capture_is_not_judged():
     assert verdict.passed
 
 
+def test_a_node_wrong_where_its_window_opens_is_named_so():
+    found = cases.waves(PLAN)
+    times, volts = found["Q"]
+    start = PLAN.falls[2]
+    found["Q"] = (times, [VDD if start - 1 < t < start + 1 else v for t, v in zip(times, volts)])
+    verdict = clock_slope.judge(found, VDD, PLAN)
+    assert verdict.failing == "Q"
+    assert "already out of band where its window opens" in verdict.note
+    assert verdict.worst["Q"]["first"] == pytest.approx(start)
+
+
 def test_missing_waveform_fails():
     found = cases.waves(PLAN)
     del found["y"]
@@ -211,6 +222,7 @@ def result(limits):
             variants[variant] = {"status": "limit", "passing": limit, "failing": limit * 1.05,
                                  "runs": []}
     return {"label": "schematic", "corner": "tt", "vdd": 1.8, "temp": 25, "steps": 8,
+            "fastest_ns": 0.05,
             "kit_last_slew_ns": 1.5, "load_ff": 0.5, "commit": "abc1234",
             "command": "python -m benches.clock_slope x tt", "variants": variants}
 
@@ -223,7 +235,13 @@ def result(limits):
     ({"mid_low": None, "mid_high": None}, (None, None)),
 ])
 def test_the_variant_that_fails_first_binds(limits, expected):
-    assert clock_slope.binding(result(limits)) == expected
+    assert clock_slope.binding([result(limits)]) == expected
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 5.0), (5.0, 3.0)])
+def test_the_least_limit_over_two_searches_of_one_variant_binds(first, second):
+    found = clock_slope.binding([result({"mid_low": first}), result({"mid_low": second})])
+    assert found == ("mid_low", 3.0)
 
 
 @pytest.mark.parametrize("limit, kit_last, expected", [
@@ -241,7 +259,7 @@ def test_recommendation_takes_the_margin_and_the_kit_cap(limit, kit_last, expect
 def test_report_tells_a_search_without_a_limit_from_a_limit():
     text = clock_slope.report([result({"mid_low": None, "mid_high": 0, "after_fall": 4.0})])
     assert "no limit below 20 ns" in text
-    assert "fails at 0.05 ns already" in text
+    assert "fails at the bottom" in text
     assert "| limit found | 4.000 |" in text
 
 
@@ -257,3 +275,4 @@ def test_schematic_passes_inside_its_limit_at_tt():
     verdict = clock_slope.simulate(1.5, "mid_high", corner, ROOT / clock_slope.SCHEMATIC,
                                    BUILD / "mid_high_1.5")
     assert verdict.passed, verdict.note
+
