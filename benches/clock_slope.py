@@ -540,15 +540,16 @@ def report(results):
     lines += ["", "## Glitch while a capture keeps the value", "",
               "Largest excursion of Q and qb from their rails, in % of VDD, from the start of a "
               "rising edge that keeps the stored value to the start of the next falling edge, in "
-              "the runs of the mid_low search. These windows are measured, not judged.", "",
-              "| netlist | corner | CLK slew (ns) | Q (%) | qb (%) |", "|---|---|---|---|---|"]
+              "the runs of the mid_low and mid_high searches. These windows are measured, not "
+              "judged.", "",
+              "| netlist | corner | CLK slew (ns) | variant | Q (%) | qb (%) |",
+              "|---|---|---|---|---|---|"]
     for result in results:
-        found = result["variants"].get("mid_low")
-        if not found:
-            continue
-        for slew, verdict in sorted(found["runs"], key=lambda run: run[0]):
+        runs = [(slew, variant, verdict) for variant in ("mid_low", "mid_high")
+                for slew, verdict in result["variants"].get(variant, {}).get("runs", [])]
+        for slew, variant, verdict in sorted(runs, key=lambda run: (run[0], run[1])):
             glitch = verdict["glitch"]
-            lines.append(f"| {result['label']} | {result['corner']} | {slew:.3f} | "
+            lines.append(f"| {result['label']} | {result['corner']} | {slew:.3f} | {variant} | "
                          f"{100 * glitch['Q']['share']:.1f} | {100 * glitch['qb']['share']:.1f} |")
     return "\n".join(lines) + "\n"
 
