@@ -20,15 +20,16 @@ A slew passes when, for every capture k with value v (the D before rising edge k
     of falling edge k to the start of rising edge k + 1;
     x stays within 20 % of VGND while v is 1, from the 50 % point of rising edge k to the
     start of falling edge k (once D falls in the high phase it floats there, and a lift
-    would discharge y);
+    would discharge y), and within 20 % of VDD while v is 0, from the middle of high
+    phase k until falling edge k starts or D next moves, whichever is first;
     y stays within 20 % of VDD while v is 1, from the start of rising edge k to the end of
     falling edge k, and within 20 % of VGND while v is 0, from the middle of high phase k
     to the start of falling edge k.
 
-x is not judged after a 0 capture. It floats high then and drops by up to a third of VDD
-as y falls under it, through the gate-drain capacitance of MNX, at every clock slew, but
-y is already low and CLK falling restores x. An x that is late for its capture shows in
-y and Q.
+x is not judged early in the high phase after a 0 capture. As y falls under it, x drops
+by about a quarter of VDD through the gate-drain capacitance of MNX at every clock slew,
+and the keeper MPK pulls it back within the high phase. An x that is late for its
+capture shows in y and Q.
 
 While a capture keeps the stored value, Q and qb are measured but not judged: qb dips
 there as MNC3 opens before y has fallen, and the dip is reported as a figure of its own.
@@ -154,7 +155,7 @@ def schedule(slew, variant, captures=CAPTURES, flat=FLAT_NS):
     stop = falls[-1] + ramp + flat
 
     # D's moves, by the middle of each edge
-    data = [(0.0, captures[0])]
+    data, moves = [(0.0, captures[0])], {}
     for k in range(1, len(captures)):
         if captures[k] == captures[k - 1]:
             continue
@@ -165,6 +166,7 @@ def schedule(slew, variant, captures=CAPTURES, flat=FLAT_NS):
             "before_rise": rises[k] + CLOCK_LOW * ramp - data_ramp / 2,
         }[variant]
         data += [(middle - data_ramp / 2, captures[k - 1]), (middle + data_ramp / 2, captures[k])]
+        moves[k] = middle - data_ramp / 2
 
     windows = []
     for k, value in enumerate(captures):
@@ -176,7 +178,11 @@ def schedule(slew, variant, captures=CAPTURES, flat=FLAT_NS):
             windows.append(Window("x", 0, rises[k] + ramp / 2, falls[k]))
             windows.append(Window("y", 1, rises[k], falls[k] + ramp))
         else:
-            windows.append(Window("y", 0, rises[k] + ramp + flat / 2, falls[k]))
+            middle = rises[k] + ramp + flat / 2
+            windows.append(Window("y", 0, middle, falls[k]))
+            end = min(falls[k], moves.get(k + 1, falls[k]))
+            if end > middle:
+                windows.append(Window("x", 1, middle, end))
 
         # the next capture keeps the value: measured, not judged
         if not last and captures[k + 1] == value:

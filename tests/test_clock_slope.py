@@ -22,6 +22,8 @@ PLAN = clock_slope.schedule(1.0, "mid_low")
 # high phase 3 for x and y (capture 1)
 LOW_2 = PLAN.falls[2] + PLAN.ramp + 1.0
 HIGH_3 = PLAN.rises[3] + PLAN.ramp + 1.0
+# late in high phase 2, where x is held high again after capture 0
+LATE_HIGH_2 = PLAN.rises[2] + PLAN.ramp + 3.5
 
 
 def judge(dips=()):
@@ -68,6 +70,7 @@ def test_ideal_waveforms_pass():
 
 @pytest.mark.parametrize("node, at, band", [
     ("Q", LOW_2, 0.10), ("qb", LOW_2, 0.20), ("x", HIGH_3, 0.20), ("y", HIGH_3, 0.20),
+    ("x", LATE_HIGH_2, 0.20),
 ])
 def test_a_dip_just_past_the_band_fails(node, at, band):
     inside = judge([(node, at, band - 0.001)])
@@ -122,8 +125,8 @@ def test_a_dip_while_a_capture_keeps_the_value_is_measured_not_judged():
     assert verdict.glitch["qb"]["share"] == pytest.approx(0.6, abs=1e-6)
 
 
-def test_a_dip_of_x_after_a_0_capture_is_not_judged():
-    # capture 2 is 0: x floats high in high phase 2
+def test_a_dip_of_x_early_after_a_0_capture_is_not_judged():
+    # capture 2 is 0: x dips as y falls, before the middle of high phase 2
     verdict = judge([("x", PLAN.rises[2] + PLAN.ramp + 1.0, 0.4)])
     assert verdict.passed
 
@@ -276,3 +279,12 @@ def test_schematic_passes_inside_its_limit_at_tt():
                                    BUILD / "mid_high_1.5")
     assert verdict.passed, verdict.note
 
+
+
+def test_x_after_a_0_capture_is_judged_until_d_moves_in_the_high_phase():
+    plan = clock_slope.schedule(1.0, "mid_high")
+    windows = [w for w in plan.windows if w.node == "x" and w.level == 1]
+    # D rises in high phases 0 and 2, so only captures 5 and 6, which keep 0, leave a window
+    assert [w.start for w in windows] == pytest.approx(
+        [plan.rises[k] + plan.ramp + 2.5 for k in (5, 6)])
+    assert [w.end for w in windows] == pytest.approx([plan.falls[5], plan.falls[6]])
