@@ -43,6 +43,7 @@ passes or whose bottom slew fails is reported as such, never as a limit.
 import argparse
 import json
 import math
+import re
 import subprocess
 import sys
 from dataclasses import asdict, dataclass, field
@@ -433,7 +434,12 @@ def commit_of(paths):
 
 
 def label_of(netlist):
-    return "extracted" if Path(netlist).resolve() == (ROOT / EXTRACTED).resolve() else "schematic"
+    """schematic, extracted, or the folder and name of any other netlist."""
+    path = Path(netlist).resolve()
+    for label, known in (("schematic", SCHEMATIC), ("extracted", EXTRACTED)):
+        if path == (ROOT / known).resolve():
+            return label
+    return re.sub(r"\W+", "_", f"{path.parent.name}_{path.stem}")
 
 
 def study(netlist, corner_name, variants, steps, fastest=FASTEST_NS, log=print):

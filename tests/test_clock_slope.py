@@ -271,6 +271,16 @@ def test_report_warns_below_the_block_clock_slew():
     assert "150 ps" in clock_slope.report([result({"mid_low": 0.14})])
 
 
+@pytest.mark.parametrize("netlist, label", [
+    (ROOT / "cells" / "tspcdff" / "dp_tspcdff_1.spice", "schematic"),
+    ("build/extracted/dp_tspcdff_1.spice", "extracted"),
+    ("/tmp/trial-1/dp_tspcdff_1.spice", "trial_1_dp_tspcdff_1"),
+])
+def test_results_are_labelled_by_netlist(netlist, label, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert clock_slope.label_of(netlist) == label
+
+
 # one run at tt
 
 def test_schematic_passes_inside_its_limit_at_tt():
@@ -288,3 +298,4 @@ def test_x_after_a_0_capture_is_judged_until_d_moves_in_the_high_phase():
     assert [w.start for w in windows] == pytest.approx(
         [plan.rises[k] + plan.ramp + 2.5 for k in (5, 6)])
     assert [w.end for w in windows] == pytest.approx([plan.falls[5], plan.falls[6]])
+
