@@ -131,6 +131,15 @@ def test_a_dip_of_x_early_after_a_0_capture_is_not_judged():
     assert verdict.passed
 
 
+def test_x_after_a_0_capture_is_judged_until_d_moves_in_the_high_phase():
+    plan = clock_slope.schedule(1.0, "mid_high")
+    windows = [w for w in plan.windows if w.node == "x" and w.level == 1]
+    # D rises in high phases 0 and 2, so only captures 5 and 6, which keep 0, leave a window
+    assert [w.start for w in windows] == pytest.approx(
+        [plan.rises[k] + plan.ramp + 2.5 for k in (5, 6)])
+    assert [w.end for w in windows] == pytest.approx([plan.falls[5], plan.falls[6]])
+
+
 def test_a_node_wrong_where_its_window_opens_is_named_so():
     found = cases.waves(PLAN)
     times, volts = found["Q"]
@@ -288,14 +297,3 @@ def test_schematic_passes_inside_its_limit_at_tt():
     verdict = clock_slope.simulate(1.5, "mid_high", corner, ROOT / clock_slope.SCHEMATIC,
                                    BUILD / "mid_high_1.5")
     assert verdict.passed, verdict.note
-
-
-
-def test_x_after_a_0_capture_is_judged_until_d_moves_in_the_high_phase():
-    plan = clock_slope.schedule(1.0, "mid_high")
-    windows = [w for w in plan.windows if w.node == "x" and w.level == 1]
-    # D rises in high phases 0 and 2, so only captures 5 and 6, which keep 0, leave a window
-    assert [w.start for w in windows] == pytest.approx(
-        [plan.rises[k] + plan.ramp + 2.5 for k in (5, 6)])
-    assert [w.end for w in windows] == pytest.approx([plan.falls[5], plan.falls[6]])
-
