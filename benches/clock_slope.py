@@ -27,8 +27,8 @@ A slew passes when, for every capture k with value v (the D before rising edge k
     to the start of falling edge k.
 
 x is not judged early in the high phase after a 0 capture. As y falls under it, x drops
-by about a quarter of VDD through the gate-drain capacitance of MNX at every clock slew,
-and the keeper MPK pulls it back within the high phase. An x that is late for its
+through the gate-drain capacitance of MNX, by a third of VDD or more on fast edges, and
+the keeper MPK pulls it back within the high phase. An x that is late for its
 capture shows in y and Q.
 
 While a capture keeps the stored value, Q and qb are measured but not judged: qb dips
