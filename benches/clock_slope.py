@@ -546,8 +546,8 @@ def report(results):
                     alarms.append(f"The search from {result['fastest_ns']:g} ns of the {label} "
                                   f"netlist fails the {name} variant at {corner} at its bottom: "
                                   f"{failure_at(found, found['failing'])}.")
-    if alarms:
-        lines += [""] + alarms
+    for alarm in alarms:
+        lines += ["", alarm]
 
     lines += ["", "## Glitch while a capture keeps the value", "",
               "Largest excursion of Q and qb from their rails, in % of VDD, from the start of a "

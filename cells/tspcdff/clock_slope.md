@@ -36,6 +36,7 @@ The least limit over the variants and searches, less 20 % and rounded down (to 1
 | schematic | ss | mid_high | 6.976 | 5 | 5 |
 
 The search from 0.05 ns of the schematic netlist fails the before_rise variant at tt at its bottom: Q 100.0 % of VDD from VGND at 30.579 ns (low phase 2), band 10 %, already out of band where its window opens at 30.417 ns (falling edge 2).
+
 The search from 0.05 ns of the schematic netlist fails the before_rise variant at ss at its bottom: qb 110.3 % of VDD from VDD at 30.615 ns (low phase 2), band 20 %, already out of band where its window opens at 30.417 ns (falling edge 2).
 
 ## Glitch while a capture keeps the value
