@@ -442,7 +442,21 @@ def label_of(netlist):
     return re.sub(r"\W+", "_", f"{path.parent.name}_{path.stem}")
 
 
-def study(netlist, corner_name, variants, steps, fastest=FASTEST_NS, log=print):
+def with_glitch(verdict, plan):
+    """The verdict with Q's glitch during captures that keep the value judged by Q's band as
+    well; plan is the run's schedule, for the note."""
+    if "Q" not in verdict.glitch:
+        raise SlopeError("the run measured no glitch of Q")
+    glitch = verdict.glitch["Q"]
+    if glitch["share"] <= Q_BAND or not verdict.passed:
+        return verdict
+    note = (f"Q glitches {100 * glitch['share']:.1f} % of VDD at {glitch['time']:.3f} ns "
+            f"({phase_at(plan, glitch['time'])}) while a capture keeps its value, band "
+            f"{100 * Q_BAND:.0f} %")
+    return Verdict(False, verdict.worst, "Q", note, verdict.glitch)
+
+
+def study(netlist, corner_name, variants, steps, fastest=FASTEST_NS, glitch=False, log=print):
     corner = corner_of(corner_name)
     label = label_of(netlist)
     folder = ROOT / "build" / "spice" / "clock_slope" / f"{label}_{corner.name}"
@@ -450,12 +464,15 @@ def study(netlist, corner_name, variants, steps, fastest=FASTEST_NS, log=print):
     for variant in variants:
         def passes(slew, variant=variant):
             verdict = simulate(slew, variant, corner, netlist, folder / variant / f"{slew:.5f}")
+            if glitch:
+                verdict = with_glitch(verdict, schedule(slew, variant))
             log(f"{label} {corner.name} {variant} {slew:.4f} ns "
                 f"{'pass' if verdict.passed else 'FAIL'}: {verdict.note}")
             return verdict
         results[variant] = asdict(search(passes, low=fastest, steps=steps))
     return {"cell": CELL, "netlist": str(netlist), "label": label, "corner": corner.name,
             "vdd": corner.vdd, "temp": corner.temp, "steps": steps, "fastest_ns": fastest,
+            "glitch_judged": glitch,
             "kit_last_slew_ns": kit_tables(corner)["last_slew_ns"],
             "load_ff": kit_tables(corner)["lightest_load"] * 1e15,
             "commit": commit_of([netlist, "benches/clock_slope.py"]),
@@ -484,7 +501,8 @@ def failure_at(found, slew):
 
 
 def search_range(result):
-    return f"{result['fastest_ns']:g} to {SLOWEST_NS:g}"
+    text = f"{result['fastest_ns']:g} to {SLOWEST_NS:g}"
+    return text + ", glitch of Q judged" if result.get("glitch_judged") else text
 
 
 def report(results):
@@ -527,13 +545,15 @@ def report(results):
               "recommended (ns) |", "|---|---|---|---|---|---|"]
     groups = {}
     for result in results:
-        groups.setdefault((result["label"], result["corner"]), []).append(result)
+        key = (result["label"], result["corner"], bool(result.get("glitch_judged")))
+        groups.setdefault(key, []).append(result)
     alarms = []
-    for (label, corner), group in groups.items():
+    for (label, corner, glitch), group in groups.items():
         variant, limit = binding(group)
         kit_last = group[0]["kit_last_slew_ns"]
         shown = f"none below {SLOWEST_NS:g}" if limit is None else f"{limit:.3f}"
-        lines.append(f"| {label} | {corner} | {variant or 'none'} | {shown} | {kit_last:g} | "
+        named = f"{label}, glitch of Q judged" if glitch else label
+        lines.append(f"| {named} | {corner} | {variant or 'none'} | {shown} | {kit_last:g} | "
                      f"{recommend(limit, kit_last):g} |")
         if limit is not None and limit < BLOCK_CLOCK_SLEW_NS:
             alarms.append(f"**The {label} netlist fails at {corner} below the "
@@ -570,6 +590,8 @@ def result_path(result):
     name = f"{result['label']}_{result['corner']}"
     if result["fastest_ns"] != FASTEST_NS:
         name += f"_from_{result['fastest_ns']:g}"
+    if result.get("glitch_judged"):
+        name += "_glitch"
     return ROOT / RESULTS / f"{name}.json"
 
 
@@ -582,6 +604,8 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, default=STEPS)
     parser.add_argument("--fastest", type=float, default=FASTEST_NS,
                         help="bottom of the search in ns, for a variant that fails there")
+    parser.add_argument("--glitch", action="store_true",
+                        help="judge Q by its band also while a capture keeps the value")
     parser.add_argument("--report", action="store_true",
                         help=f"write {REPORT} from the saved results instead of running")
     args = parser.parse_args(argv)
@@ -593,7 +617,7 @@ def main(argv=None):
                 raise SlopeError(f"no saved results in {RESULTS}")
             results = [json.loads(path.read_text()) for path in saved]
             results.sort(key=lambda r: (r["label"] != "schematic", r["corner"] != "tt",
-                                        r["fastest_ns"]))
+                                        bool(r.get("glitch_judged")), r["fastest_ns"]))
             (ROOT / REPORT).write_text(report(results))
             print(f"wrote {REPORT}")
             return 0
@@ -601,7 +625,8 @@ def main(argv=None):
             parser.error("give a netlist and a corner, or --report")
         if not Path(args.netlist).is_file():
             raise SlopeError(f"{args.netlist}: no such netlist")
-        result = study(args.netlist, args.corner, args.variants, args.steps, args.fastest)
+        result = study(args.netlist, args.corner, args.variants, args.steps, args.fastest,
+                       args.glitch)
     except (SlopeError, characterise.CharacteriseError, spice.SpiceError) as error:
         print(f"clock slope study failed: {error}", file=sys.stderr)
         return 1

@@ -151,6 +151,29 @@ def test_a_node_wrong_where_its_window_opens_is_named_so():
     assert verdict.worst["Q"]["first"] == pytest.approx(start)
 
 
+@pytest.mark.parametrize("share, passed", [(0.099, True), (0.101, False)])
+def test_a_glitch_judged_by_q_band_fails_just_past_it(share, passed):
+    at = PLAN.rises[6] + PLAN.ramp / 2
+    verdict = clock_slope.with_glitch(judge([("Q", at, share)]), PLAN)
+    assert verdict.passed is passed
+    if not passed:
+        assert verdict.failing == "Q"
+        assert "while a capture keeps its value" in verdict.note
+
+
+def test_a_judged_glitch_leaves_an_earlier_failure_standing():
+    at = PLAN.rises[6] + PLAN.ramp / 2
+    verdict = clock_slope.with_glitch(judge([("Q", at, 0.5), ("qb", LOW_2, 0.3)]), PLAN)
+    assert not verdict.passed
+    assert verdict.failing == "qb"
+
+
+def test_a_run_without_a_measured_glitch_cannot_judge_it():
+    verdict = clock_slope.Verdict(True, {}, note="")
+    with pytest.raises(clock_slope.SlopeError, match="no glitch"):
+        clock_slope.with_glitch(verdict, PLAN)
+
+
 def test_missing_waveform_fails():
     found = cases.waves(PLAN)
     del found["y"]
@@ -273,6 +296,14 @@ def test_report_tells_a_search_without_a_limit_from_a_limit():
     assert "no limit below 20 ns" in text
     assert "fails at the bottom" in text
     assert "| limit found | 4.000 |" in text
+
+
+def test_report_keeps_a_search_that_judges_the_glitch_apart():
+    judged = result({"mid_low": 2.0})
+    judged["glitch_judged"] = True
+    text = clock_slope.report([result({"mid_low": 12.0}), judged])
+    assert "| schematic | tt | mid_low | 12.000 |" in text
+    assert "| schematic, glitch of Q judged | tt | mid_low | 2.000 |" in text
 
 
 def test_report_warns_below_the_block_clock_slew():
