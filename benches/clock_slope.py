@@ -460,6 +460,8 @@ def study(netlist, corner_name, variants, steps, fastest=FASTEST_NS, glitch=Fals
     corner = corner_of(corner_name)
     label = label_of(netlist)
     folder = ROOT / "build" / "spice" / "clock_slope" / f"{label}_{corner.name}"
+    # the code that runs is the code at the start
+    commit = commit_of([netlist, "benches/clock_slope.py"])
     results = {}
     for variant in variants:
         def passes(slew, variant=variant):
@@ -475,7 +477,7 @@ def study(netlist, corner_name, variants, steps, fastest=FASTEST_NS, glitch=Fals
             "glitch_judged": glitch,
             "kit_last_slew_ns": kit_tables(corner)["last_slew_ns"],
             "load_ff": kit_tables(corner)["lightest_load"] * 1e15,
-            "commit": commit_of([netlist, "benches/clock_slope.py"]),
+            "commit": commit,
             "command": " ".join(["python -m benches.clock_slope"] + sys.argv[1:]),
             "variants": results}
 
@@ -551,7 +553,13 @@ def report(results):
     for (label, corner, glitch), group in groups.items():
         variant, limit = binding(group)
         kit_last = group[0]["kit_last_slew_ns"]
-        shown = f"none below {SLOWEST_NS:g}" if limit is None else f"{limit:.3f}"
+        if limit is not None:
+            shown = f"{limit:.3f}"
+        elif any(found["status"] == "bottom fails" for result in group
+                 for found in result["variants"].values()):
+            shown = "none, fails at the bottom"
+        else:
+            shown = f"none below {SLOWEST_NS:g}"
         named = f"{label}, glitch of Q judged" if glitch else label
         lines.append(f"| {named} | {corner} | {variant or 'none'} | {shown} | {kit_last:g} | "
                      f"{recommend(limit, kit_last):g} |")

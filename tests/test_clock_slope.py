@@ -298,6 +298,15 @@ def test_report_tells_a_search_without_a_limit_from_a_limit():
     assert "| limit found | 4.000 |" in text
 
 
+@pytest.mark.parametrize("limits, shown", [
+    ({"mid_low": None}, "| none below 20 |"),
+    ({"mid_low": 0}, "| none, fails at the bottom |"),
+    ({"mid_low": None, "mid_high": 0}, "| none, fails at the bottom |"),
+])
+def test_recommendation_without_a_limit_says_why(limits, shown):
+    assert shown in clock_slope.report([result(limits)])
+
+
 def test_report_keeps_a_search_that_judges_the_glitch_apart():
     judged = result({"mid_low": 2.0})
     judged["glitch_judged"] = True
