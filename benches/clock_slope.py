@@ -580,17 +580,21 @@ def report(results):
     lines += ["", "## Glitch while a capture keeps the value", "",
               "Largest excursion of Q and qb from their rails, in % of VDD, from the start of a "
               "rising edge that keeps the stored value to the start of the next falling edge, in "
-              "the runs of the mid_low and mid_high searches. These windows are measured, not "
-              "judged.", "",
+              "the runs of the mid_low and mid_high searches, one row a slew. These windows are "
+              "measured, and judged only in the searches that say so.", "",
               "| netlist | corner | CLK slew (ns) | variant | Q (%) | qb (%) |",
               "|---|---|---|---|---|---|"]
+    # one row a slew, from the first run at it
+    seen = {}
     for result in results:
-        runs = [(slew, variant, verdict) for variant in ("mid_low", "mid_high")
-                for slew, verdict in result["variants"].get(variant, {}).get("runs", [])]
-        for slew, variant, verdict in sorted(runs, key=lambda run: (run[0], run[1])):
-            glitch = verdict["glitch"]
-            lines.append(f"| {result['label']} | {result['corner']} | {slew:.3f} | {variant} | "
-                         f"{100 * glitch['Q']['share']:.1f} | {100 * glitch['qb']['share']:.1f} |")
+        for variant in ("mid_low", "mid_high"):
+            for slew, verdict in result["variants"].get(variant, {}).get("runs", []):
+                seen.setdefault((result["label"], result["corner"], slew), (variant, verdict))
+    for (label, corner, slew), (variant, verdict) in sorted(
+            seen.items(), key=lambda item: (item[0][0] != "schematic", item[0][1] != "tt", item[0][2])):
+        glitch = verdict["glitch"]
+        lines.append(f"| {label} | {corner} | {slew:.3f} | {variant} | "
+                     f"{100 * glitch['Q']['share']:.1f} | {100 * glitch['qb']['share']:.1f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -313,28 +313,30 @@ A slew passes when every node below stays within its band of the expected rail o
 | y, when v = 1 | 1 | start of rising edge k to end of falling edge k | 20 % |
 | y, when v = 0 | 0 | middle of high phase k to start of falling edge k | 20 % |
 
-So Q has the captured value at the end of every high and low phase and never strays between captures. x is not judged early in the high phase after a 0 capture, because y falling under it pulls it down through the gate-drain capacitance of MNX (by up to 38 % of VDD at 0.05 ns in the runs below, less on slower edges), and the keeper MPK pulls it back within the phase. A late x shows in y and Q anyway. While a rising edge keeps the stored value, Q and qb are measured but not judged (see the glitch below).
+So Q has the captured value at the end of every high and low phase and never strays between captures. x is not judged early in the high phase after a 0 capture, because y falling under it pulls it down through the gate-drain capacitance of MNX (by up to 38 % of VDD at 0.05 ns on the schematic, less on slower edges), and the keeper MPK pulls it back within the phase. A late x shows in y and Q anyway. While a rising edge keeps the stored value, Q and qb are measured, and `--glitch` judges Q there by its 10 % band as well (see the glitch below).
 
-The search runs 0.05 and 20 ns and then bisects on a log scale in 8 steps, so the last pass and the first fail lie 2.4 % apart. A search whose top passes reports that no limit was found below 20 ns, and one whose bottom fails reports that and gives no limit. `--fastest` sets another bottom. The recommendation takes the least limit over the variants, less 20 % and rounded down, and caps it at the last CLK slew of the kit's dfxtp_1 tables at the corner (1.5 ns at tt, 5 ns at ss, which are also the slews our constraint tables take).
+The search runs 0.05 and 20 ns and then bisects on a log scale in 8 steps, so the last pass and the first fail lie 2.4 % apart. A search whose top passes reports that no limit was found below 20 ns, and one whose bottom fails reports that and gives no limit. `--fastest` sets another bottom. The recommendation takes the least limit over the variants, less 20 % and rounded down, and caps it at the last CLK slew of the kit's dfxtp_1 tables at the corner (1.5 ns at tt, 5 ns at ss, which are also the last slews of our own tables).
 
-The figures below come from runs at commit d02613b on the schematic with the keeper MPK and the second stage at twice the critical pair, each corner in one process: the commands above at tt and ss, and `--variants before_rise --fastest 0.3` at both. The layout of dp_tspcdff_1 is not on main yet, so the extracted netlist has not been run.
+The figures below come from the runs that the report Clock slope of dp_tspcdff_1 lists, each netlist and corner in one process: the commands above at tt and ss on the schematic and on the extracted netlist (the layout of main at 2cd1049, built with `cells/tspcdff/layout.py` and `signoff extract`), `--variants before_rise` from a later bottom, and `--variants mid_low --glitch`. The report gives the commit of each run, d02613b to 5e968c7, between which the bench changed only in its reporting and in `--glitch`. The schematic has the keeper MPK and the second stage at twice the critical pair, and the extracted netlist is drawn from it. Each entry is the last passing and the first failing slew.
 
-| corner | mid_low | mid_high | after_fall | before_rise | recommended max_transition |
-|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | 16.59 / 16.98 ns | 3.46 / 3.54 ns | 16.59 / 16.98 ns | fails at 0.05 ns, 16.70 / 16.97 ns from 0.3 ns | 1.5 ns |
-| ss (1.60 V, 100 C) | none below 20 ns | 6.98 / 7.14 ns | none below 20 ns | fails at 0.05 ns, none below 20 ns from 0.3 ns | 5 ns |
+| netlist, corner | mid_low | mid_high | after_fall | before_rise | mid_low, glitch judged | recommended max_transition |
+|---|---|---|---|---|---|---|
+| extracted, tt (1.80 V, 25 C) | none below 20 ns | 6.06 / 6.21 ns | none below 20 ns | fails at 0.05 ns, none below 20 ns from 0.3 ns | 3.22 / 3.30 ns | 1.5 ns |
+| extracted, ss (1.60 V, 100 C) | none below 20 ns | 11.95 / 12.23 ns | none below 20 ns | fails at 0.05 and 0.3 ns, none below 20 ns from 1 ns | none below 20 ns | 5 ns |
+| schematic, tt | 16.59 / 16.98 ns | 3.46 / 3.54 ns | 16.59 / 16.98 ns | fails at 0.05 ns, 16.70 / 16.97 ns from 0.3 ns | fails at 0.05 ns | 1.5 ns |
+| schematic, ss | none below 20 ns | 6.98 / 7.14 ns | none below 20 ns | fails at 0.05 ns, none below 20 ns from 0.3 ns | 16.59 / 16.98 ns | 5 ns |
 
-Each entry is the last passing and the first failing slew. mid_high binds at both corners. After a 1 capture D falls in the high phase, which leaves x floating low and y floating high. On the falling edge MPC opens as CLK passes about 1 V at tt, x rises through MPD and MPC, and y is discharged through MNX and MNC2 until CLK falls below the nMOS threshold, while MPP pulls it back up. At 3.54 ns and tt y dips by 20 % of VDD, and at 20 ns the dip reaches qb through MPY and Q falls to 0. The limit is therefore set by the 20 % band of y, and Q still holds the value a little beyond it (qb moved 3.1 % at 4.47 ns).
+mid_high binds on both netlists at both corners. After a 1 capture D falls in the high phase, which leaves x floating low and y floating high. On the falling edge MPC opens as CLK passes about 1 V at tt, x rises through MPD and MPC, and y is discharged through MNX and MNC2 until CLK falls below the nMOS threshold, while MPP pulls it back up. On the extracted netlist at tt y dips by 21 % of VDD at 6.21 ns, qb has moved by 0.9 % at 6.50 ns, and at 9.46 ns the dip reaches qb through MPY and Q falls to 0. The limit is therefore set by the 20 % band of y, a little before Q loses the value.
 
-mid_low, after_fall and before_rise fail at tt by the race of the falling edge after a 0 capture. y is low and qb high, MPP lifts y while MNC3 still conducts, and once y opens MNY, qb is pulled down through MNC3 and MNY until CLK falls below the nMOS threshold. qb leaves its 20 % band at 17.0 ns and is 29 % of VDD below its rail at 20 ns. At ss the race stays within the band up to 20 ns. before_rise fails at 0.05 ns on its setup, not on the slope: its D edge ends only 33 ps before CLK's 50 % point, too late for x to rise through the two stacked pMOS, so the 1 to 0 capture is missed. From 0.3 ns up it passes up to the same race as mid_low.
+On the schematic at tt, mid_low, after_fall and before_rise fail by the race of the falling edge after a 0 capture. y is low and qb high, MPP lifts y while MNC3 still conducts, and once y opens MNY, qb is pulled down through MNC3 and MNY until CLK falls below the nMOS threshold. qb leaves its 20 % band at 17.0 ns. The extracted netlist keeps this race within the band up to 20 ns at both corners (qb moves by 10.5 % at 20 ns at tt). before_rise fails at its bottom on the setup, not on the slope: at 0.05 ns its D edge ends only 33 ps before CLK's 50 % point, too late for x to rise through the two stacked pMOS, so the 1 to 0 capture is missed, and on the extracted netlist at ss 0.3 ns is still too fast. From a bottom where the setup is met it passes up to the same race as mid_low.
 
-The same commands at commit 411f2f5, with the second stage still at the critical pair (0.84 um), gave 3.46 / 3.54 ns for mid_high at tt, 8.82 / 9.02 ns for mid_high at ss and 11.40 / 11.67 ns for mid_low at tt. So the wider second stage leaves the binding limit at tt where it was and lowers it at ss, since y is discharged faster while MNC2 still conducts.
+The same commands on the schematic at commit 411f2f5, with the second stage still at the critical pair (0.84 um), gave 3.46 / 3.54 ns for mid_high at tt, 8.82 / 9.02 ns for mid_high at ss and 11.40 / 11.67 ns for mid_low at tt. So the wider second stage left the binding limit at tt where it was and lowered it at ss, since y is discharged faster while MNC2 still conducts.
 
-Every limit lies far above the 150 ps that signoff allows the block's clock tree at the registers, and above the kit's last slews, so the recommended CLK max_transition is the kit's: 1.5 ns at tt and 5 ns at ss. dfxtp_1 itself states 1.5 ns on its CLK pin at both corners.
+Every limit lies far above the 150 ps that signoff allows the block's clock tree at the registers, and above the kit's last slews, so the recommended CLK max_transition is the kit's: 1.5 ns at tt and 5 ns at ss. dfxtp_1 itself states 1.5 ns on its CLK pin at both corners, and so does our committed Liberty, whose ss tables nevertheless run to 5 ns. The grid at both corners lies inside the found limits.
 
-Q also glitches whenever a rising edge keeps a stored 0. qb is high and y precharged then, MNC3 opens while MPP still holds y up against MNX and MNC2, and qb is discharged through MNC3 and MNY until y falls and MPY restores it. The wider second stage shortens this race but does not remove it. In the runs at d02613b qb still dips by 54 to 59 % of VDD at tt up to 4.5 ns, and Q on 0.5 fF moves by 11.6 % at 0.05 ns, 11.3 % at 1 ns, 22 % at 2.1 ns, 69 % at 4.5 ns and a full swing at 9.5 ns. At ss Q moves by 8.9 % at 0.05 ns, 3.0 % at 1 ns, 1.4 % at 4.5 ns and 27 % at 20 ns. At 411f2f5 it moved by 43 % at 0.05 ns and 94 % at 1 ns at tt. Judged with Q's 10 % band, the glitch would fail tt from 0.05 ns on the lightest load, which is why the bench measures it apart. The report Clock slope of dp_tspcdff_1 lists it for every run of the mid_low and mid_high searches.
+Q also glitches whenever a rising edge keeps a stored 0. qb is high and y precharged then, MNC3 opens while MPP still holds y up against MNX and MNC2, and qb is discharged through MNC3 and MNY until y falls and MPY restores it. The wider second stage shortens this race but does not remove it, and it grows with the slew. On the extracted netlist at tt qb dips by 50 to 57 % of VDD up to 6.5 ns, and Q on 0.5 fF moves by 4.9 % at 0.05 ns, 3.3 % at 1 ns, 9.9 % at 3.22 ns, 20 % at 4.47 ns and 92 % at 9.46 ns. At ss Q moves by at most 3.5 % up to 20 ns. Judged with Q's 10 % band, the glitch sets a tt limit of 3.22 ns, which is still above the recommended 1.5 ns. On the schematic, which lacks the wiring capacitance, Q moves by 11.6 % already at 0.05 ns at tt, so that search fails at its bottom. The report lists the glitch for every run of the mid_low and mid_high searches.
 
-`tests/test_clock_slope.py` checks the judging on synthetic waveforms built by `tests/cases/clock_slope_waves.py`: a dip just inside and just past each band, the node furthest past its band in either order, a glitch that is measured and not judged, and a missing, short, garbled or too coarse waveform, which must fail. It checks that a search whose top passes or whose bottom fails gives no limit, and it runs the schematic at tt at 1.5 ns in the mid_high variant, which must pass (about 3 s).
+`tests/test_clock_slope.py` checks the judging on synthetic waveforms built by `tests/cases/clock_slope_waves.py`: a dip just inside and just past each band, the node furthest past its band in either order, a glitch that is measured and not judged, and a missing, short, garbled or too coarse waveform, which must fail. It checks that a search whose top passes or whose bottom fails gives no limit, that a judged glitch fails just past Q's band, and it runs the schematic at tt at 1.5 ns in the mid_high variant, which must pass (about 3 s).
 
 ## CI budget
 
