@@ -328,7 +328,7 @@ The figures below come from the runs that the report Clock slope of dp_tspcdff_1
 
 mid_high binds on both netlists at both corners. After a 1 capture D falls in the high phase, which leaves x floating low and y floating high. On the falling edge MPC opens as CLK passes about 1 V at tt, x rises through MPD and MPC, and y is discharged through MNX and MNC2 until CLK falls below the nMOS threshold, while MPP pulls it back up. On the extracted netlist at tt y dips by 21 % of VDD at 6.21 ns, qb has moved by 0.9 % at 6.50 ns, and at 9.46 ns the dip reaches qb through MPY and Q falls to 0. The limit is therefore set by the 20 % band of y, a little before Q loses the value.
 
-On the schematic at tt, mid_low, after_fall and before_rise fail by the race of the falling edge after a 0 capture. y is low and qb high, MPP lifts y while MNC3 still conducts, and once y opens MNY, qb is pulled down through MNC3 and MNY until CLK falls below the nMOS threshold. qb leaves its 20 % band at 17.0 ns. The extracted netlist keeps this race within the band up to 20 ns at both corners (qb moves by 10.5 % at 20 ns at tt). before_rise fails at its bottom on the setup, not on the slope: at 0.05 ns its D edge ends only 33 ps before CLK's 50 % point, too late for x to rise through the two stacked pMOS, so the 1 to 0 capture is missed, and on the extracted netlist at ss 0.3 ns is still too fast. From a bottom where the setup is met it passes up to the same race as mid_low.
+On the schematic at tt, mid_low, after_fall and before_rise fail by the race of the falling edge after a 0 capture. y is low and qb high, MPP lifts y while MNC3 still conducts, and once y opens MNY, qb is pulled down through MNC3 and MNY until CLK falls below the nMOS threshold. qb leaves its 20 % band at 17.0 ns. The extracted netlist keeps this race within the band up to 20 ns at both corners (qb moves by 10.5 % at 20 ns at tt). before_rise fails at its bottom on the setup, not on the slope. At 0.05 ns its D edge ends only 33 ps before CLK's 50 % point, too late for x to rise through the two stacked pMOS, so the 1 to 0 capture is missed, and on the extracted netlist at ss 0.3 ns is still too fast. From a bottom where the setup is met it passes up to the same race as mid_low.
 
 The same commands on the schematic at commit 411f2f5, with the second stage still at the critical pair (0.84 um), gave 3.46 / 3.54 ns for mid_high at tt, 8.82 / 9.02 ns for mid_high at ss and 11.40 / 11.67 ns for mid_low at tt. So the wider second stage left the binding limit at tt where it was and lowered it at ss, since y is discharged faster while MNC2 still conducts.
 
