@@ -301,6 +301,60 @@ The figures of `.venv/bin/python -m pytest -s tests/test_retention.py -k droop_m
 | tt | -0.2425 V | 1.97 fF | 6.46 fF | 174 pA | 86.7 pA | 28.8 mV | 26.6 mV | 18.85 mV | 19.62 mV |
 | ss | -0.2188 V | 1.97 fF | 6.65 fF | 1122 pA | 649 pA | 36.5 mV | 167 mV | 62.71 mV | 63.56 mV |
 
+## Clock slope of the register
+
+dp_tspcdff_1 is a true single-phase clock register. In each of its three stages a clocked pMOS and a clocked nMOS both conduct while CLK lies between the nMOS threshold and VDD less the pMOS threshold, and a slow edge stretches that overlap until a stage races through. signoff's `arcs` check simulates the cell at every clock slew of its Liberty tables, so the CLK pin's max_transition must be a slew at which the cell still works, and the characterisation grid must stay inside it. `benches/clock_slope.py` finds the slowest such slew for one netlist and one corner, and `--report` writes `cells/tspcdff/clock_slope.md` from every saved result, with the command and commit of each run:
+
+```
+.venv/bin/python -m benches.clock_slope cells/tspcdff/dp_tspcdff_1.spice tt
+.venv/bin/python -m benches.clock_slope --report
+```
+
+Both CLK edges take the slew under test (20-80 %, a straight ramp), and each phase is the whole edge plus 5 ns at the rail, so every node settles. D makes the captures 0, 1, 0, 1, 1, 0, 0, which contain every change of the stored value, with 50 ps edges. Q drives the lightest load of dfxtp_1's delay tables (0.5 fF at both corners). The models are the kit's section written out as plain includes, as in the characteriser, and the transient steps at most a fiftieth of the clock edge and never more than 20 ps. D moves at one of four times:
+
+| variant | D moves |
+|---|---|
+| mid_low | 2.5 ns after the falling edge ends |
+| mid_high | 2.5 ns after the rising edge ends, so the new D stands across the falling edge |
+| after_fall | its edge starts as the falling CLK passes 10 % of VDD |
+| before_rise | its edge ends as the rising CLK passes 10 % of VDD |
+
+A slew passes when every node below stays within its band of the expected rail over its window. For a capture of value v at rising edge k:
+
+| node | expected | window | band |
+|---|---|---|---|
+| Q | v | start of falling edge k to start of rising edge k + 1 | 10 % of VDD |
+| qb | !v | the same (qb floats while CLK is 0) | 20 % |
+| x, when v = 1 | 0 | 50 % point of rising edge k to start of falling edge k | 20 % |
+| x, when v = 0 | 1 | middle of high phase k until falling edge k starts or D next moves | 20 % |
+| y, when v = 1 | 1 | start of rising edge k to end of falling edge k | 20 % |
+| y, when v = 0 | 0 | middle of high phase k to start of falling edge k | 20 % |
+
+So Q has the captured value at the end of every high and low phase and never strays between captures. x is not judged early in the high phase after a 0 capture, because y falling under it pulls it down through the gate-drain capacitance of MNX (by up to 38 % of VDD at 0.05 ns on the schematic, less on slower edges), and the keeper MPK pulls it back within the phase. A late x shows in y and Q anyway. While a rising edge keeps the stored value, Q and qb are measured, and `--glitch` judges Q there by its 10 % band as well (see the glitch below).
+
+The search runs 0.05 and 20 ns and then bisects on a log scale in 8 steps, so the last pass and the first fail lie 2.4 % apart. A search whose top passes reports that no limit was found below 20 ns, and one whose bottom fails reports that and gives no limit. `--fastest` sets another bottom. The recommendation takes the least limit over the variants, less 20 % and rounded down, and caps it at the last CLK slew of the kit's dfxtp_1 tables at the corner (1.5 ns at tt, 5 ns at ss, which are also the last slews of our own tables).
+
+The figures below come from the runs that the report Clock slope of dp_tspcdff_1 lists, each netlist and corner in one process: the commands above at tt and ss on the schematic and on the extracted netlist (the layout of main at 2cd1049, built with `cells/tspcdff/layout.py` and `signoff extract`), `--variants before_rise` from a later bottom, and `--variants mid_low --glitch`. The report gives the commit of each run, d02613b to 5e968c7, between which the bench changed only in its reporting and in `--glitch`. The schematic has the keeper MPK and the second stage at twice the critical pair, and the extracted netlist is drawn from it. Each entry is the last passing and the first failing slew.
+
+| netlist, corner | mid_low | mid_high | after_fall | before_rise | mid_low, glitch judged | recommended max_transition |
+|---|---|---|---|---|---|---|
+| extracted, tt (1.80 V, 25 C) | none below 20 ns | 6.06 / 6.21 ns | none below 20 ns | fails at 0.05 ns, none below 20 ns from 0.3 ns | 3.22 / 3.30 ns | 1.5 ns |
+| extracted, ss (1.60 V, 100 C) | none below 20 ns | 11.95 / 12.23 ns | none below 20 ns | fails at 0.05 and 0.3 ns, none below 20 ns from 1 ns | none below 20 ns | 5 ns |
+| schematic, tt | 16.59 / 16.98 ns | 3.46 / 3.54 ns | 16.59 / 16.98 ns | fails at 0.05 ns, 16.70 / 16.97 ns from 0.3 ns | fails at 0.05 ns | 1.5 ns |
+| schematic, ss | none below 20 ns | 6.98 / 7.14 ns | none below 20 ns | fails at 0.05 ns, none below 20 ns from 0.3 ns | 16.59 / 16.98 ns | 5 ns |
+
+mid_high binds on both netlists at both corners. After a 1 capture D falls in the high phase, which leaves x floating low and y floating high. On the falling edge MPC opens as CLK passes about 1 V at tt, x rises through MPD and MPC, and y is discharged through MNX and MNC2 until CLK falls below the nMOS threshold, while MPP pulls it back up. On the extracted netlist at tt y dips by 21 % of VDD at 6.21 ns, qb has moved by 0.9 % at 6.50 ns, and at 9.46 ns the dip reaches qb through MPY and Q falls to 0. The limit is therefore set by the 20 % band of y, a little before Q loses the value.
+
+On the schematic at tt, mid_low, after_fall and before_rise fail by the race of the falling edge after a 0 capture. y is low and qb high, MPP lifts y while MNC3 still conducts, and once y opens MNY, qb is pulled down through MNC3 and MNY until CLK falls below the nMOS threshold. qb leaves its 20 % band at 17.0 ns. The extracted netlist keeps this race within the band up to 20 ns at both corners (qb moves by 10.5 % at 20 ns at tt). before_rise fails at its bottom on the setup, not on the slope. At 0.05 ns its D edge ends only 33 ps before CLK's 50 % point, too late for x to rise through the two stacked pMOS, so the 1 to 0 capture is missed, and on the extracted netlist at ss 0.3 ns is still too fast. From a bottom where the setup is met it passes up to the same race as mid_low.
+
+The same commands on the schematic at commit 411f2f5, with the second stage still at the critical pair (0.84 um), gave 3.46 / 3.54 ns for mid_high at tt, 8.82 / 9.02 ns for mid_high at ss and 11.40 / 11.67 ns for mid_low at tt. So the wider second stage left the binding limit at tt where it was and lowered it at ss, since y is discharged faster while MNC2 still conducts.
+
+Every limit lies far above the 150 ps that signoff allows the block's clock tree at the registers, and above the kit's last slews, so the recommended CLK max_transition is the kit's: 1.5 ns at tt and 5 ns at ss. dfxtp_1 itself states 1.5 ns on its CLK pin at both corners, and so does our committed Liberty, whose ss tables nevertheless run to 5 ns. The grid at both corners lies inside the found limits.
+
+Q also glitches whenever a rising edge keeps a stored 0. qb is high and y precharged then, MNC3 opens while MPP still holds y up against MNX and MNC2, and qb is discharged through MNC3 and MNY until y falls and MPY restores it. The wider second stage shortens this race but does not remove it, and it grows with the slew. On the extracted netlist at tt qb dips by 50 to 57 % of VDD up to 6.5 ns, and Q on 0.5 fF moves by 4.9 % at 0.05 ns, 3.3 % at 1 ns, 9.9 % at 3.22 ns, 20 % at 4.47 ns and 92 % at 9.46 ns. At ss Q moves by at most 3.5 % up to 20 ns. Judged with Q's 10 % band, the glitch sets a tt limit of 3.22 ns, which is still above the recommended 1.5 ns. On the schematic, which lacks the wiring capacitance, Q moves by 11.6 % already at 0.05 ns at tt, so that search fails at its bottom. The report lists the glitch for every run of the mid_low and mid_high searches.
+
+`tests/test_clock_slope.py` checks the judging on synthetic waveforms built by `tests/cases/clock_slope_waves.py`: a dip just inside and just past each band, the node furthest past its band in either order, a glitch that is measured and not judged, and a missing, short, garbled or too coarse waveform, which must fail. It checks that a search whose top passes or whose bottom fails gives no limit, that a judged glitch fails just past Q's band, and it runs the schematic at tt at 1.5 ns in the mid_high variant, which must pass (about 3 s).
+
 ## CI budget
 
 CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole of `.ci/run` took 24 min 42 s (1478 s after its apt step) on 2026-12-20 in a fresh clone of main at commit 8a27f98, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME, and exited 0. The table gives its steps. The characterisation and pytest times come from that run's log, the time of `signoff run` from running it again in the same clone on the same two cores, the short steps from an earlier run of the same steps (commit f0711ad), and the per-check times from signoff's `report.json`. `signoff run` runs its checks in parallel, so those add up to more than its wall time.
