@@ -56,7 +56,7 @@ Every cell is marked `dont_use` in Liberty, so synthesis never maps logic onto a
 
 ### Sign-off status
 
-`make test` ends in `SIGNOFF OPEN`. In the `signoff run` at commit 8a27f98 every check passed for the five cells except what `signoff/pending` lists: drc (KLayout and Magic), abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock and faults, with all six planted faults caught. The spec rows met are the ten keeper rows of the five cells, the two race rows of dp_pe4di_1 and pin_access_cell (1 on-grid access point on every pin, at least 1 required). The routed block, the spec rows of the cells and block not built yet, and the planned cells, faults and cases stand in `signoff/pending` with their reasons. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track. signoff's `arcs` check does not simulate a few kinds of entry of these cells (see Characterisation), and our own tests compare each kind with a second simulation. The lock check passes in the work tree, where the locked files lie beside the project, and is not applicable in a scratch clone without them.
+`make test` ends in `SIGNOFF OPEN`. In the `signoff run` at commit 2880c32 every check passed for the six cells except what `signoff/pending` lists: drc (KLayout and Magic), abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, lock and faults, with all six planted faults caught. The spec rows met are the ten keeper rows of the five clocked gates, the two race rows of dp_pe4di_1, the two retention rows of dp_tspcdff_1 and pin_access_cell (1 on-grid access point on every pin, at least 1 required). The routed block, the spec rows of the cells and block not built yet, and the planned cells, faults and cases stand in `signoff/pending` with their reasons. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track. signoff's `arcs` check does not simulate a few kinds of entry of these cells (see Characterisation), and our own tests compare each kind with a second simulation. The lock check passes in the work tree, where the locked files lie beside the project, and is not applicable in a scratch clone without them.
 
 ## Setting up and testing
 
@@ -174,6 +174,21 @@ signoff's `arcs` check simulates delays, transitions, pin capacitance, leakage a
 | the NAND4's precharge arc at the first entry | four copies, one for each last low input, the slowest taken | 5 % or 2 ps |
 | fall_power of the NAND4's precharge and of A to Y of dp_msnor4f_1 | supply charge times VDD over the same 2 ns window | 20 % |
 
+### The register
+
+dp_tspcdff_1 is characterised by `dense_pulse/sequential.py` (its family file says `kind = "register"`), on the same kind of bench and with the same models, thresholds, step and table slews and loads, taken from dfxtp_1. Every run first captures a known value with 50 ps edges, lets Q settle, and waits 1 ns after the falling edge so that y has precharged through its 0.42 um pMOS, and only then makes the timed move. A run in which Q has not settled before the timed move or by its end is repeated with doubled settling times, as for the gates.
+
+| entry | measurement |
+|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition (`rising_edge`, `non_unate`) | D moves to the other value while CLK is low, and CLK rises at the table's slew into the table's load |
+| output internal_power | supply energy of that move, less C_load VDD^2 when Q rises |
+| setup_rising, hold_rising | per CLK slew and D slew of the constraint tables, at the lightest load, the least time at which Q still takes the captured value within 10 % of VDD and its clock-to-Q delay is at most 10 % longer than with D settled long before (the usual push-out criterion), by eight halvings of a bracket that must fail at its bottom and pass at its top. A setup's D arrives from the other value, a hold's D leaves the captured value, so the rise constraint of hold_rising is the hold of a captured 0. The criterion is written in the cell's Liberty comment |
+| min_pulse_width | per CLK slew, the least high (or low) time between 50 % points after which Q ends within 10 % of VDD of the value captured, over both values, never less than the clock's ramp, at the middle load |
+| capacitance and input internal_power | D moving with CLK low and with CLK high, CLK moving with Q equal to D at 0 and at 1, Q still, one internal_power group for each class |
+| leakage_power | eight states of CLK, D and Q. A DC operating point at gmin = 1e-15 in which a source holds each storage node (x, y, qb) at its level in the state, with the power of every supply and input, and of each source that holds a node high, since the charge that node leaks comes back from VPWR at the next edge. The plain operating point is not the state, because the floating nodes settle there at the balance of their leakage, which a stopped register reaches only long after its retention time, and a transient reads its solver noise on those nodes as hundreds of pW |
+
+signoff's `arcs` check simulates the register's delays, slews, setups, holds and pulse widths at one grid point each, its pin capacitances, the energy of one class per pin at each corner, and leakage in the states that keep Q at a plain operating point. In the run of `signoff run` at commit 2880c32 every one of these items passed. The leakage of the other states is compared with the hand calculation below.
+
 The new cells add two kinds, which `tests/test_second_simulation_priority.py` compares the same way. signoff's sequences never raise N once an EP has risen, so the kill arc of dp_pe4di_1, which sets the encoder's period, is not simulated there, and the rising setups of dp_pe4di_1 watch the dynamic nodes:
 
 | entry | second simulation | bound |
@@ -183,12 +198,12 @@ The new cells add two kinds, which `tests/test_second_simulation_priority.py` co
 
 dp_m2nand4_1 also has the precharge arc of an unfooted gate, and both new cells have clock pulses, which signoff does not simulate either. These are of the kinds in the first table, which is run on dp_msnand4_1 and dp_msnor4f_1 and not again on the new cells.
 
-The register's leakage in "CLK & D & !Q" (0 captured, then D raised while CLK is high) cannot be compared by signoff. Its plain operating point lets y, which floats low there, drift to the balance of its leakage, and the third stage then conducts, while within the retention time y stays near 0 V. `tests/test_second_simulation_register.py` stands in with a hand calculation at tt. A table in the test gives the level of every net and the bias of every device of the schematic in the state. Each device with a voltage across it is simulated alone from the size table's finger widths at gmin = 1e-15, and VDD times the current it draws through its terminals at VDD (qb held high counts as one) is summed. Two stack nodes float between off devices, p1 between MPD and MPC with MPK and n3 between MNC3 and MNY. Each is swept in 5 mV steps and fixed where the currents of its devices cancel (p1 at 0.41 V, n3 at 1.48 V). Most of the leakage is GIDL of the off hvt pMOS, drawn from the n-well wherever the gate is a whole VDD above a diffusion, so MPC leaks about as much as MPD would with VDD across it, although only 0.41 V lies between p1 and x. The same method is shown on "CLK & !D & !Q", which signoff does compare. The hand sums were run by `pytest tests/test_second_simulation_register.py` at 9f41f94, the Liberty values come from ccb1946, and the test also runs the characteriser's leakage bench of e3299d0 on the extracted netlist:
+The register's leakage in "CLK & D & !Q" (0 captured, then D raised while CLK is high) is not shown by signoff's plain operating point. Its plain operating point lets y, which floats low there, drift to the balance of its leakage, and the third stage then conducts, while within the retention time y stays near 0 V. `tests/test_second_simulation_register.py` stands in with a hand calculation at tt. A table in the test gives the level of every net and the bias of every device of the schematic in the state. Each device with a voltage across it is simulated alone from the size table's finger widths at gmin = 1e-15, and VDD times the current it draws through its terminals at VDD (qb held high counts as one) is summed. Two stack nodes float between off devices, p1 between MPD and MPC with MPK and n3 between MNC3 and MNY. Each is swept in 5 mV steps and fixed where the currents of its devices cancel (p1 at 0.41 V, n3 at 1.48 V). Most of the leakage is GIDL of the off hvt pMOS, drawn from the n-well wherever the gate is a whole VDD above a diffusion, so MPC leaks about as much as MPD would with VDD across it, although only 0.41 V lies between p1 and x. The same method is shown on "CLK & !D & !Q", which signoff does compare. The hand sums were run by `pytest tests/test_second_simulation_register.py` at 9f41f94, the Liberty values come from the characterisation at 2880c32, and the test also runs the characteriser's leakage bench on the extracted netlist:
 
 | state | leaking devices (pW) | hand sum | Liberty | characteriser | hand over Liberty |
 |---|---|---|---|---|---|
-| CLK & D & !Q | MPO 5.24, MPP 4.07, MPC 2.71, MNC3 with MNY 0.21, MPD 0.11, MPK 0.04 | 12.38 pW | 12.04 pW | 12.14 pW | 1.03 |
-| CLK & !D & !Q | MPO 5.24, MPP 4.07, MNC3 with MNY 0.21, MND 0.08 | 9.59 pW | 9.26 pW | 9.42 pW | 1.04 |
+| CLK & D & !Q | MPO 5.24, MPP 4.07, MPC 2.71, MNC3 with MNY 0.21, MPD 0.11, MPK 0.04 | 12.38 pW | 12.14 pW | 12.14 pW | 1.02 |
+| CLK & !D & !Q | MPO 5.24, MPP 4.07, MNC3 with MNY 0.21, MND 0.08 | 9.59 pW | 9.42 pW | 9.42 pW | 1.02 |
 
 Both states agree within the factor of 1.35 that signoff allows for leakage, and the test keeps a state that misses it as a listed miss. The decks leave out the diffusion junctions, because the schematic gives no ad and as, which is at most about 1 fA a diffusion.
 
@@ -196,7 +211,7 @@ In the constraint search the other data pins of the side state start idle and re
 
 Every input of dp_pe4di_1 carries one internal_power group for each class of state in which it moves with the outputs still (`[pin_power]` in the family file). CLK moving behind a kill (N = 1) discharges and precharges a dynamic node, some 20 to 32 fJ at tt, and without any D set it costs under 1 fJ, so one figure for both would be wrong by a factor of 30 whichever state it came from. Within a class the states still differ (how many higher nodes race), so the state of median energy over at most eight of them stands for the class.
 
-The Verilog writer takes each output's function and one delay per arc from the committed tt Liberty, the entry at the middle slew and load, and one `$setup` per data pin from the middle of its setup table. Icarus applies the path delays when it is run with `-gspecify` and then warns that it does not support the timing checks. Without that flag it leaves the specify block out, as in our tests and in signoff's logic check.
+The Verilog writer takes each output's function and one delay per arc from the committed tt Liberty, the entry at the middle slew and load, and one `$setup` per data pin from the middle of its setup table. For the register it writes the state of the ff group as a `reg` that takes D at CLK rising, the clock-to-Q path `(posedge CLK => (Q +: D))`, one `$setuphold` per D edge (since `$setup` and `$hold` take no negative limit) and one `$width` per clock phase, each from the middle of its table. Icarus applies the path delays when it is run with `-gspecify` and then warns that it does not support the timing checks. Without that flag it leaves the specify block out, as in our tests and in signoff's logic check.
 
 ## Keeper bench
 
@@ -349,7 +364,7 @@ On the schematic at tt, mid_low, after_fall and before_rise fail by the race of 
 
 The same commands on the schematic at commit 411f2f5, with the second stage still at the critical pair (0.84 um), gave 3.46 / 3.54 ns for mid_high at tt, 8.82 / 9.02 ns for mid_high at ss and 11.40 / 11.67 ns for mid_low at tt. So the wider second stage left the binding limit at tt where it was and lowered it at ss, since y is discharged faster while MNC2 still conducts.
 
-Every limit lies far above the 150 ps that signoff allows the block's clock tree at the registers, and above the kit's last slews, so the recommended CLK max_transition is the kit's: 1.5 ns at tt and 5 ns at ss. dfxtp_1 itself states 1.5 ns on its CLK pin at both corners, and so does our committed Liberty, whose ss tables nevertheless run to 5 ns. The grid at both corners lies inside the found limits.
+Every limit lies far above the 150 ps that signoff allows the block's clock tree at the registers, and above the kit's last slews, so the recommendation is the kit's last slew, 1.5 ns at tt and 5 ns at ss. The Liberty states 1.5 ns as the max_transition of CLK at both corners, the value that dfxtp_1 states on its own CLK pin, which lies inside the found limits at both. The grids of both corners, whose ss tables run to 5 ns, lie inside the found limits too.
 
 Q also glitches whenever a rising edge keeps a stored 0. qb is high and y precharged then, MNC3 opens while MPP still holds y up against MNX and MNC2, and qb is discharged through MNC3 and MNY until y falls and MPY restores it. The wider second stage shortens this race but does not remove it, and it grows with the slew. On the extracted netlist at tt qb dips by 50 to 57 % of VDD up to 6.5 ns, and Q on 0.5 fF moves by 4.9 % at 0.05 ns, 3.3 % at 1 ns, 9.9 % at 3.22 ns, 20 % at 4.47 ns and 92 % at 9.46 ns. At ss Q moves by at most 3.5 % up to 20 ns. Judged with Q's 10 % band, the glitch sets a tt limit of 3.22 ns, which is still above the recommended 1.5 ns. On the schematic, which lacks the wiring capacitance, Q moves by 11.6 % already at 0.05 ns at tt, so that search fails at its bottom. The report lists the glitch for every run of the mid_low and mid_high searches.
 
