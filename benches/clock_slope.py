@@ -221,13 +221,10 @@ def excursion(volts, vdd, level):
 
 
 def interpolate(times, volts, at):
-    for i in range(1, len(times)):
-        if times[i] >= at:
-            t0, t1 = times[i - 1], times[i]
-            if t1 == t0:
-                return volts[i]
-            return volts[i - 1] + (volts[i] - volts[i - 1]) * (at - t0) / (t1 - t0)
-    raise SlopeError(f"waveform ends at {times[-1]} ns, before {at} ns")
+    try:
+        return measure.interpolate(times, volts, at)
+    except measure.MeasureError as error:
+        raise SlopeError(str(error)) from None
 
 
 def check_wave(node, times, volts, stop):
@@ -250,15 +247,10 @@ def largest_excursion(times, volts, vdd, windows, max_step, band):
         end = min(window.end, times[-1])
         if end < window.start:
             continue
-        inside = [i for i, t in enumerate(times) if window.start < t < end]
-        edges = [window.start] + [times[i] for i in inside] + [end]
-        widest = max(b - a for a, b in zip(edges, edges[1:]))
-        if widest > max_step + STEP_SLACK_NS:
-            raise SlopeError(f"time step of {widest:.4g} ns in a window of {window.node}, "
-                             f"more than {max_step:.4g} ns")
-        samples = [(window.start, interpolate(times, volts, window.start))]
-        samples += [(times[i], volts[i]) for i in inside]
-        samples.append((end, interpolate(times, volts, end)))
+        try:
+            samples = measure.stepped_window(times, volts, window.start, end, max_step, STEP_SLACK_NS)
+        except measure.MeasureError as error:
+            raise SlopeError(f"{error}, in a window of {window.node}") from None
         for time, value in samples:
             share = excursion(value, vdd, window.level)
             if share > band and (found["first"] is None or time < found["first"]):

@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 from dense_pulse import cellinfo, spice
+from dense_pulse.measure import MeasureError, stepped_window
+from dense_pulse.measure import interpolate as level_at_time
 
 NS = 1e-9
 
@@ -66,13 +68,10 @@ def held_pct(volts, vdd, held):
 
 
 def interpolate(times, values, at):
-    for i in range(1, len(times)):
-        if times[i] >= at:
-            t0, t1 = times[i - 1], times[i]
-            if t1 == t0:
-                return values[i]
-            return values[i - 1] + (values[i] - values[i - 1]) * (at - t0) / (t1 - t0)
-    raise KeeperError(f"waveform ends at {times[-1]} ns, before {at} ns")
+    try:
+        return level_at_time(times, values, at)
+    except MeasureError as error:
+        raise KeeperError(str(error)) from None
 
 
 def window_levels(times, volts, vdd, held, start, end, max_step=MAX_STEP_NS):
@@ -80,24 +79,12 @@ def window_levels(times, volts, vdd, held, start, end, max_step=MAX_STEP_NS):
 
     Raises when the waveform does not cover the window or steps wider than max_step in it.
     """
-    if len(times) != len(volts) or len(times) < 2:
-        raise KeeperError("waveform needs at least two points, one value per time")
-    if any(b < a for a, b in zip(times, times[1:])):
-        raise KeeperError("waveform time runs backwards")
-    if times[0] > start or times[-1] < end:
-        raise KeeperError(f"waveform spans {times[0]} to {times[-1]} ns, "
-                          f"not the window {start} to {end} ns")
-
-    inside = [i for i, t in enumerate(times) if start < t < end]
-    edges = [start] + [times[i] for i in inside] + [end]
-    widest = max(b - a for a, b in zip(edges, edges[1:]))
-    if widest > max_step + STEP_SLACK_NS:
-        raise KeeperError(f"time step of {widest:.4g} ns in the evaluate phase, "
-                          f"more than {max_step} ns")
-
-    samples = [interpolate(times, volts, start)] + [volts[i] for i in inside]
-    end_volts = interpolate(times, volts, end)
-    samples.append(end_volts)
+    try:
+        samples = [value for _, value in stepped_window(times, volts, start, end, max_step,
+                                                       STEP_SLACK_NS)]
+    except MeasureError as error:
+        raise KeeperError(str(error)) from None
+    end_volts = samples[-1]
     least = min(held_pct(v, vdd, held) for v in samples)
     return least, held_pct(end_volts, vdd, held)
 

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dense_pulse import spice
+from dense_pulse.measure import MeasureError, stepped_window
+from dense_pulse.measure import interpolate as level_at_time
 
 NS = 1e-9
 CELL = "dp_tspcdff_1"
@@ -124,33 +126,19 @@ def level_pct(volts, vdd, rail):
 
 
 def interpolate(times, values, at):
-    for i in range(1, len(times)):
-        if times[i] >= at:
-            t0, t1 = times[i - 1], times[i]
-            if t1 == t0:
-                return values[i]
-            return values[i - 1] + (values[i] - values[i - 1]) * (at - t0) / (t1 - t0)
-    raise RetentionError(f"waveform ends at {times[-1]} ns, before {at} ns")
+    try:
+        return level_at_time(times, values, at)
+    except MeasureError as error:
+        raise RetentionError(str(error)) from None
 
 
 def window(times, volts, start, end, max_step=MAX_STEP_NS):
-    """Volts at start, every point inside (start, end) and at end; times in ns.
-
-    Raises when the waveform does not cover the window or steps wider than max_step in it.
-    """
-    if len(times) != len(volts) or len(times) < 2:
-        raise RetentionError("waveform needs at least two points, one value per time")
-    if times[0] > start or times[-1] < end:
-        raise RetentionError(f"waveform spans {times[0]} to {times[-1]} ns, "
-                             f"not the window {start} to {end} ns")
-    inside = [i for i, t in enumerate(times) if start < t < end]
-    edges = [start] + [times[i] for i in inside] + [end]
-    widest = max(b - a for a, b in zip(edges, edges[1:]))
-    if widest > max_step + STEP_SLACK_NS:
-        raise RetentionError(f"time step of {widest:.4g} ns between {start} and {end} ns, "
-                             f"more than {max_step} ns")
-    return ([interpolate(times, volts, start)] + [volts[i] for i in inside]
-            + [interpolate(times, volts, end)])
+    """Volts at start, every point inside (start, end) and at end; times in ns."""
+    try:
+        return [value for _, value in stepped_window(times, volts, start, end, max_step,
+                                                       STEP_SLACK_NS)]
+    except MeasureError as error:
+        raise RetentionError(str(error)) from None
 
 
 def q_error(times, volts, vdd, case):

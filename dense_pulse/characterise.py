@@ -181,12 +181,16 @@ class Timing:
     pin_power: dict = None
 
 
-def read_timing(path):
-    path = Path(path)
+def read_toml(path):
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharacteriseError(f"cannot read {path}: {error}") from None
+
+
+def read_timing(path):
+    path = Path(path)
+    table = read_toml(path)
     try:
         functions, clock = table["function"], table["clock"]
         idle, arcs, states = table["idle"], table["arc"], table["leakage"]["states"]

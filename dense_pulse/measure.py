@@ -89,3 +89,38 @@ def charge(time, current, start):
         raise MeasureError(f"fewer than two samples after {start * 1e9:.4g} ns")
     t, i = time[keep], current[keep] - current[-1]
     return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
+
+
+# sampled windows of the benches, whose times are lists in ns
+
+def interpolate(times, values, at):
+    """The value at `at`, linear between samples; a repeated time takes the later sample."""
+    for i in range(1, len(times)):
+        if times[i] >= at:
+            t0, t1 = times[i - 1], times[i]
+            if t1 == t0:
+                return values[i]
+            return values[i - 1] + (values[i] - values[i - 1]) * (at - t0) / (t1 - t0)
+    raise MeasureError(f"waveform ends at {times[-1]} ns, before {at} ns")
+
+
+def stepped_window(times, values, start, end, max_step, slack):
+    """[(time, value)] at start, at every sample inside (start, end) and at end.
+
+    Raises when the waveform does not cover the window or steps more than max_step + slack
+    inside it, since a coarse step could pass over a dip.
+    """
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform needs at least two points, one value per time")
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise MeasureError("waveform time runs backwards")
+    if times[0] > start or times[-1] < end:
+        raise MeasureError(f"waveform spans {times[0]} to {times[-1]} ns, not the window {start} to {end} ns")
+    inside = [i for i, t in enumerate(times) if start < t < end]
+    edges = [start] + [times[i] for i in inside] + [end]
+    widest = max(b - a for a, b in zip(edges, edges[1:]))
+    if widest > max_step + slack:
+        raise MeasureError(f"time step of {widest:.4g} ns between {start} and {end} ns, more than {max_step:.4g} ns")
+    return ([(start, interpolate(times, values, start))] + [(times[i], values[i]) for i in inside]
+            + [(end, interpolate(times, values, end))])
+

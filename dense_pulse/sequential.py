@@ -1,6 +1,5 @@
 # Characterisation of edge-triggered registers on the netlists that `signoff extract` writes
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -47,18 +46,12 @@ class RegisterTiming:
 
 
 def is_register(path):
-    try:
-        return tomllib.loads(Path(path).read_text()).get("kind") == "register"
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacteriseError(f"cannot read {path}: {error}") from None
+    return characterise.read_toml(path).get("kind") == "register"
 
 
 def read_timing(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacteriseError(f"cannot read {path}: {error}") from None
+    table = characterise.read_toml(path)
     try:
         if table["kind"] != "register":
             raise KeyError("kind")
@@ -439,7 +432,7 @@ def pin_entry(bench, pin, when, slews, load):
 
 
 def counterpart_of(info_path):
-    table = tomllib.loads(Path(info_path).read_text())
+    table = characterise.read_toml(info_path)
     if "kit_counterpart" not in table:
         raise CharacteriseError(f"{info_path} names no kit_counterpart")
     return table["kit_counterpart"]

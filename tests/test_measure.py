@@ -86,3 +86,35 @@ def test_charge_of_a_square_pulse_less_standing_current():
 def test_level_outside_the_run_fails():
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.level_at([0, 1e-9], [0, 1], 2e-9)
+
+
+# sampled windows in ns
+
+def test_interpolate_between_and_at_repeated_times():
+    assert measure.interpolate([0, 1, 1, 2], [0.0, 1.0, 3.0, 5.0], 0.5) == pytest.approx(0.5)
+    assert measure.interpolate([0, 1, 1, 2], [0.0, 1.0, 3.0, 5.0], 1.0) == 1.0
+    with pytest.raises(measure.MeasureError, match="ends at 2 ns"):
+        measure.interpolate([0, 1, 2], [0.0, 1.0, 2.0], 2.5)
+
+
+@pytest.mark.parametrize("step, fails", [(1.0, False), (1.0 + 2e-5, True)])
+def test_stepped_window_just_past_the_step(step, fails):
+    times = [0.0, 1.0, 1.0 + step, 4.0]
+    if fails:
+        with pytest.raises(measure.MeasureError, match="time step of"):
+            measure.stepped_window(times, [0.0] * 4, 0.5, 3.0, 1.0, 1e-5)
+    else:
+        samples = measure.stepped_window(times, [0.0, 1.0, 2.0, 3.0], 0.5, 2.0, 1.0, 1e-5)
+        assert samples == [(0.5, 0.5), (1.0, 1.0), (2.0, 2.0)]
+
+
+@pytest.mark.parametrize("times, values, message", [
+    ([0.0], [0.0], "two points"),
+    ([0.0, 1.0], [0.0], "two points"),
+    ([0.0, 2.0, 1.0], [0.0, 0.0, 0.0], "runs backwards"),
+    ([1.0, 2.0], [0.0, 0.0], "not the window"),
+])
+def test_stepped_window_refuses_bad_waveforms(times, values, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.stepped_window(times, values, 0.5, 1.5, 1.0, 1e-5)
+
