@@ -745,9 +745,14 @@ def characterise(cell, corner, root=PROJECT_ROOT, log=progress):
             result["leakage"].append({"when": when, "watts": watts})
     finally:
         bench.close()
+    return finished(result, bench, began, log)
+
+
+def finished(result, bench, began, log):
+    """The result with the bench's count of transients and the seconds since `began`."""
     result["transients"] = bench.count
     result["seconds"] = round(time.monotonic() - began, 1)
-    log(f"{cell} {corner.name}: {bench.count} transients in {result['seconds']} s")
+    log(f"{bench.cell} {result['corner']}: {bench.count} transients in {result['seconds']} s")
     return result
 
 

@@ -140,12 +140,7 @@ def cell_group(result, area, outputs, clock, functions):
     for pin in result["pins"]:
         lines += input_pin_lines(result, pin, pin == clock, slews, index["max_transition"])
         if pin == clock:
-            pulse = result["pulse"]
-            lines += ["            timing () {", f'                related_pin : "{clock}";',
-                      '                timing_type : "min_pulse_width";']
-            lines += table("rise_constraint", "constraint_3_0_1", [(constraint, NS)], pulse["high"], NS, 16)
-            lines += table("fall_constraint", "constraint_3_0_1", [(constraint, NS)], pulse["low"], NS, 16)
-            lines.append("            }")
+            lines += pulse_width_lines(result["pulse"], clock, constraint)
         elif pin in result["setup"]:
             searches = sorted(result["setup"][pin], key=lambda search: search["edge"])
             if len({search["edge"] for search in searches}) != len(searches):
@@ -220,12 +215,7 @@ def register_group(result, area, timing):
     for pin in (timing.clock, timing.data):
         lines += input_pin_lines(result, pin, pin == timing.clock, slews, index["max_transition"])
         if pin == timing.clock:
-            pulse = result["pulse"]
-            lines += ["            timing () {", f'                related_pin : "{timing.clock}";',
-                      '                timing_type : "min_pulse_width";']
-            lines += table("rise_constraint", "constraint_3_0_1", [(constraint, NS)], pulse["high"], NS, 16)
-            lines += table("fall_constraint", "constraint_3_0_1", [(constraint, NS)], pulse["low"], NS, 16)
-            lines.append("            }")
+            lines += pulse_width_lines(result["pulse"], timing.clock, constraint)
         else:
             for kind in ("setup", "hold"):
                 found = result["constraints"][kind]
@@ -257,6 +247,14 @@ def register_group(result, area, timing):
         lines += table(f"{edge}_power", "power_outputs_1", delay_axes, arc["edges"][edge]["energy"], PJ, 16)
     lines += ["            }", "        }", "    }"]
     return lines
+
+
+def pulse_width_lines(pulse, clock, constraint):
+    lines = ["            timing () {", f'                related_pin : "{clock}";',
+             '                timing_type : "min_pulse_width";']
+    lines += table("rise_constraint", "constraint_3_0_1", [(constraint, NS)], pulse["high"], NS, 16)
+    lines += table("fall_constraint", "constraint_3_0_1", [(constraint, NS)], pulse["low"], NS, 16)
+    return lines + ["            }"]
 
 
 def leakage_lines(result):

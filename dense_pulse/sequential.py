@@ -414,10 +414,7 @@ def characterise_register(cell, corner, root):
             result["leakage"].append({"when": when, "watts": watts})
     finally:
         bench.close()
-    result["transients"] = bench.count
-    result["seconds"] = round(time.monotonic() - began, 1)
-    log(f"{cell} {corner.name}: {bench.count} transients in {result['seconds']} s")
-    return result
+    return characterise.finished(result, bench, began, log)
 
 
 def pin_entry(bench, pin, when, slews, load):
