@@ -408,3 +408,15 @@ it, and the case stands in ``signoff/pending`` until then.
      - moderate
      - None in the cell. The block's clock tree must be sized for it.
      - The block work (clock tree and its slew at the registers).
+   * - The setup of a falling D of dp_tspcdff_1 is 178 ps at tt with 10 ps
+       slews and 524 ps with 0.5 ns slews, against 74 ps at 10 ps on the
+       schematic before the second stage was widened. x rises through two
+       0.69 um pMOS in series into the 1.68 um gate of MNX. The block's
+       worst case takes this setup off its window before the capture edge.
+     - moderate
+     - None yet. The first stage is sized as a non-critical network by the
+       rules. If the block's worst case misses, MPD and MPC at 1.38 um
+       (two more p fingers, for which the p row has room) roughly halve the
+       rise of x.
+     - The extracted-block worst case at tt and ss, added by the block work.
+

@@ -52,7 +52,7 @@ The devices of every cell come from its size table `cells/<family>/<cell>.sizes.
 | Liberty | `lib/dense_pulse__tt_025C_1v80.lib`, `lib/dense_pulse__ss_100C_1v60.lib` | `python -m dense_pulse.characterise` and `python -m dense_pulse.liberty` (`make liberty`, `make views-commit` copies them) |
 | Verilog | `cells/<family>/<cell>.v` | `python -m dense_pulse.verilog`, from the committed tt Liberty |
 
-Every cell is marked `dont_use` in Liberty, so synthesis never maps logic onto a gate whose inputs must be monotonic. The cells are placed by hand or by a generator.
+Every cell is marked `dont_use` in Liberty, so synthesis never maps logic onto a gate whose inputs must be monotonic. The clock pin of every clocked cell is `USE CLOCK` in LEF and `clock : true` in Liberty, as hd marks its own, so clock tree synthesis finds the register and gate clock pins. The size table of each cell lists its clock pins (`clocks`), and the LEF writer takes the use from there. The cells are placed by hand or by a generator.
 
 ### Sign-off status
 
