@@ -1,45 +1,4 @@
-"""Slowest clock edge at which dp_tspcdff_1 still captures and holds.
-
-Both CLK edges take the same 20-80 % slew. D walks the captures 0, 1, 0, 1, 1, 0, 0, so
-every change of the stored value (0 to 1, 1 to 0, 1 to 1 and 0 to 0) occurs, and each
-clock phase is the whole edge plus FLAT_NS at the rail, long enough for every node to
-settle. D makes its 50 ps edges at one of four times, the variant:
-
-    mid_low      half the flat part after the falling edge ends
-    mid_high     half the flat part after the rising edge ends (D is steady across the
-                 falling edge, then the next capture)
-    after_fall   starting as the falling CLK passes 10 % of VDD
-    before_rise  ending as the rising CLK passes 10 % of VDD
-
-A slew passes when, for every capture k with value v (the D before rising edge k):
-
-    Q stays within 10 % of VDD of v's rail from the start of falling edge k to the start
-    of rising edge k + 1, so Q has the captured value at the end of every high and low
-    phase and never strays between captures;
-    qb, which floats while CLK is low, stays within 20 % of the rail of !v from the start
-    of falling edge k to the start of rising edge k + 1;
-    x stays within 20 % of VGND while v is 1, from the 50 % point of rising edge k to the
-    start of falling edge k (once D falls in the high phase it floats there, and a lift
-    would discharge y), and within 20 % of VDD while v is 0, from the middle of high
-    phase k until falling edge k starts or D next moves, whichever is first;
-    y stays within 20 % of VDD while v is 1, from the start of rising edge k to the end of
-    falling edge k, and within 20 % of VGND while v is 0, from the middle of high phase k
-    to the start of falling edge k.
-
-x is not judged early in the high phase after a 0 capture. As y falls under it, x drops
-through the gate-drain capacitance of MNX, by a third of VDD or more on fast edges, and
-the keeper MPK pulls it back within the high phase. An x that is late for its
-capture shows in y and Q.
-
-While a capture keeps the stored value, Q and qb are measured but not judged: qb dips
-there as MNC3 opens before y has fallen, and the dip is reported as a figure of its own.
-
-Q drives the lightest load of the kit's dfxtp_1 tables at the corner.
-
-The search bisects the slew on a log scale between FASTEST_NS and SLOWEST_NS and
-returns the last slew that passed and the first that failed. A search whose top slew
-passes or whose bottom slew fails is reported as such, never as a limit.
-"""
+"""Slowest clock edge at which dp_tspcdff_1 still captures and holds."""
 import argparse
 import json
 import math
@@ -263,7 +222,10 @@ def largest_excursion(times, volts, vdd, windows, max_step, band):
 def judge(waves, vdd, plan):
     """The verdict of one run from its waveforms {node: (times in ns, volts)}.
 
-    Each node's worst is its largest excursion over its judged windows. The failing node is
+    For each capture k of value v, Q must stay within 10 % of VDD of v from falling edge k
+    to rising edge k + 1, qb within 20 % of !v over the same span, and x and y within 20 %
+    of their rails while they hold (schedule() gives the windows, and the README the table
+    of them). Each node's worst is its largest excursion over its judged windows. The failing node is
     the one furthest past its band, and a passing run names the node closest to its band
     instead. The glitch of Q and qb while a capture keeps their value is measured apart.
     """
