@@ -323,7 +323,7 @@ def test_report_warns_below_the_block_clock_slew():
 @pytest.mark.parametrize("netlist, label", [
     (ROOT / "cells" / "tspcdff" / "dp_tspcdff_1.spice", "schematic"),
     ("build/extracted/dp_tspcdff_1.spice", "extracted"),
-    ("/tmp/trial-1/dp_tspcdff_1.spice", "trial_1_dp_tspcdff_1"),
+    ("trial-1/dp_tspcdff_1.spice", "trial_1_dp_tspcdff_1"),
 ])
 def test_results_are_labelled_by_netlist(netlist, label, monkeypatch):
     monkeypatch.chdir(ROOT)
