@@ -133,12 +133,13 @@ class RegisterBench(Bench):
 
     def clock_to_q(self, old, new, clock_slew, load):
         """Delay, slew, 90 % time and energy of Q going from `old` to `new` on CLK rising."""
+        if old == new:
+            raise CharacteriseError(f"{self.cell}: a clock-to-Q run needs Q to change")
         for _ in range(RETRIES):
             start, edges, low = self.prologue(old)
             quick, clock_ramp = ramp(QUICK_SLEW), ramp(clock_slew)
             data_time = low + SETTLE_FLOOR
-            if new != old:
-                edges.append((self.data, data_time, new * self.vdd, quick))
+            edges.append((self.data, data_time, new * self.vdd, quick))
             edge = data_time + quick / 2 + SETTLE_FLOOR + clock_ramp / 2
             edges.append((self.clock, edge, self.vdd, clock_ramp))
             first = edge - clock_ramp / 2
@@ -152,8 +153,6 @@ class RegisterBench(Bench):
                 self.tail_scale *= 2
                 continue
             energy = self.supply_energy(wave, first - ramp(QUICK_SLEW))
-            if new == old:
-                return {"energy": energy, "wave": wave, "first": first}
             found = measure.output_edge(wave.time, volts, self.vdd, bool(new), first, edge)
             found["energy"] = energy - (load * self.vdd ** 2 if new else 0.0)
             return found
