@@ -368,6 +368,8 @@ Every limit lies far above the 150 ps that signoff allows the block's clock tree
 
 Q also glitches whenever a rising edge keeps a stored 0. qb is high and y precharged then, MNC3 opens while MPP still holds y up against MNX and MNC2, and qb is discharged through MNC3 and MNY until y falls and MPY restores it. The wider second stage shortens this race but does not remove it, and it grows with the slew. On the extracted netlist at tt qb dips by 50 to 57 % of VDD up to 6.5 ns, and Q on 0.5 fF moves by 4.9 % at 0.05 ns, 3.3 % at 1 ns, 9.9 % at 3.22 ns, 20 % at 4.47 ns and 92 % at 9.46 ns. At ss Q moves by at most 3.5 % up to 20 ns. Judged with Q's 10 % band, the glitch sets a tt limit of 3.22 ns, which is still above the recommended 1.5 ns. On the schematic, which lacks the wiring capacitance, Q moves by 11.6 % already at 0.05 ns at tt, so that search fails at its bottom. The report lists the glitch for every run of the mid_low and mid_high searches.
 
+`tests/test_second_simulation_slope.py` checks the binding limit with a plain ngspice deck of its own on the extracted netlist at tt: CLK rises and captures a 1, D falls in the high phase, and CLK falls at the slew under test while the deck reads the lowest level of y. At commit 2b5d9c4 it gave 88.8 % of VDD at 4.85 ns (0.8 times the last pass) and 62.4 % at 7.76 ns (1.25 times the first fail), and the test asks for at least and under 80 % there. At the last pass and first fail themselves the deck gave 80.6 % and 79.2 %.
+
 `tests/test_clock_slope.py` checks the judging on synthetic waveforms built by `tests/cases/clock_slope_waves.py`: a dip just inside and just past each band, the node furthest past its band in either order, a glitch that is measured and not judged, and a missing, short, garbled or too coarse waveform, which must fail. It checks that a search whose top passes or whose bottom fails gives no limit, that a judged glitch fails just past Q's band, and it runs the schematic at tt at 1.5 ns in the mid_high variant, which must pass (about 3 s).
 
 ## CI budget
