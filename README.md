@@ -374,28 +374,25 @@ Q also glitches whenever a rising edge keeps a stored 0. qb is high and y precha
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole of `.ci/run` took 24 min 42 s (1478 s after its apt step) on 2026-12-20 in a fresh clone of main at commit 8a27f98, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME, and exited 0. The table gives its steps. The characterisation and pytest times come from that run's log, the time of `signoff run` from running it again in the same clone on the same two cores, the short steps from an earlier run of the same steps (commit f0711ad), and the per-check times from signoff's `report.json`. `signoff run` runs its checks in parallel, so those add up to more than its wall time.
+CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole of `.ci/run` took 32 min 0 s (1915 s after its apt step) on 2026-12-21 in a fresh clone of main at commit 2b5d9c4, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME, and exited 0. The table gives its steps. The characterisation jobs and pytest times come from that run's log, the time of `signoff run` from running it again in the same clone on the same two cores, and the per-check times from signoff's `report.json` of the CI run. The characterisation step itself was not timed apart; its figure is what remains of the run once the other steps are taken off, and it agrees with the jobs' sum over two workers. `signoff run` runs its checks in parallel, so those add up to more than its wall time.
 
 | step | command | 2 cores |
 |---|---|---|
-| apt lists and packages, Python set-up | `apt-get install make patch rsync python3-venv` (already installed), `make setup` (pip from an empty cache) | about 50 s |
-| template and sizing checks | `make template`, `make sizing` | 7 s |
-| layout and LEF | `make layout lef` | 3 s |
-| extraction | `make extract` (five cells) | 5 s |
-| characterisation | `make characterise`, ten cell-corner jobs on 2 workers, the longest first | about 19 min |
-| of which dp_pe4di_1 | tt, ss (1999 and 2021 transients) | 533 s, 675 s |
-| of which dp_m2nand4_1 | tt, ss (693 and 704 transients) | 146 s, 194 s |
-| of which dp_msnor4f_1 | tt, ss (906 and 912 transients) | 104 s, 123 s |
-| of which dp_msnor4f_2 | tt, ss (909 and 911 transients) | 134 s, 180 s |
-| of which dp_msnand4_1 | tt, ss (750 and 755 transients) | 100 s, 109 s |
-| Liberty and Verilog | `make liberty verilog` after characterisation | 1 s |
-| our tests | `make pytest` (409 tests) | 114 s |
-| `signoff run`, wall | | 108 s |
-| of which arcs, spec, logic, abutment, faults | | 76, 57, 57, 39, 31 s |
-| of which drc, lvs, pex, lef, liberty, rebuilt, original | | 18, 8, 8, 6, 5, 3, 3 s |
-| total | | 24.7 minutes |
+| apt, Python set-up, template and sizing checks, layout, LEF, extraction | `apt-get install make patch rsync python3-venv` (already installed), `make setup`, `make template sizing layout lef extract` | about 1 min (65 s at commit 8a27f98) |
+| characterisation | `make characterise`, twelve cell-corner jobs on 2 workers, the longest first | about 26 min |
+| of which dp_pe4di_1 | tt, ss (1999 and 2021 transients) | 618 s, 773 s |
+| of which dp_m2nand4_1 | tt, ss (693 and 704 transients) | 181 s, 225 s |
+| of which dp_msnor4f_2 | tt, ss (909 and 911 transients) | 161 s, 194 s |
+| of which dp_tspcdff_1 | tt, ss (572 and 577 transients) | 140 s, 163 s |
+| of which dp_msnor4f_1 | tt, ss (906 and 912 transients) | 124 s, 149 s |
+| of which dp_msnand4_1 | tt, ss (750 and 755 transients) | 108 s, 121 s |
+| our tests | `make pytest` (624 tests) | 172 s |
+| `signoff run`, wall | | 117 s |
+| of which arcs, spec, logic, abutment, faults | | 92, 69, 58, 36, 36 s |
+| of which drc, lvs, pex, lef, liberty, original, rebuilt | | 21, 10, 10, 7, 6, 5, 3 s |
+| total | | 32.0 minutes |
 
-The ten jobs add up to 2298 s, so characterisation takes about 19 minutes of the run. dp_pe4di_1 alone takes half of it. In its jobs the delay tables of 12 arcs (20 edges) take 58 % (311 s at tt), the seven constraint searches (9 bisections of 10 transients each) with the clock pulses 29 %, and the input energies of its state classes 13 %. Between our first full run of dp_pe4di_1 (746 s at tt on one worker) and this one, the new cells came to name one side state in each `when` and the searches started their side pins in precharge. Each transient costs its simulation plus about 40 ms for the `reset`, in which ngspice re-loads the circuit, and the characteriser sends only the parameters that changed since the previous run.
+The twelve jobs add up to 3156 s. dp_pe4di_1 still takes 44 % of it, and its jobs ran about 15 % slower than in the run of the day before at commit 8a27f98 (533 s and 675 s then), with the same transients, so the machine's speed varies by that much between runs. The register's jobs take 303 s together. Its setup and hold searches, 36 bisections at each corner, are about two thirds of its 572 transients, and each transient is short, because a run only captures one value and then times one move. Each transient costs its simulation plus about 40 ms for the `reset`, in which ngspice re-loads the circuit, and the characteriser sends only the parameters that changed since the previous run.
 
 ### Estimate for the whole library
 
@@ -403,12 +400,11 @@ The plan has 11 cells and one routed block. On 2 cores:
 
 | step | estimate | basis |
 |---|---|---|
-| set-up | 2 min | about 50 s measured, plus margin for a cold apt |
-| layouts, LEF, extraction | 1 min | 8 s for five cells measured |
-| characterisation, 11 cells at 2 corners | 40 to 48 min | 2298 s measured for five cells. Per corner we expect about 170 s for dp_m2nor4_1 (like dp_m2nand4_1), 400 to 600 s for dp_tspcdff_1 (setup and hold searches on both edges), 250 to 350 s for each pulsed latch, 100 s for the pulse generator and 150 s for dp_sdl_1 |
+| set-up, layouts, LEF, extraction | 2 min | about 1 min measured for six cells, plus margin for a cold apt |
+| characterisation, 11 cells at 2 corners | 38 to 42 min | 3156 s measured for six cells. Per corner we expect about 200 s for dp_m2nor4_1 (like dp_m2nand4_1), 150 to 200 s for each pulsed latch and for dp_sdl_1 (setup and hold searches like the register's), and 100 s for the pulse generator, some 1500 to 1800 s of jobs more |
 | block place and route | 6 min | the plan's budget, not measured yet |
-| our tests and block benches | 5 min | 114 s measured, plus Icarus on 2,137 vectors and the extracted worst case at 2 corners |
-| `signoff run` | 4 to 8 min | 108 s measured for five cells and six faults, growing with the abutment array, the routed block's DRC and LVS and 2 more faults |
-| total | 58 to 70 min | against 60 |
+| our tests and block benches | 6 min | 172 s measured, plus Icarus on 2,137 vectors and the extracted worst case at 2 corners |
+| `signoff run` | 4 to 8 min | 117 s measured for six cells and six faults, growing with the abutment array, the routed block's DRC and LVS and 2 more faults |
+| total | 56 to 64 min | against 60 |
 
-So characterisation would still take most of the budget once the plan's cells exist, and the whole run would pass the 60-minute limit. `signoff/pending` keeps this as the row plan:budget:characterisation. The constraint searches are the next place to look, since each bisection step is a whole transient and the register and latches add hold searches, and then the `reset` of every run.
+The register cost less than we expected (303 s of jobs against the 800 to 1200 s of the earlier estimate), because its runs are short, but the whole run would still come close to the 60-minute limit once the plan's cells and block exist, and it would exceed our 50-minute plan. `signoff/pending` keeps this as the row plan:budget:characterisation. The delay tables of dp_pe4di_1 are the largest single cost, and then the bisections, each step a whole transient, which the latches and dp_sdl_1 add once more.
