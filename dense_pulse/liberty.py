@@ -201,7 +201,6 @@ def register_group(result, area, timing):
     delay_axes = [(slews, NS), (loads, PF)]
     constraint_axes = [(constraint, NS), (constraint, NS)]
     lines = [f'    cell ("{result["cell"]}") {{',
-             f"        /* {result['criterion']} */",
              f"        area : {area:.4f};",
              "        dont_use : true;"]
     lines += leakage_lines(result)
@@ -306,6 +305,8 @@ def library_text(corner, results, root=PROJECT_ROOT):
     name = Path(corner.lib).stem
     lines = [f"/* Written by `{COMMAND}` from the characterisation of the extracted netlists; "
              f"do not edit. */"]
+    criteria = sorted({result["criterion"] for result in results if result.get("kind") == "register"})
+    lines += [f"/* Registers, {criterion} */" for criterion in criteria]
     limits = {result["index"]["max_transition"] for result in results}
     if len(limits) != 1:
         raise LibertyError(f"the cells' slew limits at {corner.name} differ: {sorted(limits)}")

@@ -186,7 +186,7 @@ def lef_beside(tmp_path):
 def test_register_liberty_reads_back(lef_beside):
     text = liberty.library_text(tt(), [register_result()], lef_beside)
     cell = liberty.read(text).first("cell", "dp_tspcdff_1")
-    assert "a stated criterion" in text
+    assert text.splitlines()[1] == "/* Registers, a stated criterion */"
     assert float(cell.attributes["area"]) == pytest.approx(5.06 * 2.72, abs=1e-4)
     ff = cell.first("ff")
     assert (ff.attributes["clocked_on"], ff.attributes["next_state"]) == ("CLK", "D")

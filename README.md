@@ -182,7 +182,7 @@ dp_tspcdff_1 is characterised by `dense_pulse/sequential.py` (its family file sa
 |---|---|
 | cell_rise, cell_fall, rise_transition, fall_transition (`rising_edge`, `non_unate`) | D moves to the other value while CLK is low, and CLK rises at the table's slew into the table's load |
 | output internal_power | supply energy of that move, less C_load VDD^2 when Q rises |
-| setup_rising, hold_rising | per CLK slew and D slew of the constraint tables, at the lightest load, the least time at which Q still takes the captured value within 10 % of VDD and its clock-to-Q delay is at most 10 % longer than with D settled long before (the usual push-out criterion), by eight halvings of a bracket that must fail at its bottom and pass at its top. A setup's D arrives from the other value, a hold's D leaves the captured value, so the rise constraint of hold_rising is the hold of a captured 0. The criterion is written in the cell's Liberty comment |
+| setup_rising, hold_rising | per CLK slew and D slew of the constraint tables, at the lightest load, the least time at which Q still takes the captured value within 10 % of VDD and its clock-to-Q delay is at most 10 % longer than with D settled long before (the usual push-out criterion), by eight halvings of a bracket that must fail at its bottom and pass at its top. A setup's D arrives from the other value, a hold's D leaves the captured value, so the rise constraint of hold_rising is the hold of a captured 0. The criterion is written in the comment at the head of the Liberty file |
 | min_pulse_width | per CLK slew, the least high (or low) time between 50 % points after which Q ends within 10 % of VDD of the value captured, over both values, never less than the clock's ramp, at the middle load |
 | capacitance and input internal_power | D moving with CLK low and with CLK high, CLK moving with Q equal to D at 0 and at 1, Q still, one internal_power group for each class |
 | leakage_power | eight states of CLK, D and Q. A DC operating point at gmin = 1e-15 in which a source holds each storage node (x, y, qb) at its level in the state, with the power of every supply and input, and of each source that holds a node high, since the charge that node leaks comes back from VPWR at the next edge. The plain operating point is not the state, because the floating nodes settle there at the balance of their leakage, which a stopped register reaches only long after its retention time, and a transient reads its solver noise on those nodes as hundreds of pW |
