@@ -260,12 +260,10 @@ def judge(waves, vdd, plan):
 
 
 def subckt_ports(text):
-    text = text.replace("\n+", " ")
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == CELL:
-            return [f for f in fields[2:] if "=" not in f]
-    raise SlopeError(f"netlist has no .subckt {CELL}")
+    try:
+        return spice.subckt_ports(text, CELL)
+    except spice.SpiceError as error:
+        raise SlopeError(str(error)) from None
 
 
 def pwl(points, vdd):

@@ -1,6 +1,5 @@
 # Keeper margin of a clocked gate whose data inputs are nudged towards evaluation
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -120,13 +119,10 @@ def read_wrdata(path, outputs, points):
 
 
 def subckt_ports(netlist_text, cell):
-    """Port order of `cell` in a netlist, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", netlist_text)
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return [field for field in fields[2:] if "=" not in field]
-    raise KeeperError(f"netlist has no .subckt {cell}")
+    try:
+        return spice.subckt_ports(netlist_text, cell)
+    except spice.SpiceError as error:
+        raise KeeperError(str(error)) from None
 
 
 def pwl(points):

@@ -1,6 +1,5 @@
 # Retention of dp_tspcdff_1 with the clock stopped for 1 us in either phase
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -193,13 +192,10 @@ def read_wave(path, points):
 
 
 def subckt_ports(netlist_text, cell=CELL):
-    """Port order of `cell` in a netlist, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", netlist_text)
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return [field for field in fields[2:] if "=" not in field]
-    raise RetentionError(f"netlist has no .subckt {cell}")
+    try:
+        return spice.subckt_ports(netlist_text, cell)
+    except spice.SpiceError as error:
+        raise RetentionError(str(error)) from None
 
 
 def pwl(points):

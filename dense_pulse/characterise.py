@@ -663,21 +663,27 @@ def progress(text):
     print(text, flush=True)
 
 
+def cell_inputs(cell, corner, root):
+    """The kit counterpart's table index at `corner` and the extracted netlist of `cell`."""
+    info_path = cellinfo.sizes_path(cell, root)
+    counterpart = read_toml(info_path).get("kit_counterpart")
+    if not counterpart:
+        raise CharacteriseError(f"{info_path} names no kit_counterpart")
+    kit = kit_lib_path(corner)
+    index = kit_index(kit.read_text(), counterpart, kit.name)
+    netlist = Path(root) / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist} is missing; run signoff extract first")
+    return index, netlist
+
+
 def characterise(cell, corner, root=PROJECT_ROOT, log=progress):
     root = Path(root)
     family = cellinfo.family_of(cell)
     timing = read_timing(root / "cells" / family / "timing.toml")
     gate = timing.gate
-    info_path = cellinfo.sizes_path(cell, root)
-    counterpart = re.search(r'kit_counterpart\s*=\s*"([^"]+)"', info_path.read_text())
-    if counterpart is None:
-        raise CharacteriseError(f"{info_path} names no kit_counterpart")
-    kit = kit_lib_path(corner)
-    index = kit_index(kit.read_text(), counterpart.group(1), kit.name)
+    index, netlist = cell_inputs(cell, corner, root)
     slews, loads, constraint_slews = index["slews"], index["loads"], index["constraint_slews"]
-    netlist = root / "build" / "extracted" / f"{cell}.spice"
-    if not netlist.is_file():
-        raise CharacteriseError(f"{netlist} is missing; run signoff extract first")
 
     longest = max(len(change.path) - 1 for change in gate.changes())
     bench = Bench(cell, corner, netlist, timing, root / OUT / corner.name / cell, max(longest, 2), root)

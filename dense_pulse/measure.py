@@ -123,4 +123,3 @@ def stepped_window(times, values, start, end, max_step, slack):
         raise MeasureError(f"time step of {widest:.4g} ns between {start} and {end} ns, more than {max_step:.4g} ns")
     return ([(start, interpolate(times, values, start))] + [(times[i], values[i]) for i in inside]
             + [(end, interpolate(times, values, end))])
-

@@ -355,13 +355,8 @@ def characterise_register(cell, corner, root):
     root = Path(root)
     family = cellinfo.family_of(cell)
     timing = read_timing(root / "cells" / family / "timing.toml")
-    info_path = cellinfo.sizes_path(cell, root)
-    kit = characterise.kit_lib_path(corner)
-    index = characterise.kit_index(kit.read_text(), counterpart_of(info_path), kit.name)
+    index, netlist = characterise.cell_inputs(cell, corner, root)
     slews, loads, constraint_slews = index["slews"], index["loads"], index["constraint_slews"]
-    netlist = root / "build" / "extracted" / f"{cell}.spice"
-    if not netlist.is_file():
-        raise CharacteriseError(f"{netlist} is missing; run signoff extract first")
 
     bench = RegisterBench(cell, corner, netlist, timing, root / characterise.OUT / corner.name / cell, root)
     began = time.monotonic()
@@ -425,13 +420,6 @@ def pin_entry(bench, pin, when, slews, load):
         found["rise" if edge else "fall"] = {"energy": [r["energy"] for r in runs],
                                              "capacitance": runs[0]["capacitance"], "state": when}
     return found
-
-
-def counterpart_of(info_path):
-    table = characterise.read_toml(info_path)
-    if "kit_counterpart" not in table:
-        raise CharacteriseError(f"{info_path} names no kit_counterpart")
-    return table["kit_counterpart"]
 
 
 # two delay sweeps, four constraint searches at about three sweeps each, and the pulses

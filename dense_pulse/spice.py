@@ -54,6 +54,16 @@ def read_columns(path, names, points):
     return {name: [row[k] for row in rows] for k, name in enumerate(["time"] + list(names))}
 
 
+def subckt_ports(netlist_text, cell):
+    """Port order of `cell` in a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return [field for field in fields[2:] if "=" not in field]
+    raise SpiceError(f"netlist has no .subckt {cell}")
+
+
 def signoff_environment():
     """Corner name, VDD, model header, netlist and run folder that signoff hands a command bench."""
     found = {}

@@ -166,3 +166,11 @@ def test_signoff_environment_missing_or_garbled(monkeypatch, values, message):
     bench_environment(monkeypatch, **values)
     with pytest.raises(spice.SpiceError, match=message):
         spice.signoff_environment()
+
+
+def test_subckt_ports_join_continuation_lines_and_drop_parameters():
+    text = "* cells\n.subckt dp_a_1 A B\n+ Y w=1\n.ends\n.subckt dp_b_1 C Y\n.ends\n"
+    assert spice.subckt_ports(text, "dp_a_1") == ["A", "B", "Y"]
+    assert spice.subckt_ports(text, "dp_b_1") == ["C", "Y"]
+    with pytest.raises(spice.SpiceError, match="no .subckt dp_c_1"):
+        spice.subckt_ports(text, "dp_c_1")
