@@ -422,12 +422,12 @@ class Bench:
                 wanted[f"lv_{node}_{k}"] = f"{level:.6g}"
         return wanted
 
-    def transient(self, start, edges, loads, end):
+    def transient(self, start, edges, loads, end, max_step=MAX_STEP):
         """Run one transient. edges are (pin, time of its 50 % point, level after, ramp)."""
         self.count += 1
         lines = self.parameters(start, edges, loads, end)
         # each run's plot is destroyed, since ngspice slows down as plots pile up
-        lines += ["reset", f"tran 5p {end:.12g} 0 {MAX_STEP:g}", f"wrdata tran.txt {self.probes}",
+        lines += ["reset", f"tran 5p {end:.12g} 0 {max_step:g}", f"wrdata tran.txt {self.probes}",
                   "destroy all"]
         self.session.command("\n".join(lines))
         return read_wrdata(self.session.run_dir / "tran.txt")

@@ -11,8 +11,15 @@ from dense_pulse.characterise import (QUICK_SLEW, RETRIES, SEARCH_STEPS, SETTLE_
 # most PUSH_OUT longer than with the data long settled, the usual push-out criterion
 CAPTURE_BAND = 0.1
 PUSH_OUT = 0.1
+# A capture is judged once CLK has been high for the clock-high stop of the retention rows. When
+# D leaves just before the edge, x is left part-way up and y drains slowly through MNX, so Q can
+# lose a captured 1 some ns after it has risen, and the earlier D leaves, the later the loss. The
+# long runs step by at most CAPTURE_STEP, as the retention bench does.
+HIGH_PHASE = 1e-6
+CAPTURE_STEP = 1e-9
 CRITERION = (f"setup and hold: the least time at which Q still takes the captured value within "
-             f"{CAPTURE_BAND:.0%} of VDD and its clock-to-Q delay is at most {PUSH_OUT:.0%} longer "
+             f"{CAPTURE_BAND:.0%} of VDD and holds it after CLK has been high for "
+             f"{HIGH_PHASE * 1e6:g} us, with its clock-to-Q delay at most {PUSH_OUT:.0%} longer "
              f"than with data settled long before the edge, found by {SEARCH_STEPS} bisection steps; "
              f"min_pulse_width: the least CLK high or low time after which Q ends within "
              f"{CAPTURE_BAND:.0%} of VDD of the captured value, found the same way")
@@ -122,9 +129,9 @@ class RegisterBench(Bench):
         edges = [(self.clock, rise, self.vdd, quick), (self.clock, fall, 0.0, quick)]
         return start, edges, fall + quick / 2 + PRECHARGE_WAIT
 
-    def run(self, start, edges, load, end):
+    def run(self, start, edges, load, end, max_step=characterise.MAX_STEP):
         self.load = load
-        return self.transient(start, edges, {self.output: load}, end)
+        return self.transient(start, edges, {self.output: load}, end, max_step)
 
     def q(self, wave):
         return wave.volts(self.output.lower())
@@ -168,8 +175,9 @@ class RegisterBench(Bench):
     # constraints
 
     def captures(self, value, clock_slew, data_slew, load, setup=None, hold=None):
-        """Whether a CLK rise captures `value` when D arrives `setup` before the clock's 50 % point
-        (from the other value) or leaves `hold` after it (to the other value)."""
+        """Whether a CLK rise captures `value`, and Q still holds it after HIGH_PHASE, when D arrives
+        `setup` before the clock's 50 % point (from the other value) or leaves `hold` after it (to
+        the other value)."""
         quick, clock_ramp, data_ramp = ramp(QUICK_SLEW), ramp(clock_slew), ramp(data_slew)
         reference = self.reference(value, clock_slew, load)
         other = 1 - value
@@ -185,8 +193,8 @@ class RegisterBench(Bench):
             edges.append((self.data, edge + hold, other * self.vdd, data_ramp))
             last = max(edge + clock_ramp / 2, edge + hold + data_ramp / 2)
         edges.append((self.clock, edge, self.vdd, clock_ramp))
-        end = last + max(2 * reference["full"], SETTLE_FLOOR)
-        wave = self.run(start, edges, load, end)
+        end = max(last + max(2 * reference["full"], SETTLE_FLOOR), edge + clock_ramp / 2 + HIGH_PHASE)
+        wave = self.run(start, edges, load, end, CAPTURE_STEP)
         return judge_capture(wave.time, self.q(wave), self.vdd, value, edge, reference["delay"])
 
     def search(self, kind, value, clock_slew, data_slew, load):

@@ -369,6 +369,11 @@ it, and the case stands in ``signoff/pending`` until then.
      - serious
      - Its third stage waits for clkd, CLK delayed by two inverters.
      - ``tests/test_tspcdff_mismatch.py``
+   * - The Liberty hold of a captured 1 of dp_tspcdff_1 was optimistic,
+       because each judged run ended before Q was lost.
+     - serious
+     - Each setup and hold capture is judged after 1 us of CLK high.
+     - ``tests/test_tspcdff_constraints.py``
    * - Leakage of a dynamic register state is not a plain DC operating
        point. There the floating nodes settle where their leakage balances,
        which a stopped register reaches only after far longer than its

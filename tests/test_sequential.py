@@ -1,6 +1,7 @@
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -142,6 +143,44 @@ def test_search_refuses_a_range_that_always_passes():
 def test_search_refuses_a_range_that_never_passes():
     with pytest.raises(CharacteriseError, match="still fails"):
         ThresholdBench({0: 10e-9, 1: 10e-9}).search("hold", 0, 0.01e-9, 0.01e-9, 1e-15)
+
+
+# capture runs on a bench whose Q rises after the timed edge and may fall again later
+
+class LosingBench(sequential.RegisterBench):
+    def __init__(self, lost_after):
+        self.cell, self.clock, self.data, self.output = "dp_fake_1", "CLK", "D", "Q"
+        self.vdd, self.load, self.settle_scale, self.lost_after = VDD, 0.5e-15, 1, lost_after
+        self.runs = []
+
+    def reference(self, new, clock_slew, load):
+        return {"delay": 200e-12, "full": 300e-12}
+
+    def run(self, start, edges, load, end, max_step=characterise.MAX_STEP):
+        edge = [time for pin, time, _, _ in edges if pin == self.clock][-1]
+        self.runs.append({"edge": edge, "end": end, "max_step": max_step})
+        time = np.linspace(0, end, 200001)
+        volts = np.clip((time - edge - 100e-12) * VDD / 200e-12, 0, VDD)
+        if self.lost_after is not None:
+            volts = np.where(time > edge + self.lost_after, 0.0, volts)
+        return SimpleNamespace(time=time, q=volts)
+
+    def q(self, wave):
+        return wave.q
+
+
+@pytest.mark.parametrize("move", [{"setup": 100e-12}, {"hold": -50e-12}])
+def test_a_capture_runs_through_the_high_phase(move):
+    bench = LosingBench(None)
+    assert bench.captures(1, 0.5e-9, 0.01e-9, 0.5e-15, **move)
+    run = bench.runs[-1]
+    assert run["end"] >= run["edge"] + characterise.ramp(0.5e-9) / 2 + sequential.HIGH_PHASE
+    assert run["max_step"] == sequential.CAPTURE_STEP
+
+
+@pytest.mark.parametrize("lost_after, expected", [(5e-9, False), (0.9e-6, False), (None, True)])
+def test_a_value_lost_within_the_high_phase_is_no_capture(lost_after, expected):
+    assert LosingBench(lost_after).captures(1, 0.01e-9, 0.01e-9, 0.5e-15, hold=-50e-12) is expected
 
 
 # Liberty and Verilog

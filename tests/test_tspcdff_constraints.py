@@ -28,7 +28,7 @@ CASES = [(corner, kind, row, column) for corner in ("tt", "ss") for kind in rang
          for row in range(3) for column in range(3)]
 
 # entries at which Q does not keep the captured value; each stays listed until it passes
-MISSES = {(corner, 2, row, column) for corner in ("tt", "ss") for row in range(3) for column in range(3)}
+MISSES = set()
 
 
 def corner_of(name):
@@ -82,7 +82,7 @@ def deck(corner, kind, clock_slew, data_slew, time, folder):
     end = edge + clock_ramp / 2 + HIGH_PHASE
     reads = {"first": 2.4e-9, "read": last + READ_AFTER, "from": last + SETTLE, "end": end}
     lines = [f"{CELL} {timing_type} of a captured {value}", spice.model_section(corner.process, folder / "models.spice"),
-             f".temp {corner.temp:g}", ".option klu method=gear reltol=1e-4 chgtol=1e-16",
+             f".temp {corner.temp:g}", ".option klu method=gear reltol=1e-6 chgtol=1e-16",
              f'.include "{NETLIST}"',
              f"vclk clk 0 {pwl(moves(0.0, clock))}", f"vd d 0 {pwl(moves(other * vdd, data))}",
              f"vvpwr vpwr 0 {vdd}", f"vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",

@@ -47,7 +47,7 @@ module dp_tspcdff_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.2624, 0.2088);
         $setuphold(posedge CLK, posedge D, 0.0255, 0.0835);
-        $setuphold(posedge CLK, negedge D, 0.5238, -0.4380);
+        $setuphold(posedge CLK, negedge D, 0.5238, -0.3453);
         $width(posedge CLK, 0.8333);
         $width(negedge CLK, 0.8333);
     endspecify

@@ -188,10 +188,14 @@ dp_tspcdff_1 is characterised by `dense_pulse/sequential.py` (its family file sa
 |---|---|
 | cell_rise, cell_fall, rise_transition, fall_transition (`rising_edge`, `non_unate`) | D moves to the other value while CLK is low, and CLK rises at the table's slew into the table's load |
 | output internal_power | supply energy of that move, less C_load VDD^2 when Q rises |
-| setup_rising, hold_rising | per CLK slew and D slew of the constraint tables, at the lightest load, the least time at which Q still takes the captured value within 10 % of VDD and its clock-to-Q delay is at most 10 % longer than with D settled long before (the usual push-out criterion), by eight halvings of a bracket that must fail at its bottom and pass at its top. A setup's D arrives from the other value, a hold's D leaves the captured value, so the rise constraint of hold_rising is the hold of a captured 0. The criterion is written in the comment at the head of the Liberty file |
+| setup_rising, hold_rising | per CLK slew and D slew of the constraint tables, at the lightest load, the least time at which Q still takes the captured value within 10 % of VDD, still holds it after CLK has been high for 1 us (the clock-high stop of the retention rows), and has a clock-to-Q delay at most 10 % longer than with D settled long before (the usual push-out criterion). It is found by eight halvings of a bracket that must fail at its bottom and pass at its top. A setup's D arrives from the other value, a hold's D leaves the captured value, so the rise constraint of hold_rising is the hold of a captured 0. The criterion is written in the comment at the head of the Liberty file |
 | min_pulse_width | per CLK slew, the least high (or low) time between 50 % points after which Q ends within 10 % of VDD of the value captured, over both values, never less than the clock's ramp, at the middle load |
 | capacitance and input internal_power | D moving with CLK low and with CLK high, CLK moving with Q equal to D at 0 and at 1, Q still, one internal_power group for each class |
 | leakage_power | eight states of CLK, D and Q. A DC operating point at gmin = 1e-15 in which a source holds each storage node (x, y, qb) at its level in the state, with the power of every supply and input, and of each source that holds a node high, since the charge that node leaks comes back from VPWR at the next edge. The plain operating point is not the state, because the floating nodes settle there at the balance of their leakage, which a stopped register reaches only long after its retention time, and a transient reads its solver noise on those nodes as hundreds of pW |
+
+The setup and hold runs keep CLK high for 1 us, because near the limit a captured 1 can be lost long after Q has risen. When D falls just before the edge, x is left part-way up, and y drains slowly through MNX and MNC2 until the keeper MPK, which the falling y turns on, pulls x up and the two flip. The earlier D falls, the lower x stays and the later Q is lost, so a hold found on a short run loses the value a few ns on. We bisected the hold of a captured 1 at tt and 10 ps slews with the characteriser's capture run ended 0.5, 5.5, 20, 100 and 1000 ns after the edge (12 halvings, extracted netlist at commit 2a7af2a), and found -102.8, -90.4, -83.3, -75.8 and -66.0 ps. That is about 11 ps for every tenfold wait at tt, and about 25 ps at ss. These long runs step by at most 1 ns, as the retention bench does. With a 25 ps ceiling instead, the four searches gave the same values to 0.001 ps at tt (0.01, 0.01) and (1.5, 1.5) ns and at ss (0.01, 0.01) and (5, 5) ns, and each run took about 17 times as long.
+
+`tests/test_tspcdff_constraints.py` checks every entry of the four constraint tables at both corners with a deck of its own on the extracted netlist. The deck first captures the other value, then moves D at the Liberty value with the table's slews and keeps CLK high for 1 us. Q must be within 10 % of VDD of the captured value 5 ns after the last ramp and stay there to the end. A failing entry stays in the test's list of misses.
 
 signoff's `arcs` check simulates the register's delays, slews, setups, holds and pulse widths at one grid point each, its pin capacitances, the energy of one class per pin at each corner, and leakage in the states that keep Q at a plain operating point. In the `signoff run` of the CI run at commit 7995081 every one of these items passed but the leakage of "CLK & D & !Q" at tt, which `signoff/pending` holds as a tool row (see the hand calculation below).
 
