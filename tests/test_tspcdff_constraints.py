@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from dense_pulse import characterise, liberty, spice
+from test_second_simulation import edges, pwl
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests" / "tspcdff_constraints"
@@ -49,19 +50,6 @@ def constraint(path, kind):
     raise AssertionError(f"{CELL} has no {timing_type} timing on D")
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
-
-
-def moves(start, steps):
-    """PWL points from `start` volts through (50 % time, volts, ramp) steps."""
-    points, level = [(0, start)], start
-    for middle, volts, length in steps:
-        points += [(middle - length / 2, level), (middle + length / 2, volts)]
-        level = volts
-    return points
-
-
 def deck(corner, kind, clock_slew, data_slew, time, folder):
     """Capture the other value, then take `value` at a CLK edge with D moved `time` from the
     edge's 50 % point, and keep CLK high for HIGH_PHASE; returns the deck and its read times."""
@@ -84,7 +72,7 @@ def deck(corner, kind, clock_slew, data_slew, time, folder):
     lines = [f"{CELL} {timing_type} of a captured {value}", spice.model_section(corner.process, folder / "models.spice"),
              f".temp {corner.temp:g}", ".option klu method=gear reltol=1e-6 chgtol=1e-16",
              f'.include "{NETLIST}"',
-             f"vclk clk 0 {pwl(moves(0.0, clock))}", f"vd d 0 {pwl(moves(other * vdd, data))}",
+             f"vclk clk 0 {pwl(edges(0.0, clock))}", f"vd d 0 {pwl(edges(other * vdd, data))}",
              f"vvpwr vpwr 0 {vdd}", f"vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
              f"xdut clk d vgnd vnb vpb vpwr q {CELL}", f"cq q 0 {LOAD:g}",
              ".control", f"tran 1p {end:.9g} 0 0.5n",
@@ -134,11 +122,6 @@ def test_q_keeps_the_value_at_the_liberty_constraint(corner_name, kind, row, col
 
 
 # the deck's own parts
-
-def test_moves_follow_the_ramps():
-    assert moves(0.0, [(1.0, 1.8, 0.2), (3.0, 0.0, 1.0)]) == [(0, 0.0), (0.9, 0.0), (1.1, 1.8),
-                                                             (2.5, 1.8), (3.5, 0.0)]
-
 
 @pytest.mark.parametrize("worst, read, expected", [(0.91, 0.95, True), (0.89, 0.95, False),
                                                    (0.95, 0.89, False), (0.02, 0.95, False)])
