@@ -20,6 +20,8 @@ HIGH_PHASE = 1e-6
 # the last ramp, and then held through the rest of the high phase
 READ_AFTER = 5e-9
 SETTLE = 2e-9
+# at reltol 1e-4 the slow drain of y lost a 1 at ss that reltol 1e-5 and 1e-6 both keep
+OPTIONS = "klu method=gear reltol=1e-6 chgtol=1e-16"
 
 # (timing type, constraint group, captured value); a setup's D arrives from the other value and
 # a hold's D leaves the captured value
@@ -52,7 +54,7 @@ def constraint(path, kind):
 
 def deck(corner, kind, clock_slew, data_slew, time, folder):
     """Capture the other value, then take `value` at a CLK edge with D moved `time` from the
-    edge's 50 % point, and keep CLK high for HIGH_PHASE; returns the deck and its read times."""
+    edge's 50 % point, and keep CLK high for HIGH_PHASE."""
     timing_type, _, value = KINDS[kind]
     vdd = corner.vdd
     other = 1 - value
@@ -68,9 +70,9 @@ def deck(corner, kind, clock_slew, data_slew, time, folder):
         last = max(edge + clock_ramp / 2, edge + time + data_ramp / 2)
     clock = [(1e-9, vdd, QUICK), (2.5e-9, 0.0, QUICK), (edge, vdd, clock_ramp)]
     end = edge + clock_ramp / 2 + HIGH_PHASE
-    reads = {"first": 2.4e-9, "read": last + READ_AFTER, "from": last + SETTLE, "end": end}
+    reads = {"first": 2.4e-9, "read": last + READ_AFTER, "from": last + SETTLE}
     lines = [f"{CELL} {timing_type} of a captured {value}", spice.model_section(corner.process, folder / "models.spice"),
-             f".temp {corner.temp:g}", ".option klu method=gear reltol=1e-6 chgtol=1e-16",
+             f".temp {corner.temp:g}", f".option {OPTIONS}",
              f'.include "{NETLIST}"',
              f"vclk clk 0 {pwl(edges(0.0, clock))}", f"vd d 0 {pwl(edges(other * vdd, data))}",
              f"vvpwr vpwr 0 {vdd}", f"vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
@@ -87,19 +89,21 @@ def deck(corner, kind, clock_slew, data_slew, time, folder):
 
 def held(corner, kind, clock_slew, data_slew, time, folder):
     """Levels of Q, in shares of VDD: before the timed edge, READ_AFTER after the last ramp, and
-    the one furthest from the captured value through the rest of the high phase."""
-    value = KINDS[kind][2]
+    the lowest and highest through the rest of the high phase."""
     names = ["first", "read", "low", "high"]
     found = spice.run(deck(corner, kind, clock_slew, data_slew, time, folder), names, folder)
-    levels = {name: found[name] / corner.vdd for name in names}
-    levels["worst"] = levels["low"] if value else levels["high"]
-    return levels
+    return {name: found[name] / corner.vdd for name in names}
+
+
+def worst(levels, value):
+    """The level furthest from the captured value's rail."""
+    return levels["low"] if value else levels["high"]
 
 
 def keeps(levels, value):
     if abs(levels["first"] - (1 - value)) > BAND:
         raise AssertionError(f"the first capture of {1 - value} failed: Q at {levels['first']:.3f} VDD")
-    return abs(levels["worst"] - value) <= BAND and abs(levels["read"] - value) <= BAND
+    return abs(worst(levels, value) - value) <= BAND and abs(levels["read"] - value) <= BAND
 
 
 @pytest.mark.parametrize("corner_name, kind, row, column", CASES,
@@ -114,7 +118,7 @@ def test_q_keeps_the_value_at_the_liberty_constraint(corner_name, kind, row, col
     value = KINDS[kind][2]
     print(f"{corner_name} {KINDS[kind][0]} {KINDS[kind][1]} CLK {clock_slews[row] * 1e9:g} ns, "
           f"D {data_slews[column] * 1e9:g} ns at {time * 1e12:.1f} ps: Q at {levels['read']:.3f} VDD "
-          f"{READ_AFTER * 1e9:g} ns after the last ramp, worst {levels['worst']:.3f} VDD to the end")
+          f"{READ_AFTER * 1e9:g} ns after the last ramp, worst {worst(levels, value):.3f} VDD to the end")
     if (corner_name, kind, row, column) in MISSES:
         assert not keeps(levels, value), "listed miss now passes: take it off MISSES"
     else:
@@ -123,21 +127,21 @@ def test_q_keeps_the_value_at_the_liberty_constraint(corner_name, kind, row, col
 
 # the deck's own parts
 
-@pytest.mark.parametrize("worst, read, expected", [(0.91, 0.95, True), (0.89, 0.95, False),
-                                                   (0.95, 0.89, False), (0.02, 0.95, False)])
-def test_a_captured_one_must_stay_within_the_band(worst, read, expected):
-    assert keeps({"first": 0.0, "read": read, "worst": worst}, 1) is expected
+@pytest.mark.parametrize("low, high, read, expected", [(0.91, 1.02, 0.95, True), (0.89, 1.02, 0.95, False),
+                                                         (0.95, 1.02, 0.89, False), (0.02, 1.02, 0.95, False)])
+def test_a_captured_one_must_stay_within_the_band(low, high, read, expected):
+    assert keeps({"first": 0.0, "read": read, "low": low, "high": high}, 1) is expected
 
 
-@pytest.mark.parametrize("worst, read, expected", [(0.09, 0.05, True), (0.11, 0.05, False),
-                                                   (0.05, 0.11, False)])
-def test_a_captured_zero_must_stay_within_the_band(worst, read, expected):
-    assert keeps({"first": 1.0, "read": read, "worst": worst}, 0) is expected
+@pytest.mark.parametrize("low, high, read, expected", [(-0.02, 0.09, 0.05, True), (-0.02, 0.11, 0.05, False),
+                                                         (-0.02, 0.05, 0.11, False), (-0.02, 0.98, 0.05, False)])
+def test_a_captured_zero_must_stay_within_the_band(low, high, read, expected):
+    assert keeps({"first": 1.0, "read": read, "low": low, "high": high}, 0) is expected
 
 
 def test_a_failed_first_capture_is_an_error():
     with pytest.raises(AssertionError, match="first capture"):
-        keeps({"first": 0.5, "read": 1.0, "worst": 1.0}, 1)
+        keeps({"first": 0.5, "read": 1.0, "low": 1.0, "high": 1.0}, 1)
 
 
 def test_the_tables_read_by_kind():
