@@ -13,7 +13,7 @@ CAPTURE_BAND = 0.1
 PUSH_OUT = 0.1
 # A capture is judged once CLK has been high for the clock-high stop of the retention rows. When
 # D leaves just before the edge, x is left part-way up and y drains slowly through MNX, so Q can
-# lose a captured 1 some ns after it has risen, and the earlier D leaves, the later the loss. The
+# lose a captured 1 some ns after it has risen, and the later D leaves, the later the loss. The
 # long runs step by at most CAPTURE_STEP, as the retention bench does.
 HIGH_PHASE = 1e-6
 CAPTURE_STEP = 1e-9

@@ -193,7 +193,7 @@ dp_tspcdff_1 is characterised by `dense_pulse/sequential.py` (its family file sa
 | capacitance and input internal_power | D moving with CLK low and with CLK high, CLK moving with Q equal to D at 0 and at 1, Q still, one internal_power group for each class |
 | leakage_power | eight states of CLK, D and Q. A DC operating point at gmin = 1e-15 in which a source holds each storage node (x, y, qb) at its level in the state, with the power of every supply and input, and of each source that holds a node high, since the charge that node leaks comes back from VPWR at the next edge. The plain operating point is not the state, because the floating nodes settle there at the balance of their leakage, which a stopped register reaches only long after its retention time, and a transient reads its solver noise on those nodes as hundreds of pW |
 
-The setup and hold runs keep CLK high for 1 us, because near the limit a captured 1 can be lost long after Q has risen. When D falls just before the edge, x is left part-way up, and y drains slowly through MNX and MNC2 until the keeper MPK, which the falling y turns on, pulls x up and the two flip. The earlier D falls, the lower x stays and the later Q is lost, so a hold found on a short run loses the value a few ns on. We bisected the hold of a captured 1 at tt and 10 ps slews with the characteriser's capture run ended 0.5, 5.5, 20, 100 and 1000 ns after the edge (12 halvings, extracted netlist at commit 2a7af2a), and found -102.8, -90.4, -83.3, -75.8 and -66.0 ps. That is about 11 ps for every tenfold wait at tt, and about 25 ps at ss. These long runs step by at most 1 ns, as the retention bench does. With a 25 ps ceiling instead, the four searches gave the same values to 0.001 ps at tt (0.01, 0.01) and (1.5, 1.5) ns and at ss (0.01, 0.01) and (5, 5) ns, and each run took about 17 times as long.
+The setup and hold runs keep CLK high for 1 us, because near the limit a captured 1 can be lost long after Q has risen. When D falls just before the edge, x is left part-way up, and y drains slowly through MNX and MNC2 until the keeper MPK, which the falling y turns on, pulls x up and the two flip. The later D falls, the lower x stays and the later Q is lost, so near the limit a hold found on a short run loses the value a few ns on. We bisected the hold of a captured 1 at tt and 10 ps slews with the characteriser's capture run ended 0.5, 5.5, 20, 100 and 1000 ns after the edge (12 halvings, extracted netlist at commit 2a7af2a), and found -102.8, -90.4, -83.3, -75.8 and -66.0 ps. That is about 11 ps for every tenfold wait at tt, and about 25 ps at ss. These long runs step by at most 1 ns, as the retention bench does. With a 25 ps ceiling instead, the four searches gave the same values to 0.001 ps at tt (0.01, 0.01) and (1.5, 1.5) ns and at ss (0.01, 0.01) and (5, 5) ns, and each run took about 17 times as long.
 
 `tests/test_tspcdff_constraints.py` checks every entry of the four constraint tables at both corners with a deck of its own on the extracted netlist. The deck first captures the other value, then moves D at the Liberty value with the table's slews and keeps CLK high for 1 us. Q must be within 10 % of VDD of the captured value 5 ns after the last ramp and stay there to the end. A failing entry stays in the test's list of misses.
 
