@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from dense_pulse import characterise, liberty, spice
-from test_second_simulation import edges, pwl
+from test_second_simulation import edges, pwl, ramp
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests" / "tspcdff_constraints"
@@ -13,7 +13,7 @@ CASE_DIR = ROOT / "tests" / "cases"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 LOAD = 0.5e-15
 BAND = 0.1
-QUICK = 0.05e-9 / 0.6
+QUICK = ramp(0.05e-9)
 # the clock-high stop of the retention rows
 HIGH_PHASE = 1e-6
 # a barely captured value can be lost several ns after the edge, so Q is read this long after
@@ -58,7 +58,7 @@ def deck(corner, kind, clock_slew, data_slew, time, folder):
     timing_type, _, value = KINDS[kind]
     vdd = corner.vdd
     other = 1 - value
-    clock_ramp, data_ramp = clock_slew / 0.6, data_slew / 0.6
+    clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
     data = [(3.5e-9, value * vdd, QUICK)] if timing_type == "hold_rising" else []
     if timing_type == "setup_rising":
         edge = 6e-9 + max(clock_ramp / 2, time + data_ramp / 2)

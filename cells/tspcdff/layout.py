@@ -203,8 +203,7 @@ def draw(cell_name, out_path):
 
     # MNO alone, its pad on the pin row over its VGND contact, reached by qb from T0
     q_ext = snap(c["clkb"] + lc + ls)
-    ns4 = Strip(lay, snap(max(q_ext + lc + MNO_PAD_CLEAR - end - lc - gap,
-                              ns3.x1 + v("diff_space"))),
+    ns4 = Strip(lay, snap(max(q_ext + MNO_PAD_CLEAR - gap - end, ns3.x1 + v("diff_space"))),
                 [("c", "g7"), ("g", "MNO"), ("c", "q")])
     c.update(ns4.contact)
     g.update(ns4.gate)
