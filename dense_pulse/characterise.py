@@ -455,6 +455,23 @@ class Bench:
     def change(self, path, output, edge, slew, load, others=None):
         """Delay, slew, time to 90 % and supply energy of `output` going to `edge` at the end of `path`.
 
+        Where the path starts with a data pin away from its idle level, the state is reached both
+        ways: from the operating point, as after a long precharge, and from the idle precharge
+        state with that pin raised during the precharge, as in a running clock. Each figure is the
+        larger of the two, so the entry bounds both: the stack nodes under the raised pin start
+        lower in the running clock, which slows the edge while the operating point's delay is
+        longer.
+        """
+        found = self.one_start(path, output, edge, slew, load, others)
+        raised = through_precharge(self.timing, path)
+        if raised is None:
+            return found
+        other = self.one_start(raised, output, edge, slew, load, others)
+        return {key: max(found[key], other[key]) for key in found}
+
+    def one_start(self, path, output, edge, slew, load, others=None):
+        """The figures of `change` for `path` walked from the operating point of its first state.
+
         One transient serves every output that the move takes from rail to rail, so the arcs of
         a multiple-output cell that share a move share its runs. The energy is that of the whole
         move, less the CV2 of every load that it charges.
@@ -539,7 +556,7 @@ class Bench:
         own = measure.charge(wave.time, wave.amperes(f"v{pin.lower()}"), first - ramp(QUICK_SLEW))
         return abs(own) / self.vdd
 
-    def glitch(self, constraint, clock_slew, data_slew, setup, load):
+    def glitch(self, constraint, clock_slew, data_slew, setup, load, raised=False):
         """Share of vdd by which the worst output or dynamic node that must hold leaves its
         precharged rail, from the clock's rising 50 % point on, when the constrained pin makes its
         edge `setup` before that point.
@@ -547,24 +564,28 @@ class Bench:
         The other data pins start idle and reach their side levels with quick edges SETTLE_FLOOR
         before either timed edge starts, as the encoder's inputs arrive early in precharge. A DC
         start would charge the inner nodes of a stack to the rail, which no precharge does, and
-        hide the charge they share.
+        hide the charge they share. The constrained pin starts at its level before the edge in
+        the operating point, as after a long precharge, or, with `raised`, starts idle and reaches
+        that level with the side pins, as in a running clock.
         """
         gate = self.timing.gate
         level = 1 if constraint.edge == "rise" else 0
         side = side_state(gate, constraint)
         start = {p: (self.timing.idle[p] if p in self.timing.idle else 0) for p in self.inputs}
         start[gate.clock] = 0
-        start[constraint.pin] = 1 - level
+        if not raised:
+            start[constraint.pin] = 1 - level
         final = dict(side, **{gate.clock: 1, constraint.pin: level})
         clock_ramp, data_ramp, quick = ramp(clock_slew), ramp(data_slew), ramp(QUICK_SLEW)
         self.load = load
 
-        # the run starts from the operating point before the side edges
-        moving = [p for p, v in side.items() if v != start[p]]
+        # the run starts from the operating point before the quick edges
+        early = dict(side, **{constraint.pin: 1 - level})
+        moving = [p for p, v in early.items() if v != start[p]]
         first = 0.1e-9 + (quick + SETTLE_FLOOR if moving else 0)
         clock_time = max(setup + data_ramp / 2, clock_ramp / 2) + first
         data_time = clock_time - setup
-        edges = [(p, 0.1e-9 + quick / 2, side[p] * self.vdd, quick) for p in moving]
+        edges = [(p, 0.1e-9 + quick / 2, early[p] * self.vdd, quick) for p in moving]
         edges += [(constraint.pin, data_time, level * self.vdd, data_ramp),
                   (gate.clock, clock_time, self.vdd, clock_ramp)]
         end = max(clock_time + clock_ramp / 2, data_time + data_ramp / 2) + SETTLE_FLOOR
@@ -595,6 +616,30 @@ class Bench:
 
     def close(self):
         self.session.close()
+
+
+def idle_precharge(timing):
+    """The input vector with the clock at 0 and every data pin at its idle level."""
+    gate = timing.gate
+    return tuple(0 if pin == gate.clock else timing.idle[pin] for pin in gate.inputs)
+
+
+def through_precharge(timing, path):
+    """`path` reached from the idle precharge state, which raises its first state's data pins
+    in one precharge move; None where the path already starts there."""
+    idle = idle_precharge(timing)
+    if path[0] == idle:
+        return None
+    if path[0][timing.gate.inputs.index(timing.gate.clock)] != 0:
+        raise CharacteriseError(f"a walk starts with the clock high: {vector_text(timing.gate, path[0])}")
+    return (idle,) + tuple(path)
+
+
+def raised_start(timing, constraint):
+    """Whether a setup search's constrained pin stands away from its idle level before its edge,
+    so that its state has two starts."""
+    level = 1 if constraint.edge == "rise" else 0
+    return 1 - level != timing.idle[constraint.pin]
 
 
 def node_precharge(timing):
@@ -864,9 +909,17 @@ def search_setup(bench, constraint, clock_slew, data_slew, load):
     clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
     low = -(clock_ramp / 2 + data_ramp / 2 + 0.3e-9)
     high = clock_ramp / 2 + data_ramp / 2 + 1e-9
-    return bisect(lambda setup: within_glitch(bench.glitch(constraint, clock_slew, data_slew, setup, load)),
+    return bisect(lambda setup: setup_holds(bench, constraint, clock_slew, data_slew, setup, load),
                   low, high, SEARCH_STEPS,
                   f"{bench.cell} {constraint.edge} setup of {constraint.pin}")
+
+
+def setup_holds(bench, constraint, clock_slew, data_slew, setup, load):
+    """Whether the held nodes keep within GLITCH from every start of the constrained pin. The
+    start raised in precharge is run first, and where it fails the other run is not needed."""
+    starts = (True, False) if raised_start(bench.timing, constraint) else (False,)
+    return all(within_glitch(bench.glitch(constraint, clock_slew, data_slew, setup, load, raised))
+               for raised in starts)
 
 
 def bisect(passes, low, high, steps, what):

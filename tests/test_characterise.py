@@ -251,7 +251,8 @@ class FakeBench(characterise.Bench):
         self.cell, self.vdd, self.count = "dp_fake_1", 1.8, 0
         self.inputs, self.outputs = ["CLK", "A"], ["Y"]
         self.supplies = {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
-        self.timing = None
+        self.timing = characterise.Timing(logic.Gate(["CLK", "A"], {"Y": "!(CLK & A)"}), [], {"A": 0}, [],
+                                          {"Y": "!(CLK & A)"})
         self.edges, self.measured = 2, {}
         self.relearn()
         self.shape = shape
@@ -307,6 +308,138 @@ def test_energy_of_a_move_leaves_out_every_load_it_charges():
     found = bench.change([(0, 0), (1, 0)], "Y", 1, 10e-12, 2e-15, others=3e-15)
     # no supply current flows in the fake, so only the two loads' CV2 is taken off
     assert found["energy"] == pytest.approx(-(2e-15 + 3e-15) * 1.8 ** 2)
+
+
+# a state with a data pin raised in precharge, reached both ways
+
+def test_a_walk_from_a_raised_pin_is_also_reached_through_the_idle_precharge():
+    nor = characterise.read_timing(ROOT / "cells" / "msnor4f" / "timing.toml")
+    # inputs CLK, A, B, C, D
+    path = ((0, 1, 0, 0, 0), (1, 1, 0, 0, 0))
+    assert characterise.through_precharge(nor, path) == ((0, 0, 0, 0, 0),) + path
+    assert characterise.through_precharge(nor, ((0, 0, 0, 0, 0), (1, 0, 0, 0, 0))) is None
+
+
+def test_the_idle_precharge_of_an_unfooted_gate_has_its_inputs_high():
+    nand = characterise.read_timing(ROOT / "cells" / "msnand4" / "timing.toml")
+    assert characterise.idle_precharge(nand) == (0, 1, 1, 1, 1)
+    assert characterise.through_precharge(nand, ((0, 1, 1, 1, 1), (1, 1, 1, 1, 1))) is None
+
+
+def test_a_walk_that_starts_with_the_clock_high_fails():
+    nor = characterise.read_timing(ROOT / "cells" / "msnor4f" / "timing.toml")
+    with pytest.raises(characterise.CharacteriseError, match="clock high"):
+        characterise.through_precharge(nor, ((1, 1, 0, 0, 0), (0, 1, 0, 0, 0)))
+
+
+def test_a_raised_start_is_one_away_from_the_idle_level():
+    priority = characterise.read_timing(ROOT / "cells" / "pe4di" / "timing.toml")
+    nand = characterise.read_timing(ROOT / "cells" / "msnand4" / "timing.toml")
+    assert characterise.raised_start(priority, characterise.Setup("D3", "fall", "1"))
+    assert not characterise.raised_start(priority, characterise.Setup("D0", "rise", "1"))
+    assert characterise.raised_start(nand, characterise.Setup("A", "rise", "1"))
+
+
+class TwoStartBench(FakeBench):
+    """A bench whose fall is `raised` (delay, slew) when the walk starts idle and raises A in
+    precharge, and `held` when it starts with A already high."""
+
+    def __init__(self, held, raised):
+        super().__init__(None)
+        self.figures = {False: held, True: raised}
+
+    def transient(self, start, edges, loads, end):
+        self.count += 1
+        raised = len(edges) == 2
+        delay, slew = self.figures[raised]
+        middle = edges[-1][1] + delay
+        time = np.linspace(0, end, 4000)
+        volts = np.clip(1.8 / 2 - (time - middle) / (slew / 0.6) * 1.8, 0.0, 1.8)
+        return FakeWave(time, volts)
+
+
+@pytest.mark.parametrize("held, raised", [((60e-12, 40e-12), (50e-12, 45e-12)),
+                                          ((50e-12, 45e-12), (60e-12, 40e-12))])
+def test_change_takes_the_larger_figure_of_either_start(held, raised):
+    bench = TwoStartBench(held, raised)
+    found = bench.change(((0, 1), (1, 1)), "Y", 0, 10e-12, 1e-15)
+    assert bench.count == 2
+    assert found["delay"] == pytest.approx(60e-12, abs=0.5e-12)
+    assert found["slew"] == pytest.approx(45e-12, abs=0.5e-12)
+
+
+def test_change_from_the_idle_precharge_runs_once():
+    bench = TwoStartBench((60e-12, 40e-12), (50e-12, 45e-12))
+    found = bench.change(((0, 0), (1, 0)), "Y", 0, 10e-12, 1e-15)
+    assert bench.count == 1
+    assert found["delay"] == pytest.approx(60e-12, abs=0.5e-12)
+
+
+class GlitchBench:
+    """Stands in for a bench in setup_holds: each start's glitch is given, and each run is counted."""
+
+    def __init__(self, timing, raised, held):
+        self.timing, self.runs = timing, []
+        self.shares = {True: raised, False: held}
+
+    def glitch(self, constraint, clock_slew, data_slew, setup, load, raised=False):
+        self.runs.append(raised)
+        return self.shares[raised]
+
+
+@pytest.mark.parametrize("raised, held, holds, runs", [(0.05, 0.05, True, [True, False]),
+                                                       (0.11, 0.05, False, [True]),
+                                                       (0.05, 0.11, False, [True, False])])
+def test_a_setup_holds_only_from_both_starts(raised, held, holds, runs):
+    priority = characterise.read_timing(ROOT / "cells" / "pe4di" / "timing.toml")
+    bench = GlitchBench(priority, raised, held)
+    fall = characterise.Setup("D3", "fall", "!D0 & !D1 & !D2 & !N")
+    assert characterise.setup_holds(bench, fall, 10e-12, 10e-12, 0.0, 1e-15) is holds
+    assert bench.runs == runs
+
+
+def test_a_setup_from_the_idle_level_has_one_start():
+    priority = characterise.read_timing(ROOT / "cells" / "pe4di" / "timing.toml")
+    bench = GlitchBench(priority, 0.5, 0.05)
+    rise = characterise.Setup("D0", "rise", "D1 & D2 & D3 & !N")
+    assert characterise.setup_holds(bench, rise, 10e-12, 10e-12, 0.0, 1e-15)
+    assert bench.runs == [False]
+
+
+class EdgeBench(characterise.Bench):
+    """A priority-cell bench that records the edges of one glitch run, with no ngspice behind it."""
+
+    def __init__(self):
+        self.timing = characterise.read_timing(ROOT / "cells" / "pe4di" / "timing.toml")
+        self.cell, self.vdd, self.count = "dp_pe4di_1", 1.8, 0
+        self.inputs, self.outputs = list(self.timing.gate.inputs), ["EP0", "EP1", "EP2", "EP3"]
+        self.seen = []
+
+    def transient(self, start, edges, loads, end):
+        self.seen.append((start, edges))
+        time = np.linspace(0, end, 100)
+        return WaveOf(time, {p: 0.0 for p in self.outputs}, 1.8)
+
+
+class WaveOf:
+    def __init__(self, time, levels, high):
+        self.time, self.levels, self.high = time, levels, high
+
+    def volts(self, node):
+        return np.full_like(self.time, 0.0 if node.upper() in self.levels else self.high)
+
+
+@pytest.mark.parametrize("raised", [False, True])
+def test_the_raised_start_of_a_fall_setup_starts_idle_and_rises_in_precharge(raised):
+    bench = EdgeBench()
+    fall = characterise.Setup("D3", "fall", "!D0 & !D1 & !D2 & !N")
+    assert bench.glitch(fall, 10e-12, 10e-12, 50e-12, 1e-15, raised) == 0.0
+    start, edges = bench.seen[0]
+    moves = sorted((time, level) for pin, time, level, _ in edges if pin == "D3")
+    assert start["D3"] == (0.0 if raised else 1.8)
+    assert [level for _, level in moves] == ([1.8, 0.0] if raised else [0.0])
+    clock = next(time for pin, time, _, _ in edges if pin == "CLK")
+    assert clock - moves[-1][0] == pytest.approx(50e-12)
 
 
 def test_job_size_puts_the_priority_cell_before_a_nor4():
