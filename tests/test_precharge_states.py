@@ -34,7 +34,7 @@ ARC_ENTRY = (4, 0)  # the fifth CLK slew, the lightest load
 CORNERS = ["tt", "ss"]
 
 # (figure, corner) pairs that do not meet their bar; each stays listed until it passes
-MISSES = {("setup", "tt"), ("setup", "ss"), ("transition", "tt"), ("transition", "ss")}
+MISSES = set()
 
 
 def corner_of(name):

@@ -52,10 +52,10 @@ module dp_msnor4f_1 (
         (C => Y) = (0.0982, 0.0982);
         (CLK => Y) = (0.3153, 0.0953);
         (D => Y) = (0.0874, 0.0874);
-        $setup(negedge A, posedge CLK, -0.1020);
-        $setup(negedge B, posedge CLK, -0.0904);
-        $setup(negedge C, posedge CLK, -0.0672);
-        $setup(negedge D, posedge CLK, -0.0440);
+        $setup(negedge A, posedge CLK, -0.0904);
+        $setup(negedge B, posedge CLK, -0.0788);
+        $setup(negedge C, posedge CLK, -0.0556);
+        $setup(negedge D, posedge CLK, -0.0324);
     endspecify
 
 endmodule

@@ -52,9 +52,9 @@ module dp_msnor4f_2 (
         (C => Y) = (0.0749, 0.0749);
         (CLK => Y) = (0.4647, 0.0697);
         (D => Y) = (0.0690, 0.0690);
-        $setup(negedge A, posedge CLK, -0.0556);
-        $setup(negedge B, posedge CLK, -0.0440);
-        $setup(negedge C, posedge CLK, -0.0324);
+        $setup(negedge A, posedge CLK, -0.0440);
+        $setup(negedge B, posedge CLK, -0.0324);
+        $setup(negedge C, posedge CLK, -0.0208);
         $setup(negedge D, posedge CLK, -0.0092);
     endspecify
 

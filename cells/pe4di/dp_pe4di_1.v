@@ -71,12 +71,12 @@ module dp_pe4di_1 (
         (N => EP2) = (0.2354, 0.0880);
         (N => EP3) = (0.2389, 0.0875);
         $setup(posedge D0, posedge CLK, 0.3036);
-        $setup(negedge D0, posedge CLK, -0.1367);
+        $setup(negedge D0, posedge CLK, -0.1135);
         $setup(posedge D1, posedge CLK, 0.2805);
-        $setup(negedge D1, posedge CLK, -0.1715);
+        $setup(negedge D1, posedge CLK, -0.1483);
         $setup(posedge D2, posedge CLK, 0.2921);
-        $setup(negedge D2, posedge CLK, -0.1715);
-        $setup(negedge D3, posedge CLK, -0.2178);
+        $setup(negedge D2, posedge CLK, -0.1599);
+        $setup(negedge D3, posedge CLK, -0.1831);
     endspecify
 
 endmodule
