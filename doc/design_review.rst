@@ -374,6 +374,12 @@ it, and the case stands in ``signoff/pending`` until then.
      - serious
      - Each setup and hold capture is judged after 1 us of CLK high.
      - ``tests/test_tspcdff_constraints.py``
+   * - States with a data input high in precharge came from the operating
+       point only: dp_pe4di_1 fall setups up to 193 ps short, dp_msnor4f_2
+       evaluate slews 8 % fast.
+     - serious
+     - Also raised in precharge; each figure takes the slower.
+     - ``tests/test_precharge_states.py``
    * - Leakage of a dynamic register state is not a plain DC operating
        point. There the floating nodes settle where their leakage balances,
        which a stopped register reaches only after far longer than its

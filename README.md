@@ -157,7 +157,7 @@ The report estimates each cell's width from a fold of its busier row into diffus
 
 The characteriser (`python -m dense_pulse.characterise CELL ... --jobs N`) measures every cell on the netlist that `signoff extract` writes, at the two corners of the specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Each cell and corner gets one ngspice process, run in pipe mode with one thread in its own folder `build/char/<corner>/<cell>/`. It reads the models once, as the kit's section of the combined library written out as plain includes, which ngspice reads in under a second instead of 8 to 10 s. Every input has a PWL source whose levels and edge times are parameters and the output has a load capacitor whose value is a parameter, so each transient is set up with `alterparam` and `reset`, and the time step is at most 25 ps. The workers run cells and corners side by side, and each writes `build/char/<corner>/<cell>.json`. `python -m dense_pulse.liberty` then writes one library a corner into `build/lib/`.
 
-The family file `cells/<family>/timing.toml` gives the function, the legal inputs, the idle level of each data input, the arcs with their sense and `when`, the constraint searches, the dynamic nodes that they watch, and three leakage states. From the function `dense_pulse/logic.py` lists every allowed input move, by the rules that signoff's logic check follows. The gate evaluates while CLK is 1, and a data input may then move only if no output returns to its precharged level. The kill N of dp_pe4di_1 is the one exception (`kills = ["N"]`): it may also rise during evaluation when that pulls outputs back to 0. A D of dp_pe4di_1 that rises after the evaluate edge is legal only while every other D is low, because a higher-index D would already have evaluated and could not be pulled back, and signoff's Liberty check asks for exactly these late-D arcs beside the kill arcs. On the NAND4 and the M2CMOS block a data input may not be at its evaluating level while CLK is 0, so the last such input returns together with CLK's falling edge, and that pair is the precharge arc. Each move is reached by the shortest walk from a precharge state, made with 50 ps edges spaced so that the output settles, and then the timed move is made with the table's slew. If the output has not settled within 2 % of its rail before the timed move or at the end of the run, the spacing doubles and the run is repeated, at most six times.
+The family file `cells/<family>/timing.toml` gives the function, the legal inputs, the idle level of each data input, the arcs with their sense and `when`, the constraint searches, the dynamic nodes that they watch, and three leakage states. From the function `dense_pulse/logic.py` lists every allowed input move, by the rules that signoff's logic check follows. The gate evaluates while CLK is 1, and a data input may then move only if no output returns to its precharged level. The kill N of dp_pe4di_1 is the one exception (`kills = ["N"]`): it may also rise during evaluation when that pulls outputs back to 0. A D of dp_pe4di_1 that rises after the evaluate edge is legal only while every other D is low, because a higher-index D would already have evaluated and could not be pulled back, and signoff's Liberty check asks for exactly these late-D arcs beside the kill arcs. On the NAND4 and the M2CMOS block a data input may not be at its evaluating level while CLK is 0, so the last such input returns together with CLK's falling edge, and that pair is the precharge arc. Each move is reached by the shortest walk from a precharge state, made with 50 ps edges spaced so that the output settles, and then the timed move is made with the table's slew. If the output has not settled within 2 % of its rail before the timed move or at the end of the run, the spacing doubles and the run is repeated, at most six times. A walk that starts with a data input away from its idle level, such as CLK rising into A = 1 on a NOR4, is run twice: once from that state's DC operating point, as after a long precharge, and once from the idle precharge state with the input raised by a 50 ps edge during the precharge, as in a running clock. Each figure of the entry (delay, slew, time to 90 % and energy) is the larger of the two. In the operating point with A = 1 the foot node of dp_msnor4f_2 stands at 1.38 V at tt (1.24 V at ss), charged through A's nMOS until its leakage balances. In the idle precharge state it floats near VGND, where a running clock's last evaluation leaves it, and A raised 0.62 ns before the clock edge lifts it only to 1.07 V (0.91 V at ss, 1.24 ns before), and the evaluate edge starts from that lower node (transients of the extracted netlist at commit f72c8d7). The operating point gives the longer delay and the running clock the slower edge: on dp_msnor4f_2 at the fifth CLK slew and the lightest load, CLK to Y fall with A = 1 takes 71.6 and 67.3 ps with 45.6 and 48.8 ps slews at tt, and 169.6 and 157.7 ps with 86.0 and 94.4 ps slews at ss (the characteriser's two starts, extracted netlist at commit f72c8d7).
 
 The tables are 7 slews by 7 loads, taken from the delay tables of the kit counterpart at the same corner, so that our tables can be set beside the kit's. The constraint tables take the three slews of dfxtp_1's setup tables (0.01, 0.5 and 1.5 ns at tt, 0.01, 2.5 and 5 ns at ss). Thresholds are those of the hd Liberty (50 % for delay, 20 % and 80 % for slew) with a straight input ramp.
 
@@ -165,7 +165,7 @@ The tables are 7 slews by 7 loads, taken from the delay tables of the kit counte
 |---|---|
 | cell_rise, cell_fall, rise_transition, fall_transition | the last crossing of each threshold after the timed edge starts. Where an arc has several side states (the NOR4's CLK arcs have 15, the NAND4's precharge arc has 4), all are run at three points on the table's diagonal. The state slowest at the middle point is swept, and so is any state that is slower than it at one of the three points by more than 1 % and 1 ps, and each entry is the slowest of those swept. A comment in the Liberty names those states. The data, clock and kill arcs of dp_m2nand4_1 and dp_pe4di_1 instead name their slowest side state in full in the `when` (every other input high), because two nearly equal states can have slews 7 % apart, and signoff, which takes the slew of the state it finds slowest, then disagreed with a table built from the other state |
 | output internal_power | supply energy (VPWR and VPB) from the start of the timed edge to 2 ns after its end, less the standing current and less C_load VDD^2 of every output that the move takes high. An edge that cannot happen is a table of zeros. On the multiple-output cells one move takes several outputs at once (a falling L0 with L1 to L3 high lifts all four outputs of dp_m2nand4_1), so one transient serves all of their arcs, and each arc's entry is the energy of the whole move |
-| non_seq_setup_rising | the least time from a data pin's 50 % point to CLK's rising 50 % point that keeps every output and every dynamic node that the final inputs leave at its precharged level within 10 % of VDD of that rail from then on, at the lightest load. It is found by eight halvings of a bracket that must fail at its bottom and pass at its top, and the passing end is written. By default each data pin moves to its idle level with the other pins idle, so the NOR4s' entries are fall constraints and the NAND4's and the M2CMOS block's rise constraints. dp_pe4di_1 lists its searches: each D falls with the other inputs low, and D0 to D2 also rise with every higher-index D already high, so that the rising D must win the race against them while x1 to x3 stay within 10 % of VDD. D3 has no rise constraint, because a late D3 only delays EP3. A comment in each timing group gives the other pins' levels |
+| non_seq_setup_rising | the least time from a data pin's 50 % point to CLK's rising 50 % point that keeps every output and every dynamic node that the final inputs leave at its precharged level within 10 % of VDD of that rail from then on, at the lightest load. It is found by eight halvings of a bracket that must fail at its bottom and pass at its top, and the passing end is written. By default each data pin moves to its idle level with the other pins idle, so the NOR4s' entries are fall constraints and the NAND4's and the M2CMOS block's rise constraints. dp_pe4di_1 lists its searches: each D falls with the other inputs low, and D0 to D2 also rise with every higher-index D already high, so that the rising D must win the race against them while x1 to x3 stay within 10 % of VDD. D3 has no rise constraint, because a late D3 only delays EP3. Where the pin stands away from its idle level before its edge (every fall constraint of the footed gates, and the rise constraints of the NAND4 and the M2CMOS block), each setup tried must hold from two starts: with the pin at that level in the DC operating point, and with the pin idle there and raised with the side pins, as in a running clock. The raised start is run first, and the other only where it holds. A comment in each timing group gives the other pins' levels |
 | min_pulse_width | per CLK slew, the time from CLK's 50 % point until the output is within 10 % of its new rail in the slowest state, plus half the clock's ramp, and never less than the whole ramp. The high pulse is the evaluation (where the output evaluates from data, the data moves at the clock edge), the low pulse the precharge. It is read at the middle load of the delay tables |
 | capacitance | the charge the pin's own source delivers over a move of that pin alone that leaves the outputs still, over VDD, at the smallest slew (rise and fall, and their mean). L0 of dp_m2nand4_1 moves Y0 whenever it moves, so its charge is read in such a move and its input internal_power is zero, since that energy is in the output arcs |
 | input internal_power | the supply energy of that move, per slew |
@@ -206,6 +206,15 @@ The new cells add two kinds, which `tests/test_second_simulation_priority.py` co
 | cell_fall of N to EP0, middle entry | N rises 2 ns after EP0 has risen, every D high, the delay read with ngspice's `meas` | 5 % or 2 ps |
 | rise constraint of D0, middle entry | with D1 to D3 up 0.3 ns before the timed edges, D0 at its setup keeps x1 to x3 within 10 % of VDD, 40 ps later they dip further, and 400 ps later x1 falls below half VDD | both sides |
 
+signoff's `arcs` check starts the states of the clock arcs from the DC operating point, so it does not reach the running-clock start of the tables above. `tests/test_precharge_states.py` checks one entry of each kind at tt and ss, each with a deck of its own on the extracted netlist that starts in an evaluate phase with every data input idle, lets CLK fall and raises the input during the precharge:
+
+| entry | second simulation | bound |
+|---|---|---|
+| fall constraint of D3 of dp_pe4di_1, CLK 1.5 ns (5 ns at ss), D 0.01 ns | D3 rises 0.3 ns before the first timed edge and falls at the stated setup; x0 to x3 stay within 10 % of VDD and EP0 to EP3 within 10 % of VGND from CLK's 50 % point until 2 ns after the last ramp, and with D3 falling 100 ps later they do not | both sides |
+| fall_transition of CLK to Y of dp_msnor4f_2, fifth CLK slew, lightest load | A rises at the first of 0.3, 0.6, 1.2 and 2.4 ns before the clock edge starts at which Y is back within 2 % of VDD then (the later A rises, the slower the edge); the cell_fall of the table may not be shorter than the deck's by more than the same bound | 5 % or 2 ps |
+
+In the run of that test at commit f72c8d7, x0 to x3 stayed at or above 93.7 % of VDD at tt and 93.9 % at ss, and fell to 77.5 % and 86.2 % with D3 100 ps later. The transition was 48.9 ps against the table's 48.8 ps at tt, and 92.8 ps against 94.4 ps at ss, with A raised 0.6 and 1.2 ns before the edge. Against the tables of commit e435797, which took both states from the operating point, all four entries failed.
+
 dp_m2nand4_1 also has the precharge arc of an unfooted gate, and both new cells have clock pulses, which signoff does not simulate either. These are of the kinds in the first table, which is run on dp_msnand4_1 and dp_msnor4f_1 and not again on the new cells.
 
 The register's leakage in "CLK & D & !Q" (0 captured, then D raised while CLK is high) is not shown by signoff's plain operating point, which signoff compares with the Liberty. There y, which floats low in the state, drifts to the balance of its leakage at 0.46 V, and MPY and the third stage then conduct 18 nA (28.8 nW against the Liberty's 16.5 pW), while within the retention time y stays below VGND, where D's move couples it. `tests/test_second_simulation_register.py` stands in with a hand calculation at tt. A table in the test gives the level of every net and the bias of every device of the schematic in the state. Each device with a voltage across it is simulated alone from the size table's finger widths at gmin = 1e-15, and VDD times the current it draws through its terminals at VDD (qb held high counts as one) is summed. Three stack nodes float between off devices, p1 between MPD and MPC with MPK, and n3a and n3b each between its MNC3 and its MNY, over an MNCD that clkd holds on. Each is swept in 5 mV steps and fixed where the currents of its devices cancel (p1 at 0.41 V, n3a and n3b at 1.50 V). Most of the leakage is GIDL of the off hvt pMOS, drawn from the n-well wherever the gate is a whole VDD above a diffusion, so MPC leaks about as much as MPD would with VDD across it, although only 0.41 V lies between p1 and x. The same method is shown on "CLK & !D & !Q", which signoff does compare. The hand sums were run by `pytest tests/test_second_simulation_register.py` at 05423f7, the Liberty values come from the characterisation committed at 7bc09ac, and the test also runs the characteriser's leakage bench on the extracted netlist:
@@ -217,7 +226,7 @@ The register's leakage in "CLK & D & !Q" (0 captured, then D raised while CLK is
 
 Both states agree within the factor of 1.35 that signoff allows for leakage, and the test keeps a state that misses it as a listed miss. The decks leave out the diffusion junctions, because the schematic gives no ad and as, which is at most about 1 fA a diffusion.
 
-In the constraint search the other data pins of the side state start idle and reach their levels with 50 ps edges 0.3 ns before the first timed edge, as the encoder's inputs arrive early in precharge. A first version started them at their levels in the DC operating point, which charges the stack nodes of dp_pe4di_1 through the D devices to the rail, where a real precharge leaves them near VDD less a threshold. That hid the charge they share, and the D0 setup it found let x1 dip 14 % in the second simulation instead of 10 %.
+In the constraint search the other data pins of the side state start idle and reach their levels with 50 ps edges 0.3 ns before the first timed edge, as the encoder's inputs arrive early in precharge. A first version started them at their levels in the DC operating point, which charges the stack nodes of dp_pe4di_1 through the D devices to the rail, where a real precharge leaves them near VDD less a threshold. That hid the charge they share, and the D0 setup it found let x1 dip 14 % in the second simulation instead of 10 %. The same holds for the constrained pin of a fall search. Raised in the precharge, D3 of dp_pe4di_1 falling at the setup that the operating point alone gives (-67.4 ps at tt, CLK 1.5 ns, D 0.01 ns) let x3 dip to 79.4 % of VDD, and the two starts now give +22.0 ps at tt and +48.4 ps at ss (CLK 5 ns). Of the 108 fall entries of the footed gates at each corner, 42 at tt and 36 at ss kept their value, most others grew by one or two steps of the search, and the largest moves are those of dp_pe4di_1, up to 89 ps at tt and 193 ps at ss. None got smaller. The rise searches of the NAND4 and the M2CMOS block gave the same tables (characterisation of both corners at commit f72c8d7).
 
 Every input of dp_pe4di_1 carries one internal_power group for each class of state in which it moves with the outputs still (`[pin_power]` in the family file). CLK moving behind a kill (N = 1) discharges and precharges a dynamic node, some 20 to 32 fJ at tt, and without any D set it costs under 1 fJ, so one figure for both would be wrong by a factor of 30 whichever state it came from. Within a class the states still differ (how many higher nodes race), so the state of median energy over at most eight of them stands for the class.
 
