@@ -458,9 +458,9 @@ class Bench:
         Where the path starts with a data pin away from its idle level, the state is reached both
         ways: from the operating point, as after a long precharge, and from the idle precharge
         state with that pin raised during the precharge, as in a running clock. Each figure is the
-        larger of the two, so the entry bounds both: the stack nodes under the raised pin start
-        lower in the running clock, which slows the edge while the operating point's delay is
-        longer.
+        larger of the two, so the entry bounds both. The stack nodes under the raised pin start
+        lower in the running clock; on the NOR4s that start gives the slower edge and the
+        operating point the longer delay.
         """
         found = self.one_start(path, output, edge, slew, load, others)
         raised = through_precharge(self.timing, path)
