@@ -213,7 +213,7 @@ signoff's `arcs` check starts the states of the clock arcs from the DC operating
 | fall constraint of D3 of dp_pe4di_1, CLK 1.5 ns (5 ns at ss), D 0.01 ns | D3 rises 0.3 ns before the first timed edge and falls at the stated setup; x0 to x3 stay within 10 % of VDD and EP0 to EP3 within 10 % of VGND from CLK's 50 % point until 2 ns after the last ramp, and with D3 falling 100 ps later they do not | both sides |
 | fall_transition of CLK to Y of dp_msnor4f_2, fifth CLK slew, lightest load | A rises at the first of 0.3, 0.6, 1.2 and 2.4 ns before the clock edge starts at which Y is back within 2 % of VDD then (the later A rises, the slower the edge); the cell_fall of the table may not be shorter than the deck's by more than the same bound | 5 % or 2 ps |
 
-In the run of that test at commit f72c8d7, x0 to x3 stayed at or above 93.7 % of VDD at tt and 93.9 % at ss, and fell to 77.5 % and 86.2 % with D3 100 ps later. The transition was 48.9 ps against the table's 48.8 ps at tt, and 92.8 ps against 94.4 ps at ss, with A raised 0.6 and 1.2 ns before the edge. Against the tables of commit e435797, which took both states from the operating point, all four entries failed.
+In the run of that test at commit f72c8d7, x0 to x3 stayed at or above 93.7 % of VDD at tt and 93.9 % at ss, and fell to 77.5 % and 86.2 % with D3 100 ps later. The transition was 48.9 ps against the table's 48.8 ps at tt, and 92.8 ps against 94.4 ps at ss, with A raised 0.6 and 1.2 ns before the edge.
 
 dp_m2nand4_1 also has the precharge arc of an unfooted gate, and both new cells have clock pulses, which signoff does not simulate either. These are of the kinds in the first table, which is run on dp_msnand4_1 and dp_msnor4f_1 and not again on the new cells.
 
@@ -226,7 +226,7 @@ The register's leakage in "CLK & D & !Q" (0 captured, then D raised while CLK is
 
 Both states agree within the factor of 1.35 that signoff allows for leakage, and the test keeps a state that misses it as a listed miss. The decks leave out the diffusion junctions, because the schematic gives no ad and as, which is at most about 1 fA a diffusion.
 
-In the constraint search the other data pins of the side state start idle and reach their levels with 50 ps edges 0.3 ns before the first timed edge, as the encoder's inputs arrive early in precharge. A first version started them at their levels in the DC operating point, which charges the stack nodes of dp_pe4di_1 through the D devices to the rail, where a real precharge leaves them near VDD less a threshold. That hid the charge they share, and the D0 setup it found let x1 dip 14 % in the second simulation instead of 10 %. The same holds for the constrained pin of a fall search. Raised in the precharge, D3 of dp_pe4di_1 falling at the setup that the operating point alone gives (-67.4 ps at tt, CLK 1.5 ns, D 0.01 ns) let x3 dip to 79.4 % of VDD, and the two starts now give +22.0 ps at tt and +48.4 ps at ss (CLK 5 ns). Of the 108 fall entries of the footed gates at each corner, 42 at tt and 36 at ss kept their value, most others grew by one or two steps of the search, and the largest moves are those of dp_pe4di_1, up to 89 ps at tt and 193 ps at ss. None got smaller. The rise searches of the NAND4 and the M2CMOS block gave the same tables (characterisation of both corners at commit f72c8d7).
+In the constraint search the other data pins of the side state start idle and reach their levels with 50 ps edges 0.3 ns before the first timed edge, as the encoder's inputs arrive early in precharge. A first version started them at their levels in the DC operating point, which charges the stack nodes of dp_pe4di_1 through the D devices to the rail, where a real precharge leaves them near VDD less a threshold. That hid the charge they share, and the D0 setup it found let x1 dip 14 % in the second simulation instead of 10 %. The same holds for the constrained pin of a fall search, which is why its search runs both starts. For D3 of dp_pe4di_1 at tt with a 1.5 ns CLK slew and a 0.01 ns D slew, x3 stays within 10 % of VDD at a setup of -67.4 ps when D3 is high in the operating point, but dips to 79.4 % of VDD at that setup when D3 is raised in the precharge, and stays within 10 % only from about +10 ps on. The Liberty gives +22.0 ps, the search's passing end (the characteriser's glitch runs and the deck of `tests/test_precharge_states.py` on the extracted netlist at commit f72c8d7).
 
 Every input of dp_pe4di_1 carries one internal_power group for each class of state in which it moves with the outputs still (`[pin_power]` in the family file). CLK moving behind a kill (N = 1) discharges and precharges a dynamic node, some 20 to 32 fJ at tt, and without any D set it costs under 1 fJ, so one figure for both would be wrong by a factor of 30 whichever state it came from. Within a class the states still differ (how many higher nodes race), so the state of median energy over at most eight of them stands for the class.
 
