@@ -62,7 +62,7 @@ Every cell is marked `dont_use` in Liberty, so synthesis never maps logic onto a
 
 ### Sign-off status
 
-`make test` ends in `SIGNOFF OPEN`. In the `signoff run` of the CI run at commit 524c1af every check passed for the six cells except what `signoff/pending` lists: drc (KLayout and Magic), abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults, with all six planted faults caught, and arcs on 332 of its 333 items. The one left is the leakage of dp_tspcdff_1 in "CLK & D & !Q" at tt, which signoff reads at a plain operating point that the register does not reach within its retention time, so it stands in `signoff/pending` as a tool row and a hand calculation stands in (see Characterisation). The spec rows met are the ten keeper rows of the five clocked gates, the two race rows of dp_pe4di_1, the two retention rows of dp_tspcdff_1 and pin_access_cell (1 on-grid access point on every pin, at least 1 required). The routed block, the spec rows of the cells and block not built yet, and the planned cells, faults and cases stand in `signoff/pending` with their reasons. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track. signoff's `arcs` check does not simulate a few kinds of entry of these cells (see Characterisation), and our own tests compare each kind with a second simulation. The lock check passes in the work tree, where the locked files lie beside the project, and is not applicable in a scratch clone without them.
+`make test` ends in `SIGNOFF OPEN`. In the `signoff run` of the CI run at commit c4f2397 every check passed for the six cells except what `signoff/pending` lists: drc (KLayout and Magic), abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults, with all six planted faults caught, and arcs on 332 of its 333 items. The one left is the leakage of dp_tspcdff_1 in "CLK & D & !Q" at tt, which signoff reads at a plain operating point that the register does not reach within its retention time, so it stands in `signoff/pending` as a tool row and a hand calculation stands in (see Characterisation). The spec rows met are the ten keeper rows of the five clocked gates, the two race rows of dp_pe4di_1, the two retention rows of dp_tspcdff_1 and pin_access_cell (1 on-grid access point on every pin, at least 1 required). The routed block, the spec rows of the cells and block not built yet, and the planned cells, faults and cases stand in `signoff/pending` with their reasons. The stretch row pin_access_cell_two (2 points per pin) is missed, because the pins are 0.19 um tall and meet only one horizontal track. signoff's `arcs` check does not simulate a few kinds of entry of these cells (see Characterisation), and our own tests compare each kind with a second simulation. The lock check passes in the work tree, where the locked files lie beside the project, and is not applicable in a scratch clone without them.
 
 ## Setting up and testing
 
@@ -73,7 +73,7 @@ make setup      # Python venv with the pinned packages of requirements.txt
 make test       # rebuilds every cell and view, characterises, runs our tests, then `signoff run`
 ```
 
-`make` alone builds the layouts, the LEF views, the extracted netlists, the Liberty files and the Verilog models into `build/`. It characterises every cell at both corners, which takes about 28 minutes on two cores, and `JOBS=N` sets the number of workers (the default is the number of cores). After a change to a cell, `make lef-commit` and `make views-commit` copy the rebuilt LEF, Liberty and Verilog views over the committed ones, and signoff's `rebuilt` check holds the two equal.
+`make` alone builds the layouts, the LEF views, the extracted netlists, the Liberty files and the Verilog models into `build/`. It characterises every cell at both corners, which takes about 35 minutes on two cores, and `JOBS=N` sets the number of workers (the default is the number of cores). After a change to a cell, `make lef-commit` and `make views-commit` copy the rebuilt LEF, Liberty and Verilog views over the committed ones, and signoff's `rebuilt` check holds the two equal.
 
 The project needs the machine's `signoff` command, which is the library's sign-off. Only its last line, `SIGNOFF PASS`, means the library is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
@@ -197,7 +197,7 @@ The setup and hold runs keep CLK high for 1 us, because near the limit a capture
 
 `tests/test_tspcdff_constraints.py` checks every entry of the four constraint tables at both corners with a deck of its own on the extracted netlist. The deck first captures the other value, then moves D at the Liberty value with the table's slews and keeps CLK high for 1 us. Q must be within 10 % of VDD of the captured value 5 ns after the last ramp and stay there to the end. A failing entry stays in the test's list of misses.
 
-signoff's `arcs` check simulates the register's delays, slews, setups, holds and pulse widths at one grid point each, its pin capacitances, the energy of one class per pin at each corner, and leakage in the states that keep Q at a plain operating point. In the `signoff run` of the CI run at commit 524c1af every one of these items passed but the leakage of "CLK & D & !Q" at tt, which `signoff/pending` holds as a tool row (see the hand calculation below).
+signoff's `arcs` check simulates the register's delays, slews, setups, holds and pulse widths at one grid point each, its pin capacitances, the energy of one class per pin at each corner, and leakage in the states that keep Q at a plain operating point. In the `signoff run` of the CI run at commit c4f2397 every one of these items passed but the leakage of "CLK & D & !Q" at tt, which `signoff/pending` holds as a tool row (see the hand calculation below).
 
 The new cells add two kinds, which `tests/test_second_simulation_priority.py` compares the same way. signoff's sequences never raise N once an EP has risen, so the kill arc of dp_pe4di_1, which sets the encoder's period, is not simulated there, and the rising setups of dp_pe4di_1 watch the dynamic nodes:
 
@@ -418,27 +418,27 @@ A rising edge that keeps a stored 0 cannot pull qb down before y has fallen, bec
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole of `.ci/run` took 44 min 25 s (2659 s after its apt step) on 2026-12-21 in a fresh clone of main at commit 524c1af, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME, and exited 0. The table gives its steps. The characterisation jobs and pytest times come from that run's log, the other steps from the times at which the run wrote its files, and the per-check times from signoff's `report.json`. `signoff run` runs its checks in parallel, so those add up to more than its wall time.
+CI must end within 60 minutes on a 2-core machine, and we plan for 50. The whole of `.ci/run` took 49 min 59 s (2995 s after its apt step) on 2026-12-21 in a fresh clone of main at commit c4f2397, on two cores of the session machine (`taskset -c 0,1`), with an empty HOME, and exited 0. The table gives its steps. The characterisation jobs and pytest times come from that run's log, the other steps from the times at which the run wrote its files, and the per-check times from signoff's `report.json`. `signoff run` runs its checks in parallel, so those add up to more than its wall time.
 
 | step | command | 2 cores |
 |---|---|---|
-| apt, Python set-up, template and sizing checks, layout, LEF, extraction | `apt-get install make patch rsync python3-venv` (already installed), `make setup`, `make template sizing layout lef extract` | 82 s |
-| characterisation | `make characterise`, twelve cell-corner jobs on 2 workers, the longest first | 28.4 min |
-| of which dp_pe4di_1 | tt, ss (1999 and 2021 transients) | 627 s, 778 s |
-| of which dp_tspcdff_1 | tt, ss (572 and 578 transients) | 311 s, 319 s |
-| of which dp_m2nand4_1 | tt, ss (693 and 704 transients) | 173 s, 211 s |
-| of which dp_msnor4f_2 | tt, ss (909 and 911 transients) | 152 s, 189 s |
-| of which dp_msnor4f_1 | tt, ss (906 and 912 transients) | 116 s, 143 s |
-| of which dp_msnand4_1 | tt, ss (750 and 755 transients) | 107 s, 131 s |
-| our tests | `make pytest` (796 tests) | 741 s |
+| apt, Python set-up, template and sizing checks, layout, LEF, extraction | `apt-get install make patch rsync python3-venv` (already installed), `make setup`, `make template sizing layout lef extract` | 65 s |
+| characterisation | `make characterise`, twelve cell-corner jobs on 2 workers, the longest first | 35.1 min |
+| of which dp_pe4di_1 | tt, ss (3006 and 3007 transients) | 905 s, 1127 s |
+| of which dp_tspcdff_1 | tt, ss (572 and 578 transients) | 283 s, 298 s |
+| of which dp_m2nand4_1 | tt, ss (887 and 874 transients) | 200 s, 242 s |
+| of which dp_msnor4f_2 | tt, ss (1346 and 1325 transients) | 198 s, 261 s |
+| of which dp_msnor4f_1 | tt, ss (1355 and 1335 transients) | 178 s, 192 s |
+| of which dp_msnand4_1 | tt, ss (939 and 929 transients) | 120 s, 138 s |
+| our tests | `make pytest` (827 tests) | 694 s |
 | of which the mismatch cases | `tests/test_tspcdff_mismatch.py` alone with `JOBS=2` | about 300 s |
 | of which the register's constraints | `tests/test_tspcdff_constraints.py`, 72 decks of 1 us | about 150 s |
-| `signoff run`, wall | | 133 s |
-| of which arcs, spec, logic, faults, abutment | | 95, 71, 68, 38, 34 s |
-| of which drc, lvs, pex, lef, liberty, original, rebuilt | | 16, 9, 9, 7, 7, 6, 2 s |
-| total | | 44.4 minutes |
+| `signoff run`, wall | | 127 s |
+| of which arcs, spec, logic, faults, abutment | | 92, 69, 71, 36, 33 s |
+| of which drc, lvs, pex, lef, liberty, original, rebuilt | | 17, 9, 9, 6, 5, 5, 3 s |
+| total | | 50.0 minutes |
 
-The twelve jobs add up to 3255 s. dp_pe4di_1 takes 43 % of it, and the register 629 s. The register's setup and hold searches, 36 bisections at each corner, are about four fifths of its transients. A clock-to-Q run is short, because it only captures one value and then times one move, while a setup or hold run keeps CLK high for 1 us, though with steps of up to 1 ns once the register is still. Each transient costs its simulation plus about 40 ms for the `reset`, in which ngspice re-loads the circuit, and the characteriser sends only the parameters that changed since the previous run. The machine's speed varies by some 15 % between runs with the same transients. The mismatch cases take 40 % of our tests, 280 samples of one or two registers, each sample its own ngspice process.
+The twelve jobs add up to 4141 s. dp_pe4di_1 takes 49 % of it, and the register 581 s. The second start of each state with a data input raised in precharge adds about 1000 transients at each corner of dp_pe4di_1, mostly in its clock and kill arcs, where it moved no entry by as much as 1 %, and about 440 to each NOR4. The register's setup and hold searches, 36 bisections at each corner, are about four fifths of its transients. A clock-to-Q run is short, because it only captures one value and then times one move, while a setup or hold run keeps CLK high for 1 us, though with steps of up to 1 ns once the register is still. Each transient costs its simulation plus about 40 ms for the `reset`, in which ngspice re-loads the circuit, and the characteriser sends only the parameters that changed since the previous run. The machine's speed varies by some 15 % between runs with the same transients. The mismatch cases take 40 % of our tests, 280 samples of one or two registers, each sample its own ngspice process.
 
 ### Estimate for the whole library
 
@@ -447,10 +447,10 @@ The plan has 11 cells and one routed block. On 2 cores:
 | step | estimate | basis |
 |---|---|---|
 | set-up, layouts, LEF, extraction | 2 min | about 1 min measured for six cells, plus margin for a cold apt |
-| characterisation, 11 cells at 2 corners | 43 to 46 min | 3255 s of jobs measured for six cells, packed into 1706 s on 2 workers. Per corner we expect about 200 s for dp_m2nor4_1 (like dp_m2nand4_1), 210 to 280 s for each pulsed latch and for dp_sdl_1 (setup and hold searches on 1 us runs like the register's), and 100 s for the pulse generator, some 1900 to 2300 s of jobs more |
+| characterisation, 11 cells at 2 corners | 50 to 55 min | 4141 s of jobs measured for six cells, packed into 2107 s on 2 workers. Per corner we expect about 200 s for dp_m2nor4_1 (like dp_m2nand4_1), 210 to 280 s for each pulsed latch and for dp_sdl_1 (setup and hold searches on 1 us runs like the register's), and 100 s for the pulse generator, some 1900 to 2300 s of jobs more |
 | block place and route | 6 min | the plan's budget, not measured yet |
-| our tests and block benches | 16 min | 741 s measured, plus Icarus on 2,137 vectors and the extracted worst case at 2 corners |
-| `signoff run` | 4 to 8 min | 133 s measured for six cells and six faults, growing with the abutment array, the routed block's DRC and LVS and 2 more faults |
-| total | 71 to 78 min | against 60 |
+| our tests and block benches | 16 min | 694 s measured, plus Icarus on 2,137 vectors and the extracted worst case at 2 corners |
+| `signoff run` | 4 to 8 min | 127 s measured for six cells and six faults, growing with the abutment array, the routed block's DRC and LVS and 2 more faults |
+| total | 78 to 87 min | against 60 |
 
-The register costs 629 s of jobs and its mismatch and constraint cases about 450 s of tests, and the whole run would pass the 60-minute limit once the plan's cells and block exist. `signoff/pending` keeps this as the row plan:budget:characterisation. The delay tables of dp_pe4di_1 are the largest single cost, then the bisections, each step a whole transient, which the latches and dp_sdl_1 add once more, and then the mismatch samples, each of which loads the models in a process of its own.
+The register costs 581 s of jobs and its mismatch and constraint cases about 450 s of tests, and the whole run would pass the 60-minute limit once the plan's cells and block exist. `signoff/pending` keeps this as the row plan:budget:characterisation. The delay tables of dp_pe4di_1 are the largest single cost, then the bisections, each step a whole transient, which the latches and dp_sdl_1 add once more, and then the mismatch samples, each of which loads the models in a process of its own.
