@@ -27,7 +27,7 @@ WATCH = 2e-9
 SHORTER = 0.1e-9
 
 SETUP_CELL, SETUP_PIN = "dp_pe4di_1", "D3"
-SETUP_ENTRY = (2, 0)  # CLK 1.5 ns, D 0.01 ns
+SETUP_ENTRY = (2, 0)  # CLK 1.5 ns at tt and 5 ns at ss, D 0.01 ns
 ARC_CELL, ARC_PIN = "dp_msnor4f_2", "A"
 ARC_ENTRY = (4, 0)  # the fifth CLK slew, the lightest load
 
