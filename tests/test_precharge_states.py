@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from dense_pulse import characterise, liberty, spice
-from test_second_simulation import edges, pwl, ramp
+from dense_pulse import liberty, spice
+from test_second_simulation import edges, netlist, pwl, ramp, timing_of
+from test_tspcdff_constraints import corner_of
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests" / "precharge_states"
@@ -37,26 +38,8 @@ CORNERS = ["tt", "ss"]
 MISSES = set()
 
 
-def corner_of(name):
-    return next(corner for corner in characterise.corners(ROOT) if corner.name == name)
-
-
-def netlist(cell):
-    path = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert path.is_file(), f"{path} is missing: run make extract first"
-    return path
-
-
 def cell_group(path, cell):
     return liberty.read(Path(path).read_text(), str(path)).first("cell", cell)
-
-
-def timing_of(cell, pin, related, timing_type):
-    for timing in cell.first("pin", pin).all("timing"):
-        if timing.attributes.get("related_pin") == related and \
-                timing.attributes.get("timing_type") == timing_type:
-            return timing
-    raise AssertionError(f"{cell.name} has no {timing_type} timing of {pin} on {related}")
 
 
 def entry(timing, group, row, column):
@@ -68,8 +51,8 @@ def entry(timing, group, row, column):
 
 
 def run(corner, cell, ports, sources, loads, stop, measures, folder):
-    """One deck of `cell` with PWL `sources`; `measures` are (name, meas text after its name)."""
-    folder = BUILD / folder
+    """One deck of `cell` with PWL `sources`, run in `folder`; `measures` are (name, meas text
+    after its name)."""
     lines = [f"{cell} with a running clock", spice.model_section(corner.process, folder / "models.spice"),
              f".temp {corner.temp:g}", f'.include "{netlist(cell)}"',
              f"vvpwr vpwr 0 {corner.vdd}", f"vvpb vpb 0 {corner.vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0"]
@@ -120,7 +103,7 @@ def setup_holds(levels):
 def test_fall_setup_of_d3_with_d3_raised_in_precharge(corner_name):
     corner = corner_of(corner_name)
     cell = cell_group(ROOT / corner.lib, SETUP_CELL)
-    timing = timing_of(cell, SETUP_PIN, "CLK", "non_seq_setup_rising")
+    timing = timing_of(cell.first("pin", SETUP_PIN), "non_seq_setup_rising", "CLK")
     clock_slew, data_slew, setup = entry(timing, "fall_constraint", *SETUP_ENTRY)
     clock_slew, data_slew, setup = clock_slew * NS, data_slew * NS, setup * NS
     load = cell.first("pin", "EP3").first("timing").first("cell_rise").numbers("index_2")[0][0] * 1e-12
@@ -179,11 +162,17 @@ def within(table, simulated):
     return abs(table - simulated) <= max(0.05 * simulated, 2e-12)
 
 
+def bounds(table, simulated):
+    """Whether a table delay is not shorter than the simulated one by more than 5 % or 2 ps; the
+    table bounds the state held from a long precharge as well, so it may be longer."""
+    return table >= simulated - max(0.05 * simulated, 2e-12)
+
+
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_evaluate_edge_of_msnor4f_2_with_a_raised_in_precharge(corner_name):
     corner = corner_of(corner_name)
     cell = cell_group(ROOT / corner.lib, ARC_CELL)
-    timing = timing_of(cell, "Y", "CLK", "combinational")
+    timing = timing_of(cell.first("pin", "Y"), "combinational", "CLK")
     clock_slew, load, transition = entry(timing, "fall_transition", *ARC_ENTRY)
     _, _, delay = entry(timing, "cell_fall", *ARC_ENTRY)
     clock_slew, load, transition, delay = clock_slew * NS, load * 1e-12, transition * NS, delay * NS
@@ -193,13 +182,11 @@ def test_evaluate_edge_of_msnor4f_2_with_a_raised_in_precharge(corner_name):
           f"before the clock edge starts: fall_transition "
           f"{transition * 1e12:.1f} ps in the Liberty, {found_transition * 1e12:.1f} ps here; cell_fall "
           f"{delay * 1e12:.1f} ps in the Liberty, {found_delay * 1e12:.1f} ps here")
-    # the table bounds the state held from a long precharge as well, so its delay may be longer
-    bounds_delay = delay >= found_delay - max(0.05 * found_delay, 2e-12)
     if ("transition", corner_name) in MISSES:
         assert not within(transition, found_transition), "listed miss now passes: take it off MISSES"
     else:
         assert within(transition, found_transition)
-    assert bounds_delay
+    assert bounds(delay, found_delay)
 
 
 # the checks' own parts
@@ -215,6 +202,13 @@ def test_held_nodes_must_stay_within_the_band(x, ep, expected):
                                                         (21.9e-12, 20e-12, True), (22.1e-12, 20e-12, False)])
 def test_a_transition_must_be_within_five_percent_or_two_ps(table, simulated, expected):
     assert within(table, simulated) is expected
+
+
+@pytest.mark.parametrize("table, simulated, expected", [(95.1e-12, 100e-12, True), (94.9e-12, 100e-12, False),
+                                                        (150e-12, 100e-12, True), (18.1e-12, 20e-12, True),
+                                                        (17.9e-12, 20e-12, False)])
+def test_a_table_delay_may_be_longer_but_not_shorter_past_the_bar(table, simulated, expected):
+    assert bounds(table, simulated) is expected
 
 
 def test_the_first_lead_with_y_precharged_is_taken():
@@ -240,4 +234,4 @@ def test_a_missing_liberty_fails(tmp_path):
 def test_a_missing_timing_fails():
     cell = cell_group(ROOT / corner_of("tt").lib, SETUP_CELL)
     with pytest.raises(AssertionError, match="no non_seq_setup_rising"):
-        timing_of(cell, "EP0", "CLK", "non_seq_setup_rising")
+        timing_of(cell.first("pin", "EP0"), "non_seq_setup_rising", "CLK")
