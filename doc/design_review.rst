@@ -380,6 +380,12 @@ it, and the case stands in ``signoff/pending`` until then.
      - serious
      - Also raised in precharge; each figure takes the slower.
      - ``tests/test_precharge_states.py``
+   * - dp_m2nand4_1 was characterised with equal loads on Y0 to Y3,
+       unstated; a lighter output tied to heavier ones is slower than its
+       table.
+     - moderate
+     - README says so: read each table at the heaviest load.
+     - None; one unequal-load bench run (bab20d1).
    * - Leakage of a dynamic register state is not a plain DC operating
        point. There the floating nodes settle where their leakage balances,
        which a stopped register reaches only after far longer than its

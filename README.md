@@ -31,13 +31,13 @@ dp_msnor4f_1 and dp_msnor4f_2 are the footed low-skew NOR4. While CLK is 0 a clo
 
 dp_msnand4_1 is the unfooted high-skew NAND4 that gives the encoder's valid flag. A two-device inverter inside the cell makes CLKB, and while CLK is 0 a 0.42 um nMOS on CLKB precharges Y to 0. While CLK is 1 any input that falls pulls Y up through its 1.38 um pMOS (the unit pMOS), and the four 0.42 um nMOS in series are the keeper that holds Y low while every input is high. Having no footer, the gate needs its inputs at 1 while CLK is 0, since a low input fights the precharge device. The encoder meets this because the NOR4 stages that drive it precharge high, and the signoff configuration states it as `legal = "CLK | (A & B & C & D)"`.
 
-dp_m2nand4_1 is the M2CMOS NAND block. Each output Yk has its own parallel pMOS network, one 1.38 um pMOS for each of L0 to Lk (10 devices, each folded into two 0.69 um fingers), and its own 0.42 um precharge nMOS on CLKB, which a minimum inverter inside the cell makes from CLK. The four NANDs share one nMOS chain as their keeper: Y3 to Y2 through L3, Y2 to Y1 through L2, Y1 to Y0 through L1 and Y0 to VGND through L0. That chain gives each output exactly its NAND pull-down with 4 devices where four separate stacks take 10. Each chain device carries the pull-down of Y3, so it is sized from the balanced 4-input stack (1.68 um) over the skew ratio 2, 0.84 um in two fingers. Like dp_msnand4_1 the block is unfooted, so L0 to L3 must stand at 1 while CLK is 0 (`legal = "CLK | (L0 & L1 & L2 & L3)"`). Note that while the inputs above L0 are high the chain ties all four outputs together, so a falling L0 lifts all of them at once and each sees the others' loads. The characteriser finds this all-high side state the slowest for every data arc.
+dp_m2nand4_1 is the M2CMOS NAND block. Each output Yk has its own parallel pMOS network, one 1.38 um pMOS for each of L0 to Lk (10 devices, each folded into two 0.69 um fingers), and its own 0.42 um precharge nMOS on CLKB, which a minimum inverter inside the cell makes from CLK. The four NANDs share one nMOS chain as their keeper: Y3 to Y2 through L3, Y2 to Y1 through L2, Y1 to Y0 through L1 and Y0 to VGND through L0. That chain gives each output exactly its NAND pull-down with 4 devices where four separate stacks take 10. Each chain device carries the pull-down of Y3, so it is sized from the balanced 4-input stack (1.68 um) over the skew ratio 2, 0.84 um in two fingers. Like dp_msnand4_1 the block is unfooted, so L0 to L3 must stand at 1 while CLK is 0 (`legal = "CLK | (L0 & L1 & L2 & L3)"`). Note that while the inputs above L0 are high the chain ties all four outputs together, so a falling L0 lifts all of them at once and each sees the others' loads. The characteriser finds this all-high side state the slowest for every data arc. Its Liberty tables were characterised with Y0 to Y3 all on the table's load, so they hold for equal loads. Where the chain ties outputs together, as in that side state and in the precharge, an output that is lighter than the others is slower than its table and one that is heavier is faster. With unequal loads, read each output's tables at the heaviest of the four loads.
 
 dp_pe4di_1 is the footed multiple-output domino priority cell. Each output k has a dynamic node xk, precharged high by a 0.42 um pMOS on CLK. While CLK is 1, xk falls through MNDk (gate Dk) and the Z devices MNZk to MNZ1, whose gates are the lower dynamic nodes xk-1 to x0, and the 1.26 um footer. So xk falls only if Dk is 1 and every lower node is still high, and each D drives a single gate. EPk is a static NOR of xk and N, so the late kill N pulls EPk down through one 0.42 um nMOS. The keeper of xk is a 0.42 um pMOS gated by EPk and fed from the inner node of its own NOR, so it holds xk while N is 0 and lets go once N kills the outputs. An earlier version shared one N pMOS among all four NORs and keepers, and in a schematic run at tt a falling x0 then pulled x1 to x3 down by 16 % of VDD through the shared node. With its own node per output the dip is gone. The x0 path (a 0.63 um D0 over the footer) meets the unit, and the stacked devices of x1 to x3 are 0.63 um as well. They are not critical paths, because the cell evaluates while the lookahead and decision stages do, and the kill sets its timing. The cell needs every D set up before the evaluate edge: a late D0 lets x1 discharge before x0 has fallen.
 
 dp_tspcdff_1 is a positive-edge TSPC register with a static output inverter, in three stages on the one clock. The first stage is a clocked inverter that makes x = !D while CLK is 0 (MPD and MPC, 0.69 um pMOS in series, over a 0.42 um MND). The second stage precharges y through a 0.42 um pMOS while CLK is 0, and at CLK rising y falls through MNX (gate x) and the clocked foot MNC2 when x is high. The third stage drives qb up through MPY (gate y, the 1.38 um unit pMOS) and down through three nMOS in series, MNC3 (CLK) next to qb, MNY (y) and MNCD (clkd), and leaves qb floating while CLK is 0. The output inverter (0.42 and 1.38 um) makes Q = !qb. clkd is CLK delayed by two minimum inverters inside the cell (MNI1 with MPI1, then MNI2 with MPI2), which drive nothing but the two MNCD gates.
 
-The delayed clock is there because y and the third stage would otherwise open on the same edge. y can fall only once MNX and MNC2 overcome MPP, which conducts until CLK nears VDD less the pMOS threshold, while a stack on CLK alone conducts from the nMOS threshold on. Such a stack pulls qb down while y is still high whenever a 0 is kept, and a register on the same clock that captures a new value can move this register's D before its y has fallen, so that x falls, y stays high and the new value is taken. A slow clock edge stretches both races, and device mismatch decides them. With clkd in the stack, qb can fall only once CLK has crossed the first inverter's threshold and both inverters have switched, by when y has fallen, while CLK itself still cuts the stack as soon as it falls and MPP starts to precharge y. On the extracted netlist at tt, a kept 0 moves Q on 0.5 fF by at most 0.93 % of VDD (`tests/test_tspcdff_glitch.py`, at a 10 ps CLK slew) and qb by at most 10.7 % (the glitch table of the clock-slope report), and under the kit's mismatch models the mismatch bench below finds no wrong capture at either corner for CLK slews up to 1.5 ns.
+The delayed clock is there because y and the third stage would otherwise open on the same edge. y can fall only once MNX and MNC2 overcome MPP, which conducts until CLK nears VDD less the pMOS threshold, while a stack on CLK alone conducts from the nMOS threshold on. Such a stack pulls qb down while y is still high whenever a 0 is kept, and a register on the same clock that captures a new value can move this register's D before its y has fallen, so that x falls, y stays high and the new value is taken. A slow clock edge stretches both races, and device mismatch decides them. With clkd in the stack, qb can fall only once CLK has crossed the first inverter's threshold and both inverters have switched, by when y has fallen, while CLK itself still cuts the stack as soon as it falls and MPP starts to precharge y. On the extracted netlist at tt, a kept 0 moves Q by at most 0.93 % of VDD, at a 10 ps CLK slew with Q on 0.5 fF (the largest of the eight cases of `tests/test_tspcdff_glitch.py`, CLK slews of 10 ps to 1.5 ns and Q on 0.5 or 5 fF, run with `pytest -s` at bab20d1), and under the kit's mismatch models the mismatch bench below finds no wrong capture at either corner for CLK slews up to 1.5 ns.
 
 The critical path is CLK rising to Q, so the three devices of the third stage are 1.26 um each, which in series drive like the 0.42 um unit. They are drawn as two chains, A and B, of single 0.63 um fingers that share qb and whose inner nodes n3a, n4a and n3b, n4b are not joined, so that each gate pair can be reached in one n strip, and the schematic has the same two chains for LVS. The stack of y is twice the critical pair, 1.68 um per device in three 0.56 um fingers, so that y falls well before clkd opens the third stage. The first stage sets only the setup time and is sized as a non-critical network over the skew ratio. In each stack the device next to the stored node is the one that isolates it in its quiet phase (MPC next to x, MNX next to y, MNC3 next to qb), so no stack node shares charge with a floating node at a clock edge.
 
@@ -410,7 +410,7 @@ The schematic fails the 20 % band of y at the bottom of every search but mid_low
 
 Every limit of the extracted netlist lies far above the 150 ps that signoff allows the block's clock tree at the registers, and above the kit's last slews, so the recommendation is the kit's last slew, 1.5 ns at tt and 5 ns at ss. The Liberty states 1.5 ns as the max_transition of CLK at both corners, the value that dfxtp_1 states on its own CLK pin, which lies inside the found limits at both. The grids of both corners, whose ss tables run to 5 ns, lie inside the found limits too.
 
-A rising edge that keeps a stored 0 cannot pull qb down before y has fallen, because the third stage waits for clkd. On the extracted netlist qb moves by at most 10.7 % of VDD (tt) and 8.7 % (ss), both at 0.05 ns, and Q by at most 0.7 %, so the searches that judge Q's glitch by its 10 % band find no limit below 20 ns at either corner. The report lists the glitch for every run of the mid_low and mid_high searches.
+A rising edge that keeps a stored 0 cannot pull qb down before y has fallen, because the third stage waits for clkd. The report lists, for every run of the mid_low and mid_high searches, the largest move of Q and qb while a capture keeps either value. On the extracted netlist qb moves by at most 10.7 % of VDD at tt and 8.7 % at ss, and Q by at most 0.7 % and 0.5 %, all at 0.05 ns, so the searches that judge Q's glitch by its 10 % band find no limit below 20 ns at either corner. These largest moves come where a 1 is kept, not a 0: the mid_low searches run again at bab20d1 (`python -m benches.clock_slope build/extracted/dp_tspcdff_1.spice tt --variants mid_low`, and the same at ss) give the same figures at 0.05 ns and place each in the high phase of the fifth capture, which keeps a 1. The move of Q when a 0 is kept is given in Design.
 
 `tests/test_second_simulation_slope.py` checks the binding limit with a plain ngspice deck of its own on the extracted netlist at tt: CLK rises and captures a 1, D falls in the high phase, and CLK falls at the slew under test while the deck reads the lowest level of y. At commit 05423f7 it gave 88.4 % of VDD at 4.74 ns (0.8 times the last pass) and 65.8 % at 7.57 ns (1.25 times the first fail), and the test asks for at least and under 80 % there. At the last pass and first fail themselves the deck gave 81.7 % and 80.6 %, so near the limit the two differ by about 1 % of VDD.
 
